@@ -1,0 +1,181 @@
+//! Rectangles and labels of one cell, written as GDS with gds21.
+
+use crate::rules::Layer;
+use anyhow::{Context, Result};
+use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+use std::fs;
+use std::path::Path;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+
+    /// A square of side `size` centred on (x, y).
+    pub fn centred(x: i64, y: i64, size: i64) -> Rect {
+        Rect::new(x - size / 2, y - size / 2, x - size / 2 + size, y - size / 2 + size)
+    }
+
+    pub fn grow(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+    }
+
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
+    }
+
+    pub fn width(&self) -> i64 {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+
+    pub fn shift(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Label {
+    pub layer: Layer,
+    pub text: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Pin {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Cell {
+    pub name: String,
+    pub shapes: Vec<(Layer, Rect)>,
+    pub labels: Vec<Label>,
+    pub pins: Vec<Pin>,
+    /// The region inside the guard ring.
+    pub inside: Option<Rect>,
+}
+
+impl Cell {
+    pub fn new(name: &str) -> Cell {
+        Cell { name: name.to_string(), ..Default::default() }
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect) {
+        self.shapes.push((layer, rect));
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        self.shapes.iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b))
+    }
+
+    pub fn shift(&mut self, dx: i64, dy: i64) {
+        for (_, rect) in &mut self.shapes {
+            *rect = rect.shift(dx, dy);
+        }
+        for label in &mut self.labels {
+            label.x += dx;
+            label.y += dy;
+        }
+        for pin in &mut self.pins {
+            pin.rect = pin.rect.shift(dx, dy);
+        }
+        self.inside = self.inside.map(|inside| inside.shift(dx, dy));
+    }
+
+    fn to_gds(&self) -> Result<GdsStruct> {
+        let coordinate = |value: i64| -> Result<i32> {
+            i32::try_from(value).with_context(|| format!("{}: coordinate {value} nm out of GDS range", self.name))
+        };
+        let mut gds = GdsStruct::new(&self.name);
+        for (layer, rect) in &self.shapes {
+            let (x0, y0, x1, y1) = (coordinate(rect.x0)?, coordinate(rect.y0)?, coordinate(rect.x1)?, coordinate(rect.y1)?);
+            gds.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+                layer: layer.layer,
+                datatype: layer.datatype,
+                xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
+                ..Default::default()
+            }));
+        }
+        for label in &self.labels {
+            gds.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: label.text.clone(),
+                layer: label.layer.layer,
+                texttype: label.layer.datatype,
+                xy: GdsPoint::new(coordinate(label.x)?, coordinate(label.y)?),
+                ..Default::default()
+            }));
+        }
+        gds.dates = fixed_dates();
+        Ok(gds)
+    }
+
+    /// The GDS bytes of this cell alone, in a library of its own name.
+    pub fn gds_bytes(&self) -> Result<Vec<u8>> {
+        let mut library = GdsLibrary::new(&self.name);
+        library.structs.push(self.to_gds()?);
+        library.dates = fixed_dates();
+        let mut bytes = Vec::new();
+        library.write(&mut bytes).map_err(|error| anyhow::anyhow!("{}: cannot encode GDS: {error:?}", self.name))?;
+        Ok(bytes)
+    }
+}
+
+/// The same input must give the same file byte for byte, so no clock time goes into the GDS.
+fn fixed_dates() -> GdsDateTimes {
+    let date = GdsDateTime { year: 100, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: date.clone(), accessed: date }
+}
+
+/// Writes through a temporary file and a rename, so an interrupted run leaves no file that looks whole.
+pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
+    let parent = path.parent().filter(|parent| !parent.as_os_str().is_empty());
+    if let Some(parent) = parent {
+        fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
+    }
+    let mut temporary = path.as_os_str().to_owned();
+    temporary.push(".partial");
+    fs::write(&temporary, bytes).with_context(|| format!("cannot write {}", Path::new(&temporary).display()))?;
+    fs::rename(&temporary, path).with_context(|| format!("cannot rename into {}", path.display()))?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn gds_round_trip() {
+        let layer = Layer { layer: 8, datatype: 0 };
+        let mut cell = Cell::new("probe");
+        cell.add(layer, Rect::new(0, 0, 300, 160));
+        cell.labels.push(Label { layer: Layer { layer: 8, datatype: 25 }, text: "vss".into(), x: 150, y: 80 });
+        let bytes = cell.gds_bytes().unwrap();
+        assert_eq!(bytes, cell.gds_bytes().unwrap(), "GDS must not depend on the clock");
+        let library = GdsLibrary::from_bytes(&bytes).unwrap();
+        assert_eq!(library.structs.len(), 1);
+        assert_eq!(library.structs[0].name, "probe");
+        assert_eq!(library.structs[0].elems.len(), 2);
+    }
+
+    #[test]
+    fn centred_square_keeps_its_size() {
+        let square = Rect::centred(105, 0, 190);
+        assert_eq!((square.width(), square.height()), (190, 190));
+        assert_eq!(square.x0, 10);
+    }
+}

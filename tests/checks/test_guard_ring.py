@@ -1,0 +1,148 @@
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CHECK = ROOT / "checks" / "guard_ring.py"
+RINGS = ROOT / "checks" / "rings.toml"
+CASES = ROOT / "tests" / "cases" / "guard_ring"
+LAYERS = CASES / "layers.toml"
+BUILD = ROOT / "build" / "test" / "guard_ring"
+
+VC_ROW = '[[array]]\ncell = "vc_row"\ntap = "p"\nrail = "vss"\n'
+P3_ROW = '[[array]]\ncell = "p3_row"\ntap = "n"\nrail = "t"\n'
+
+
+class GuardRingTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        BUILD.mkdir(parents=True, exist_ok=True)
+        cls.folder = Path(tempfile.mkdtemp(dir=BUILD))
+        drawn = subprocess.run(
+            [sys.executable, str(CASES / "draw_cases.py"), str(cls.folder)],
+            capture_output=True, text=True, timeout=120,
+        )
+        if drawn.returncode != 0:
+            shutil.rmtree(cls.folder, ignore_errors=True)
+            raise RuntimeError(f"draw_cases.py failed:\n{drawn.stderr}")
+
+        cls.vc_rings = cls.write("vc_row.toml", VC_ROW)
+        cls.p3_rings = cls.write("p3_row.toml", P3_ROW)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    @classmethod
+    def write(cls, name, content):
+        path = cls.folder / name
+        if isinstance(content, bytes):
+            path.write_bytes(content)
+        else:
+            path.write_text(content)
+        return path
+
+    def run_check(self, gds, layers=LAYERS, rings=None):
+        if not isinstance(gds, Path):
+            gds = self.folder / f"{gds}.gds"
+        result = subprocess.run(
+            [sys.executable, str(CHECK), "--gds", str(gds), "--layers", str(layers),
+             "--rings", str(rings or self.vc_rings)],
+            capture_output=True, text=True, timeout=120,
+        )
+        return result.returncode, result.stdout + result.stderr
+
+    def assert_fails(self, phrase, code, *arguments, **options):
+        returncode, output = self.run_check(*arguments, **options)
+        self.assertEqual(returncode, code, output)
+        self.assertIn(phrase, output)
+        self.assertNotIn("guard_ring: pass", output)
+        return output
+
+    # drawn cases
+
+    def test_intact_ring_passes(self):
+        returncode, output = self.run_check("ring_ok")
+        self.assertEqual(returncode, 0, output)
+        self.assertIn("vc_row: pass", output)
+        self.assertIn("labelled vss", output)
+
+    def test_one_grid_gap_fails(self):
+        output = self.assert_fails("ring is open", 1, "ring_gap")
+        self.assertIn("vc_row: FAIL", output)
+        self.assertIn("gap at (2.560, 0.500)-(2.860, 0.505) um", output)
+
+    def test_no_ring_fails(self):
+        self.assert_fails("vc_row: FAIL, no ring", 1, "no_ring")
+
+    def test_ring_without_contacts_fails(self):
+        self.assert_fails("has no contacts", 1, "no_contacts")
+
+    def test_contacts_without_metal_fail(self):
+        self.assert_fails("contacts without metal1", 1, "no_metal")
+
+    def test_other_net_label_fails(self):
+        self.assert_fails("labelled 'vdd', expected 'vss'", 1, "wrong_label")
+
+    def test_cell_without_gates_fails(self):
+        self.assert_fails("no gates", 1, "no_gates")
+
+    def test_ntap_ring_in_nwell_passes(self):
+        returncode, output = self.run_check("ntap_ok", rings=self.p3_rings)
+        self.assertEqual(returncode, 0, output)
+        self.assertIn("p3_row: pass, n-tap ring", output)
+
+    def test_ntap_ring_needs_nsd_when_given(self):
+        layers = self.write("layers_nsd.toml", LAYERS.read_text() + "nsd = [7, 0]\n")
+        self.assert_fails("no n-tap diffusion", 1, "ntap_ok", layers=layers, rings=self.p3_rings)
+
+    def test_one_failing_array_fails_the_gds(self):
+        output = self.assert_fails("guard_ring: FAIL, 1 of 2 arrays", 1, "two_arrays", rings=RINGS)
+        self.assertIn("vc_row: pass", output)
+        self.assertIn("p3_row: FAIL, no 't' label on the ring metal1", output)
+
+    # inputs that stop the check
+
+    def test_missing_gds_fails(self):
+        self.assert_fails("not found", 2, self.folder / "absent.gds")
+
+    def test_garbled_gds_fails(self):
+        garbled = self.write("garbled.gds", "this is not a stream\n")
+        self.assert_fails("not a GDS stream", 2, garbled)
+
+    def test_truncated_gds_fails(self):
+        data = (self.folder / "ring_ok.gds").read_bytes()
+        truncated = self.write("truncated.gds", data[: len(data) // 2])
+        self.assert_fails("cannot read GDS", 2, truncated)
+
+    def test_missing_layers_file_fails(self):
+        output = self.assert_fails("not found", 2, "ring_ok", layers=self.folder / "absent.toml")
+        self.assertIn("layers file", output)
+
+    def test_layers_without_activ_fails(self):
+        lines = [line for line in LAYERS.read_text().splitlines() if not line.startswith("activ")]
+        layers = self.write("layers_no_activ.toml", "\n".join(lines) + "\n")
+        self.assert_fails("lacks roles: activ", 2, "ring_ok", layers=layers)
+
+    def test_garbled_layers_file_fails(self):
+        layers = self.write("layers_garbled.toml", "[layers\nactiv = 1, 0\n")
+        self.assert_fails("not valid TOML", 2, "ring_ok", layers=layers)
+
+    def test_garbled_rings_file_fails(self):
+        rings = self.write("rings_garbled.toml", b"\x00\x06\x00\x02 [[array")
+        self.assert_fails("not valid TOML", 2, "ring_ok", rings=rings)
+
+    def test_unknown_tap_fails(self):
+        rings = self.write("rings_bad_tap.toml", VC_ROW.replace('"p"', '"x"'))
+        self.assert_fails("tap must be", 2, "ring_ok", rings=rings)
+
+    def test_absent_cell_fails(self):
+        rings = self.write("rings_absent.toml", VC_ROW.replace("vc_row", "vc_rowx"))
+        self.assert_fails("cell 'vc_rowx' not in the GDS", 1, "ring_ok", rings=rings)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,105 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("tile_cli").join(name);
+    let _ = fs::remove_dir_all(&dir);
+    dir
+}
+
+fn tile(kit: &str, sizing: Option<&Path>, out: &Path) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_temvc"));
+    command.current_dir(root()).args(["tile", "--kit", kit]);
+    if let Some(sizing) = sizing {
+        command.arg("--sizing").arg(sizing);
+    }
+    command.arg("--out").arg(out.join("gds")).arg("--lef-out").arg(out.join("lef"));
+    command.output().expect("temvc runs")
+}
+
+fn files_under(dir: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    if let Ok(entries) = fs::read_dir(dir) {
+        for entry in entries.flatten() {
+            let path = entry.path();
+            if path.is_dir() {
+                found.extend(files_under(&path));
+            } else {
+                found.push(path);
+            }
+        }
+    }
+    found
+}
+
+fn fails_clearly(output: &Output, out: &Path, phrases: &[&str]) {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "exit 0 with stderr {stderr}");
+    for phrase in phrases {
+        assert!(stderr.contains(phrase), "'{phrase}' not in: {stderr}");
+    }
+    assert!(files_under(out).is_empty(), "files written: {:?}", files_under(out));
+}
+
+#[test]
+fn nokit_lists_the_known_kits_and_writes_nothing() {
+    let out = scratch("nokit");
+    let output = tile("nokit", None, &out);
+    fails_clearly(&output, &out, &["unknown kit 'nokit'", "known kits: sg13g2"]);
+}
+
+#[test]
+fn missing_sizing_writes_nothing() {
+    let out = scratch("missing");
+    let output = tile("sg13g2", Some(Path::new("tests/cases/sizing/absent.toml")), &out);
+    fails_clearly(&output, &out, &["cannot read sizing file tests/cases/sizing/absent.toml"]);
+}
+
+#[test]
+fn garbled_sizing_writes_nothing() {
+    let out = scratch("garbled");
+    let output = tile("sg13g2", Some(Path::new("tests/cases/sizing/garbled.toml")), &out);
+    fails_clearly(&output, &out, &["cannot parse sizing file tests/cases/sizing/garbled.toml"]);
+}
+
+#[test]
+fn undrawable_input_row_writes_no_cell() {
+    let out = scratch("double_n1");
+    let output = tile("sg13g2", Some(Path::new("tests/cases/sizing/double_n1.toml")), &out);
+    fails_clearly(&output, &out, &["vc_row", "N0a 1, N1a 2", "can't be drawn"]);
+}
+
+#[test]
+fn unequal_unit_fingers_in_one_row_are_refused() {
+    let out = scratch("unequal_units");
+    let output = tile("sg13g2", Some(Path::new("tests/cases/sizing/unequal_units.toml")), &out);
+    fails_clearly(&output, &out, &["vc_row", "one unit finger", "N1"]);
+}
+
+#[test]
+fn wrong_polarity_is_refused() {
+    let out = scratch("nmos_as_p3");
+    let output = tile("sg13g2", Some(Path::new("tests/cases/sizing/nmos_as_p3.toml")), &out);
+    fails_clearly(&output, &out, &["p3_row", "P3"]);
+}
+
+#[test]
+fn committed_sizing_gives_the_same_files_twice() {
+    let first = scratch("committed_first");
+    let second = scratch("committed_second");
+    for out in [&first, &second] {
+        let output = tile("sg13g2", None, out);
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    }
+    for name in ["gds/vc_row.gds", "gds/p3_row.gds", "gds/layers.toml", "lef/vc_row.lef", "lef/p3_row.lef"] {
+        let a = fs::read(first.join(name)).expect(name);
+        let b = fs::read(second.join(name)).expect(name);
+        assert!(!a.is_empty() && a == b, "{name} differs between two runs");
+    }
+    assert!(files_under(&first).iter().all(|path| !path.to_string_lossy().ends_with(".partial")));
+}

@@ -1,0 +1,60 @@
+# temvc
+
+temvc sizes and lays out one amplifier, the folded voltage-combiner (VC) biased single-stage OTA,
+on SKY130 and on SG13G2, for reuse in a biopotential front end. The VC replaces the tail source of
+a symmetrical OTA and drives the sources of the input pair in antiphase to its gates, so the pair
+works as a common-source and a common-gate stage at once (Póvoa et al., "A Folded
+Voltage-Combiners Biased Amplifier for Low Voltage and High Energy-Efficiency Applications",
+IEEE TCAS-II, 2020, Section II). The `temvc` binary compiles the matched device arrays to GDS and
+LEF from a sizing file and the kit's drawing rules, and `signoff` judges the result.
+
+## Set-up
+
+On a fresh machine two commands do all the set-up and the work:
+
+    make          # builds every step on every kit and runs signoff on each
+    make test     # unit tests of the tool and the own checks' tests
+
+`make layout KIT=sg13g2` draws the arrays of one kit into build/gds/sg13g2/ (one cell per file,
+merged into arrays.gds) and build/lef/sg13g2/, and `make check-rings KIT=sg13g2` runs the own
+guard-ring check on them.
+
+The project needs these tools on PATH: Rust (cargo), make, patch, ngspice, Magic, Netgen, KLayout
+with its Python module ($PYTHON_EXE), the process kits under $PDK_ROOT, and `signoff`, the
+sign-off command of this machine. signoff's last line is its verdict, and only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
+signoff/pending, the list of open items, which CI prints.
+
+## What is built
+
+| part | state |
+|---|---|
+| tiler | the SG13G2 input row (vc_row) and P3 row (p3_row), with guard rings, tracks and LEF |
+| own checks | guard ring (checks/guard_ring.py) |
+| gm/ID tables, model, optimiser, netlister, benches, top cell, views | not built (signoff/pending) |
+| SKY130 | not built (signoff/pending) |
+
+The sizing in designs/sg13g2/sizing.toml is provisional and hand-written until the optimiser
+exists. The arrays follow the finger order described in doc/arrays.rst; doc/plan.rst lists
+what changed in the plan, and doc/design_review.rst the review findings and their state.
+
+## SG13G2 arrays
+
+From `signoff run signoff/ota_sg13g2.toml` on 2026-12-25 (build/signoff/ota_sg13g2/report.json),
+verdict SIGNOFF OPEN with drc, lvs, pex, lef, rebuilt, lock and faults passing:
+
+| cell | devices | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|
+| vc_row | N0a, N0b (4 fingers each), N1a, N1b (2 each), 1 um / 0.5 um fingers, 2 dummies | 14.68 x 7.25 | 106.43 | 20.14 |
+| p3_row | P3a, P3b (8 fingers each), 5 um / 0.5 um fingers, 2 dummies | 18.62 x 10.41 | 193.83 | 26.07 |
+
+## Layout of the repository
+
+    src/            the temvc binary
+    kits/KIT/       devices.toml and rules.toml (drawing rules with their rule names)
+    designs/KIT/    sizing.toml, and the row schematics typed out by designs/rows_spice.py
+    signoff/        configurations, the locked limits copies, pending
+    checks/         own layout checks (KLayout Python)
+    scripts/        flow helpers (merge_gds.py)
+    tests/          cases/ (inputs written here), faults/ (deliberate test bugs), checks/ (own-check tests)
+    doc/            design notes and the design review
