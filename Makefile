@@ -9,7 +9,7 @@ TEMVC := target/release/temvc
 GDS := build/gds/$(KIT)
 ARRAYS := vc_row p3_row
 
-.PHONY: all build layout schematics check-rings signoff test clean
+.PHONY: all build layout schematics check-rings row-variants signoff test clean
 
 all:
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -28,6 +28,10 @@ schematics:
 
 check-rings: layout
 	$(PYTHON) checks/guard_ring.py --gds $(GDS)/arrays.gds --layers $(GDS)/layers.toml --rings checks/rings.toml
+
+# the rows at other finger counts than the sizing's, through signoff's drc and lvs
+row-variants: build
+	scripts/row_variants.sh $(KIT) tests/cases/rows/*.toml
 
 signoff: layout check-rings
 	signoff run signoff/ota_$(KIT).toml

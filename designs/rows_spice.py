@@ -1,6 +1,6 @@
 """Types out the LVS schematics of the matched arrays of one kit from its sizing.
 
-usage: python3 designs/rows_spice.py KIT OUT_DIR
+usage: python3 designs/rows_spice.py KIT OUT_DIR [SIZING]
 """
 import sys
 import tomllib
@@ -76,10 +76,10 @@ def row_lines(cell, array, sizing, kit, sizing_path):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: rows_spice.py KIT OUT_DIR")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: rows_spice.py KIT OUT_DIR [SIZING]")
     kit, out = sys.argv[1], Path(sys.argv[2])
-    sizing_path = Path("designs") / kit / "sizing.toml"
+    sizing_path = Path(sys.argv[3]) if len(sys.argv) == 4 else Path("designs") / kit / "sizing.toml"
     try:
         sizing = tomllib.loads(sizing_path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:

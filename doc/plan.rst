@@ -33,6 +33,14 @@ Rows of any drawable finger count
    P3 row, with one device pair, takes any even count. The tiler refuses an undrawable count
    with the cell, the devices and their counts in the message.
 
+   The same holds for every row, whatever the shape of its net graph: a half-row is drawable
+   when at most two of its nets meet an odd number of finger ends, and those two nets are the
+   row's end and centre. The mirror rows share one rail, so their nets form a star around it,
+   and the rule binds there too. P1 at two fingers a side with k = 3 leaves da, db, out and ob
+   all odd, and can't be drawn; nor can NB at one finger a half-row against N2 at five. The
+   tiler's walk covers chains (the two rows built so far), and the mirror rows need the general
+   walk (an Euler trail of the half-row's net graph) before they are drawn.
+
 End dummies in the schematic
    Each row ends in one dummy finger a side, whose diffusions take the end net of the row and
    whose gate goes to the row's off rail (vss for the input row, t for P3). signoff's LVS drops a
@@ -48,27 +56,38 @@ Abstracts and layer names
 Optimiser
 ---------
 
-Snap to drawable rows
-   The optimiser snaps the N0 to N1 ratio to whole fingers, and it must keep only counts that the
-   tiler can draw: even counts a side, and not an odd h0 with an even h1. A snapped point that
-   breaks this moves to the nearest drawable count and is evaluated again.
+Only drawable rows
+   The optimiser decodes its count variables (the N0 to N1 ratio, k, the N2 to NB ratio, the P3
+   fingers) into finger counts that the tiler can draw inside every evaluation, so the whole
+   front is drawable and the chosen point needs no later move. A snap after the choice could
+   break a binding row on its own: moving h0 = 1, h1 = 2 to 1:3 adds 0.39 dB but costs 22 % of
+   GBW, which takes a 24 MHz point to 18.8 MHz.
 
 Mirror mismatch in the binding rows
    The current of the input pair is the difference of two mirrors: N0 plus N1 takes what N2
    sinks less what P2 sources. A few per cent of mismatch in N2 and P2 moves the N0 current by
    several times as much, which lowers the boost and the gain and raises the supply current.
-   The optimiser holds gain, supply current and saturation with the N2 and P2 mirrors offset by
-   their Pelgrom sigma in the unfavourable direction, besides the offset row.
+   To first order the boost moves by 3 (e_P2 - e_N2) at the typical point (N2 at three and P3 at
+   two times the N0 current), so with 2 % sigma a mirror the combined sigma is 8.5 %, and one
+   sigma a mirror covers only 1.4 combined sigma. The optimiser holds gain, supply current and
+   saturation at 3 sigma of the combined shift, the root sum of squares of the N2 and P2 mirror
+   errors weighted by their currents over the N0 current, in the unfavourable direction.
+   signoff/ota_KIT.toml holds gain, GBW, supply current and phase margin on 30 fixed-seed
+   mismatch samples at every corner (own rows ``*_mismatch``).
 
 Netlister and benches
 ---------------------
 
 Mismatch on more than offset
-   The long mismatch run (mc-full) runs the ac and loop benches on its samples too, and scores
-   gain, GBW, phase margin and supply current against their limits. Misses go to signoff/pending.
+   The ac and loop benches run on mismatch samples for the own ``*_mismatch`` rows (30 samples,
+   every corner, in CI). The long mismatch run (mc-full, 300 samples at tt, ss_hot and ff_cold)
+   scores the same figures outside CI, and its misses go to signoff/pending.
 
 Input common-mode range
-   A bench sweeps the input common mode at every corner and measures gain, GBW and phase margin.
-   The datasheet prints the range over which all of them hold. The step and thd benches state
-   their input amplitude, which lies inside that range, and the datasheet prints it beside their
-   figures.
+   Every bench takes a parameter ``dvcm``, the offset of the input common mode from the sizing's
+   vcm (0 by default). The step and thd benches drive the follower 50 mV each way about vcm, and
+   the own ``*_input_range`` rows hold gain, GBW and phase margin at dvcm = -50 mV and +50 mV at
+   every corner. At ss the range between N1 and N2 below and P3 and P2 above is only about
+   130 mV wide on SG13G2, so the optimiser holds every saturation margin at both ends. A common-mode
+   sweep at every corner prints the usable range in the datasheet, beside the amplitude of the
+   step and thd figures.

@@ -285,6 +285,46 @@ mod tests {
         assert!(order("vc_row", &[("N0", 2)]).is_err());
     }
 
+    /// Whether some walk crosses each link of a chain exactly `counts[i]` times, by search.
+    fn walk_exists(counts: &[u32]) -> bool {
+        fn search(node: usize, left: &mut Vec<u32>) -> bool {
+            if left.iter().all(|&count| count == 0) {
+                return true;
+            }
+            for link in [node.wrapping_sub(1), node] {
+                if link < left.len() && left[link] > 0 {
+                    left[link] -= 1;
+                    let next = if link == node { node + 1 } else { node - 1 };
+                    let found = search(next, left);
+                    left[link] += 1;
+                    if found {
+                        return true;
+                    }
+                }
+            }
+            false
+        }
+        (0..=counts.len()).any(|start| search(start, &mut counts.to_vec()))
+    }
+
+    #[test]
+    fn parity_rule_agrees_with_a_search() {
+        let mut cases = 0;
+        for a in 1..=3 {
+            for b in 1..=3 {
+                for c in 1..=3 {
+                    for d in 1..=3 {
+                        for counts in [vec![a, b], vec![a, b, c], vec![a, b, c, d], vec![a, b, b, a]] {
+                            assert_eq!(half_walk(&counts).is_ok(), walk_exists(&counts), "{counts:?}");
+                            cases += 1;
+                        }
+                    }
+                }
+            }
+        }
+        assert!(cases > 300);
+    }
+
     #[test]
     fn walk_of_chain_ends() {
         assert_eq!(half_walk(&[1, 1]).unwrap(), (0, vec![0, 1]));

@@ -262,17 +262,7 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
     check_choices(r, &row, stripe_width)?;
 
     // guard ring
-    let needed = [
-        r.diff_space,
-        r.metal1_wide_space,
-        r.pimplant_ndiff_space + r.pimplant_tap_enclosure,
-        r.pimplant_ngate_space + r.pimplant_tap_enclosure,
-        r.pimplant_ntap_space,
-    ];
     let clearance = r.ring_clearance;
-    if let Some(short) = needed.iter().find(|&&need| need > clearance) {
-        bail!("ring clearance {clearance} nm is under the {short} nm that the rules need");
-    }
     let content = drawing.cell.bbox().expect("row has shapes");
     let inside = content.grow(clearance, clearance);
     let ring_width = r.contact_size + 2 * r.diff_contact_enclosure;
@@ -344,6 +334,11 @@ fn check_choices(r: &Rules, row: &RowGeometry, stripe_width: i64) -> Result<()> 
         ("p-implant width round the tap ring", ring_implant, r.pimplant_width, "pSD.a"),
         ("n-well round the tap ring", r.nwell_ntap_enclosure * 2 + ring_implant, r.nwell_width, "NW.a"),
         ("n-well enclosure of the devices", r.ring_clearance + r.nwell_ntap_enclosure, r.nwell_pdiff_enclosure, "NW.c"),
+        ("ring clearance to diffusion", r.ring_clearance, r.diff_space, "Act.b"),
+        ("ring clearance to metal1", r.ring_clearance, r.metal1_wide_space, "M1.e"),
+        ("ring clearance to n-type diffusion", r.ring_clearance - r.pimplant_tap_enclosure, r.pimplant_ndiff_space, "pSD.d"),
+        ("ring clearance to NMOS gates", r.ring_clearance - r.pimplant_tap_enclosure, r.pimplant_ngate_space, "pSD.j"),
+        ("ring clearance to p-implant", r.ring_clearance, r.pimplant_ntap_space, "pSD.d1"),
     ];
     for (what, drawn, least, rule) in choices {
         if drawn < least {
@@ -429,7 +424,7 @@ mod tests {
         };
         row_of(&base).unwrap();
         // each case: a rule set to exactly what is drawn passes, one grid more fails
-        let cases: [(&str, fn(&mut Rules, i64)); 7] = [
+        let cases: [(&str, fn(&mut Rules, i64)); 8] = [
             ("M2.a", |r, v| r.metal2_width = v),
             ("M2.b", |r, v| r.metal2_space = v),
             ("M2.c", |r, v| r.metal2_via1_enclosure = v),
@@ -437,8 +432,9 @@ mod tests {
             ("M1.b", |r, v| r.metal1_space = v),
             ("V1.b", |r, v| r.via1_space = v),
             ("NW.c", |r, v| r.nwell_pdiff_enclosure = v),
+            ("pSD.j", |r, v| r.pimplant_ngate_space = v),
         ];
-        let drawn = [300, 300, 55, 210, 880 - 210, 880 - 190, 400 + 240];
+        let drawn = [300, 300, 55, 210, 880 - 210, 880 - 190, 400 + 240, 400 - 30];
         for ((rule, set), value) in cases.iter().zip(drawn) {
             let mut at = base.clone();
             set(&mut at, value);

@@ -104,6 +104,11 @@ class GuardRingTest(unittest.TestCase):
         self.assertIn("vc_row: pass", output)
         self.assertIn("p3_row: FAIL, no 't' label on the ring metal1", output)
 
+    def test_failing_array_first_fails_the_gds(self):
+        output = self.assert_fails("guard_ring: FAIL, 1 of 2 arrays", 1, "two_arrays_reversed", rings=RINGS)
+        self.assertIn("vc_row: FAIL, p-tap ring is open", output)
+        self.assertIn("p3_row: pass", output)
+
     # inputs that stop the check
 
     def test_missing_gds_fails(self):

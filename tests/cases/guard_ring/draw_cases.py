@@ -161,6 +161,10 @@ CASES = {
         ("vc_row", "nmos", {"label": "vss"}),
         ("p3_row", "pmos", {}),
     ],
+    "two_arrays_reversed": [
+        ("vc_row", "nmos", {"label": "vss", "gap": True}),
+        ("p3_row", "pmos", {"label": "t", "label_role": "metal1_pin"}),
+    ],
 }
 
 

@@ -1,0 +1,210 @@
+Design review
+=============
+
+Each finding below has a failing case, the fix, and the test or run that covers it. A row is open
+while that test or run is not built; its part then stands in signoff/pending.
+
+First review of the plan
+------------------------
+
+The plan was reviewed three times, by reviewers who saw only the requirements and the plan: once
+for ordinary operation, once for limits, errors and mode changes, once for the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - R1
+     - high
+     - The sizing step re-simulated every corner and 150 mismatch samples in CI (about 8 minutes
+       on SKY130) and stopped make on a miss, so an unmet row was never measured after extraction.
+     - The optimiser always writes its best point, prints its misses and exits 0; the schematic
+       confirmation runs at design time; CI reruns the optimiser alone, and [[rebuilt]] holds the
+       committed sizing to the rebuilt one.
+     - a test that an infeasible specification still writes a point; the [[rebuilt]] entry
+     - open (temvc:optimiser)
+   * - R2
+     - high
+     - Eq. 3 taken as the GBW gives 716 MHz where the OTA reaches 19 MHz (gm_N0 = 150 uS, k = 2),
+       so every candidate passed the GBW row.
+     - GBW = k gm_N0 (1 + A_vVC,loaded) / (2 pi (CL + Cout)); eq. 3 is the pole at xa and xb.
+     - the model's GBW against the ac bench; the k-cut fault
+     - open (temvc:model, temvc:netlister:fault_k_cut)
+   * - R3
+     - high
+     - The boost needs gm_P3 > 2 gm_N0 + the gds sum, not gm_P3 > gm_N1; at 1 : 3 : 4.5 a P3
+       shrunk to 0.95 gm_N1 costs only 1.5 dB, and eq. 1 and the loaded form differ by 61 %.
+     - Eq. 1 against a VC-only bench, the loaded form and eq. 6 against the whole OTA, the sign
+       test on both forms, the P3 fault sized with the loaded model.
+     - model tests on three sizings; the sign tests; the P3 fault
+     - open (temvc:model, temvc:netlister:fault_p3_shrunk)
+   * - R4
+     - medium
+     - Inputs at vdd/2 leave N2 0.13 V at SKY130 ff_cold and P2 0.06 V at SG13G2 ss -40 C, so
+       GBW drops by about 45 %.
+     - vcm is a design variable; both halves of the stack are held at every corner with body
+       effect; LVT NMOS allowed for N0 and N1 on SKY130.
+     - a model test of each half at every corner; the crossings study
+     - open (temvc:model, temvc:study)
+   * - R5
+     - high
+     - An ABBA input pair on shared diffusion shorts xa to xb or da to db, and dummies on vss
+       short xa, da or vdd to vss.
+     - N0 and N1 share one common-centroid row whose junctions are all shared nets; P3 shares t;
+       dummies take the neighbouring net with their gate on the off rail.
+     - vc_row and p3_row as cells of signoff/ota_sg13g2.toml, LVS clean; make row-variants
+     - closed for SG13G2 (signoff run of 2026-12-25); SKY130 open (ota_sky130:lvs)
+   * - R6
+     - medium
+     - Lowering the poly space in the kit file changes no shape, because the contact rules set
+       the gap between gates (0.38 um against 0.18 um on SG13G2).
+     - The fault patches a copy of the tiler to draw one named gap (the left dummy's gate head
+       to its neighbour's) one grid under Gat.b.
+     - fault poly_gap_cut, caught by drc (Gat.b on both arrays)
+     - closed for SG13G2; SKY130 open (ota_sky130:faults:poly_gap_cut)
+   * - R7
+     - medium
+     - A patch to the kit file rebuilt 20 table sweeps for one fault, about 9.5 minutes.
+     - Drawing rules live in kits/KIT/rules.toml, read only by the tiler; a fault's build is
+       ``make layout KIT=...``.
+     - the two SG13G2 fault entries (build ``make layout KIT=sg13g2``); faults took 25 s of the
+       timed CI run
+     - closed for the faults built so far
+   * - R8
+     - high
+     - SKY130's BSIM4 gives negative transcapacitances and no noise at an operating point, so the
+       reader would refuse it or eq. 3 would turn negative.
+     - devices.toml states how each column is formed; BSIM4 noise from .noise runs; one
+       capacitance and one noise density a kit against a second simulation.
+     - the table tests against a second simulation
+     - open (temvc:tables)
+   * - R9
+     - high
+     - 20 minutes of signoff a kit does not hold SKY130's 190 spec runs with DRC, LVS,
+       extraction and faults.
+     - The budget is split by kit (SKY130 25 min, SG13G2 10 min) and revised from timed 2-core
+       runs.
+     - the CI timing in each closing note
+     - open; the arrays' part is timed below
+
+Second review of the plan
+-------------------------
+
+Three cases found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 20 15
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - 1
+     - The input pair's current is what N2 sinks less what P2 sources. N2 5 % high and P2 5 %
+       low raise N0 plus N1 from 20 to 25 uA, drop the boost from 1.6 to 1.2 (1.4 dB of gain)
+       and raise the supply current from 220 to 246 uA, while only offset takes mismatch samples.
+     - Own rows dc_gain_mismatch, gbw_mismatch, supply_current_mismatch and
+       phase_margin_mismatch (30 samples, every corner); the optimiser holds the rows at 3 sigma
+       of the combined mirror error (doc/plan.rst).
+     - the own rows in signoff/ota_sg13g2.toml; a fault with N2 5 % high and P2 5 % low
+     - not built yet (ota_sg13g2:spec:*_mismatch, temvc:optimiser:mirror_mismatch,
+       temvc:netlister:fault_mirror_mismatch)
+   * - 2
+     - At vcm = 0.55 V on SG13G2 the follower can be driven from 0.35 to 0.75 V, where N1 and N0
+       or P2 and P3 leave saturation; step and thd state no amplitude.
+     - Benches take dvcm; step and thd drive 50 mV each way; own rows hold gain, GBW and phase
+       margin at dvcm = -50 and +50 mV; the datasheet prints the usable range.
+     - the own ``*_input_range`` rows; the common-mode sweep
+     - not built yet (ota_sg13g2:spec:*_input_range, temvc:netlister:input_cm_range,
+       temvc:optimiser:input_range)
+   * - 3
+     - The row N0a N1a N1b N0b N0b N1b N1a N0a can't hold two N0 and four N1 fingers a side.
+     - Mirrored half-row walks along the chain of diffusion nets, drawable unless h0 is odd and
+       h1 even; the tiler refuses the rest with the counts in the message.
+     - arrays unit tests (every parity, a search over counts 1 to 3), tile_cli
+       undrawable_input_row_writes_no_cell, make row-variants
+     - fixed in the tiler; the optimiser part is not built yet (temvc:optimiser:drawable_rows)
+
+Review of the changes to the plan
+---------------------------------
+
+The changes in doc/plan.rst were reviewed by one reviewer who saw only the two issues, the
+SG13G2 limits, the plan and the changes. Nothing was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - D1
+     - high
+     - The drawable-count rule covered only the input row. The mirror rows form a star around
+       their rail: P1 at two fingers a side with k = 3 leaves da, db, out and ob odd, so no walk
+       exists, and the refusal returns after sizing.
+     - One rule for every row (at most two odd nets a half-row), a general walk for the star
+       rows, and the optimiser decodes every count variable to drawable counts.
+     - arrays test parity_rule_agrees_with_a_search for chains; the star rows and the optimiser
+       are not built
+     - open (temvc:tiler:mirrors, temvc:optimiser:drawable_rows)
+   * - D2
+     - high
+     - One sigma a mirror is 1.4 sigma of the combined error (3 (e_P2 - e_N2), 8.5 % at 2 % a
+       mirror), so a 38.7 dB design loses about 24 of 300 samples under 38 dB, and CI sampled
+       only offset.
+     - The optimiser holds gain, current and saturation at 3 sigma of the weighted root sum of
+       squares; own mismatch rows in CI.
+     - own rows ``*_mismatch`` in signoff/ota_sg13g2.toml; the mirror fault
+     - open (rows pending until the benches exist)
+   * - D3
+     - medium
+     - A closed walk ends the row on its rail (t for P3 at four a side), so each dummy has every
+       terminal on one net, and a dummy listed in the schematic might be dropped on one side only.
+     - The generator takes the end net from the stated parity rule; signoff matched the listed
+       dummies in every case tried, fully shorted or not.
+     - make row-variants (odd, even and mixed parities of both rows, drc and lvs clean on
+       2026-12-25) and the committed p3_row, a closed walk
+     - closed
+   * - D4
+     - medium
+     - At ss the input range is about 130 mV wide on SG13G2, nothing sets a least width, and a
+       0.2 V follower step outside it passes every row.
+     - Step and thd at 50 mV each way; the optimiser holds saturation at vcm -50 and +50 mV;
+       own rows at dvcm = -50 and +50 mV.
+     - own rows ``*_input_range``
+     - open (rows pending until the benches exist)
+   * - D5
+     - medium
+     - A snap after the choice can break a binding row: h0 = 1, h1 = 2 moved to 1:3 takes a
+       24 MHz point to 18.8 MHz, while other front points were drawable and feasible.
+     - Decode the counts to drawable pairs inside every evaluation.
+     - an optimiser unit test whose unconstrained best point is undrawable
+     - open (temvc:optimiser:drawable_rows)
+   * - D6
+     - low
+     - The guard-ring check reads the layer numbers that the tiler writes, so a wrong layer
+       number in rules.toml moves the GDS and the check together.
+     - Kept as it is: a wrong layer number moves every device or tap off its layer, which
+       signoff's lvs should see as missing devices or an open body. This was not tried.
+     - signoff drc and lvs on every array
+     - accepted, not tried
+
+Timing of the arrays' CI part
+-----------------------------
+
+One run of ``.ci/run`` on a clean clone with an empty HOME, on two cores (taskset -c 0,1),
+2026-12-25, before the row variants were added: 2 min 0 s in all, of which install 1 s, Rust
+build and tests 82 s, layouts 1 s and ``signoff run signoff/ota_sg13g2.toml`` 36 s (faults 25 s).
+The budget for the SG13G2 signoff with its faults is 10 minutes.

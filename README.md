@@ -16,8 +16,10 @@ On a fresh machine two commands do all the set-up and the work:
     make test     # unit tests of the tool and the own checks' tests
 
 `make layout KIT=sg13g2` draws the arrays of one kit into build/gds/sg13g2/ (one cell per file,
-merged into arrays.gds) and build/lef/sg13g2/, and `make check-rings KIT=sg13g2` runs the own
-guard-ring check on them.
+merged into arrays.gds) and build/lef/sg13g2/, `make check-rings KIT=sg13g2` runs the own
+guard-ring check on them, and `make row-variants KIT=sg13g2` draws the rows at the other finger
+counts of tests/cases/rows/ and runs signoff's drc and lvs on each. CI (.ci/run) runs the tests,
+the layouts, a whole signoff run and the row variants.
 
 The project needs these tools on PATH: Rust (cargo), make, patch, ngspice, Magic, Netgen, KLayout
 with its Python module ($PYTHON_EXE), the process kits under $PDK_ROOT, and `signoff`, the
