@@ -204,7 +204,15 @@ SG13G2 limits, the plan and the changes. Nothing was simulated in that review.
 Timing of the arrays' CI part
 -----------------------------
 
-One run of ``.ci/run`` on a clean clone with an empty HOME, on two cores (taskset -c 0,1),
-2026-12-25, before the row variants were added: 2 min 0 s in all, of which install 1 s, Rust
-build and tests 82 s, layouts 1 s and ``signoff run signoff/ota_sg13g2.toml`` 36 s (faults 25 s).
-The budget for the SG13G2 signoff with its faults is 10 minutes.
+One run of ``.ci/run`` on a clean clone of main with an empty HOME, on two cores
+(taskset -c 0,1), 2026-12-25: 2 min 25 s in all.
+
+=========================================  ====  ===============================
+part                                       time  budget on 2 cores
+=========================================  ====  ===============================
+install (packages present, crates cached)  0 s   6 min with the Rust build
+Rust build and all tests (make test)       70 s  3 min for the tests
+layouts and ring check                     1 s   2 min with optimiser and views
+signoff run, SG13G2, faults included       38 s  10 min (faults took 26 s)
+row variants (three drc and lvs runs)      35 s  counted with the SG13G2 signoff
+=========================================  ====  ===============================

@@ -24,7 +24,7 @@ Rows of any drawable finger count
    ====  ====  =======================  =====================================
    odd   odd   da, db                    N0a, N1a, N1b, N0b runs
    even  odd   xa, xb                    N0a bounces on xa, then N1a, N1b, N0b
-   even  even  vdd, vdd                  N1a out and back around N0a, then b
+   even  even  vdd, vdd                  N1a to xa, N0a bounces, N1a back; b alike
    odd   even  none                      refused
    ====  ====  =======================  =====================================
 
