@@ -27,7 +27,7 @@ the tiler prints these finger orders, with D for an end dummy:
            diffusions t, alternating with xa or xb (dummies on t)
 
 Each end dummy is one unit finger whose diffusions take the end net and whose gate goes to the
-off rail. The row schematics (designs/KIT/*_row.spice) list both dummies, with the end net taken
+off rail. The row schematics (``designs/KIT/*_row.spice``) list both dummies, with the end net taken
 from the parity rule of doc/plan.rst rather than from the tiler, so LVS compares two statements
 of the finger order. Where a row ends on xa (the committed vc_row) or da, both dummies load the a
 side with one end diffusion (0.34 um by the finger width) and one gate overlap each, which xb

@@ -115,7 +115,7 @@ Three cases found by reading the plan and the specification.
        phase_margin_mismatch (30 samples, every corner); the optimiser holds the rows at 3 sigma
        of the combined mirror error (doc/plan.rst).
      - the own rows in signoff/ota_sg13g2.toml; a fault with N2 5 % high and P2 5 % low
-     - not built yet (ota_sg13g2:spec:*_mismatch, temvc:optimiser:mirror_mismatch,
+     - not built yet (``ota_sg13g2:spec:*_mismatch``, temvc:optimiser:mirror_mismatch,
        temvc:netlister:fault_mirror_mismatch)
    * - 2
      - At vcm = 0.55 V on SG13G2 the follower can be driven from 0.35 to 0.75 V, where N1 and N0
@@ -123,7 +123,7 @@ Three cases found by reading the plan and the specification.
      - Benches take dvcm; step and thd drive 50 mV each way; own rows hold gain, GBW and phase
        margin at dvcm = -50 and +50 mV; the datasheet prints the usable range.
      - the own ``*_input_range`` rows; the common-mode sweep
-     - not built yet (ota_sg13g2:spec:*_input_range, temvc:netlister:input_cm_range,
+     - not built yet (``ota_sg13g2:spec:*_input_range``, temvc:netlister:input_cm_range,
        temvc:optimiser:input_range)
    * - 3
      - The row N0a N1a N1b N0b N0b N1b N1a N0a can't hold two N0 and four N1 fingers a side.
