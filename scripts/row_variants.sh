@@ -24,7 +24,9 @@ schematic = "$dir/{cell}.spice"
 CONFIG
     echo "== $sizing"
     grep -E "^(vc_row|p3_row): [a-zA-Z]" "$dir/tile.out"
-    signoff run "$dir/variant.toml" --only drc,lvs -v | tee "$dir/signoff.out" | grep -E "pass |fail |SIGNOFF"
-    tail -n 1 "$dir/signoff.out" | grep -q "SIGNOFF PARTIAL" && ! grep -q "^FAIL" "$dir/signoff.out" || status=1
+    # signoff exits 1 when drc or lvs fails
+    if ! signoff run "$dir/variant.toml" --only drc,lvs -v | tee "$dir/signoff.out" | grep -E "pass |fail |SIGNOFF"; then
+        status=1
+    fi
 done
 exit $status
