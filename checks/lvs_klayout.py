@@ -1,10 +1,17 @@
 """LVS of SG13G2 cells with the kit's own KLayout deck. Exit 0 when every cell matches,
 1 when a cell does not, 2 when a cell can't be checked.
 
+Each cell is compared twice: once as the deck runs by default, which combines parallel fingers
+and so compares only each device's total W and L, and once finger by finger, with the deck's
+simplify step (and with it the combining) off and the CDL's ng written out as one device line a
+finger (CELL.fingers.cdl in the run folder). The second pass catches a finger count changed at
+the same total width.
+
 usage: lvs_klayout.py --gds-dir DIR --cdl-dir DIR --run-dir DIR [--deck run_lvs.py] CELL...
 """
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -20,6 +27,54 @@ DECK_TIMEOUT_S = 600
 
 class InputError(Exception):
     pass
+
+
+SCALE = {"": 1e6, "u": 1.0, "n": 1e-3}
+VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([un]?)$")
+
+
+def length_um(text, where):
+    found = VALUE.match(text.lower())
+    if not found:
+        raise InputError(f"{where}: can't read the length '{text}'")
+    return float(found.group(1)) * SCALE[found.group(2)]
+
+
+def expand_fingers(cdl_text, where):
+    """The CDL with every M line of ng fingers written as ng lines of one finger each."""
+    out = []
+    for number, line in enumerate(cdl_text.splitlines(), 1):
+        at = f"{where}:{number}"
+        stripped = line.strip()
+        head = stripped.split()[0].upper() if stripped else ""
+        if not stripped or stripped.startswith("*") or head in (".SUBCKT", ".ENDS"):
+            out.append(line)
+            continue
+        if not stripped[0] in "Mm":
+            raise InputError(f"{at}: unparsed line '{stripped}'")
+        fields = stripped.split()
+        if len(fields) < 7 or any("=" in field for field in fields[1:6]):
+            raise InputError(f"{at}: a device line needs 4 nets, a model and w and l: '{stripped}'")
+        params = {}
+        for field in fields[6:]:
+            key, sep, value = field.partition("=")
+            if not sep or not value or key.lower() in params:
+                raise InputError(f"{at}: can't read the parameter '{field}'")
+            params[key.lower()] = value
+        unknown = set(params) - {"w", "l", "ng"}
+        if unknown or "w" not in params or "l" not in params:
+            raise InputError(f"{at}: parameters must be w, l and optional ng, got {sorted(params)}")
+        w_um = length_um(params["w"], at)
+        fingers = params.get("ng", "1")
+        if not fingers.isdigit() or int(fingers) < 1:
+            raise InputError(f"{at}: ng must be a whole count of at least 1, got '{fingers}'")
+        fingers = int(fingers)
+        if w_um <= 0:
+            raise InputError(f"{at}: w must be positive, got '{params['w']}'")
+        for finger in range(fingers):
+            out.append(f"{fields[0]}_f{finger} {' '.join(fields[1:6])} "
+                       f"w={w_um / fingers:.6g}u l={params['l']} ng=1")
+    return "\n".join(out) + "\n"
 
 
 def default_deck():
@@ -41,16 +96,11 @@ def read_outcome(log):
     return matched
 
 
-def check_cell(deck, cell, gds, cdl, run_dir):
-    for path, what in ((gds, "GDS"), (cdl, "CDL")):
-        if not path.is_file():
-            raise InputError(f"{cell}: {what} file {path} not found")
-
-    shutil.rmtree(run_dir, ignore_errors=True)
+def run_deck(deck, cell, gds, cdl, run_dir, extra=()):
     run_dir.mkdir(parents=True)
     command = [
         sys.executable, str(deck), f"--layout={gds}", f"--netlist={cdl}",
-        f"--topcell={cell}", f"--run_dir={run_dir}",
+        f"--topcell={cell}", f"--run_dir={run_dir}", *extra,
     ]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=DECK_TIMEOUT_S)
@@ -62,6 +112,22 @@ def check_cell(deck, cell, gds, cdl, run_dir):
     if result.returncode != 0:
         raise InputError(f"{cell}: the deck exited with {result.returncode}, see {run_dir / 'deck.out'}")
     return read_outcome(run_dir / f"{cell}.log")
+
+
+def check_cell(deck, cell, gds, cdl, run_dir):
+    """(devices matched, fingers matched); the finger pass runs only after a device match."""
+    for path, what in ((gds, "GDS"), (cdl, "CDL")):
+        if not path.is_file():
+            raise InputError(f"{cell}: {what} file {path} not found")
+    fingers_cdl = expand_fingers(cdl.read_text(errors="replace"), str(cdl))
+
+    shutil.rmtree(run_dir, ignore_errors=True)
+    if not run_deck(deck, cell, gds, cdl, run_dir / "devices"):
+        return False, False
+    (run_dir / "fingers").mkdir(parents=True)
+    expanded = run_dir / "fingers" / f"{cell}.fingers.cdl"
+    expanded.write_text(fingers_cdl)
+    return True, run_deck(deck, cell, gds, expanded, run_dir / "fingers" / "deck", ["--no_simplify"])
 
 
 def main():
@@ -82,16 +148,20 @@ def main():
         return 2
 
     def run(cell):
+        run_dir = options.run_dir / cell
         try:
-            matched = check_cell(
+            devices, fingers = check_cell(
                 options.deck, cell,
-                options.gds_dir / f"{cell}.gds", options.cdl_dir / f"{cell}.cdl",
-                options.run_dir / cell,
+                options.gds_dir / f"{cell}.gds", options.cdl_dir / f"{cell}.cdl", run_dir,
             )
         except (InputError, OSError) as error:
             return 2, f"{cell}: CANNOT CHECK: {error}"
-        where = options.run_dir / cell / f"{cell}.lvsdb"
-        return (0, f"{cell}: match") if matched else (1, f"{cell}: MISMATCH, see {where}")
+        if not devices:
+            return 1, f"{cell}: MISMATCH of devices, see {run_dir / 'devices' / (cell + '.lvsdb')}"
+        if not fingers:
+            where = run_dir / "fingers" / "deck" / f"{cell}.lvsdb"
+            return 1, f"{cell}: MISMATCH of fingers, see {where}"
+        return 0, f"{cell}: match, devices and fingers"
 
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         results = list(pool.map(run, options.cells))

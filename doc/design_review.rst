@@ -310,10 +310,13 @@ Two findings on the landed SG13G2 arrays, each checked by a run here before it w
      - Found while writing L1's cases: the deck compares total W and L only, so a CDL with three
        fingers a device at the drawn total width of four matches. signoff's netgen LVS matched
        the same change in the SPICE schematic, in one probe run.
-     - Not fixed. Each schematic's ng comes from the sizing that the tiler draws, and
-       [[rebuilt]] holds the committed schematics to the rebuilt ones.
-     - the expected failure in tests/checks/test_lvs_klayout.py
-     - open (temvc:miss:lvs_finger_width)
+     - checks/lvs_klayout.py runs the deck a second time on each cell, finger by finger: the
+       CDL's ng written out as one device line a finger, and the deck's simplify step, which
+       combines parallel devices, turned off (``--no_simplify``). signoff's netgen LVS is a
+       'tool:' row (temvc:checks:lvs_fingers); the finger pass stands in on SG13G2.
+     - tests/checks/test_lvs_klayout.py: the three-finger case fails as a finger mismatch, the
+       committed views and the row variants match in both passes, a garbled CDL line fails
+     - closed on SG13G2; SKY130 has no layout yet
    * - L3
      - medium
      - A sizing had lower bounds only. P3 w_um = 1e9 ran the tiler out of memory, P3 fingers =

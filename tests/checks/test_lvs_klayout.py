@@ -51,6 +51,58 @@ class ReadOutcomeTest(unittest.TestCase):
             lvs_klayout.read_outcome(self.log)
 
 
+class ExpandFingersTest(unittest.TestCase):
+    def expand(self, line):
+        return lvs_klayout.expand_fingers(f".SUBCKT c a b g s\n{line}\n.ENDS c\n", "case.cdl")
+
+    def device_lines(self, line):
+        return [row for row in self.expand(line).splitlines() if row.startswith("M")]
+
+    def test_three_fingers(self):
+        self.assertEqual(self.device_lines("MP3a xa inp t t sg13_lv_pmos w=20u l=0.5u ng=3"), [
+            f"MP3a_f{n} xa inp t t sg13_lv_pmos w=6.66667u l=0.5u ng=1" for n in range(3)])
+
+    def test_width_a_finger_of_committed_p3(self):
+        # 199.4 um over 20 fingers is the drawn finger of designs/sg13g2/sizing.toml
+        lines = self.device_lines("MP3a xa inp t t sg13_lv_pmos w=199.4u l=0.13u ng=20")
+        self.assertEqual(len(lines), 20)
+        self.assertTrue(all(" w=9.97u " in row for row in lines), lines)
+
+    def test_no_ng_is_one_finger(self):
+        self.assertEqual(self.device_lines("Md a g s b sg13_lv_nmos w=3u l=0.23u"),
+                         ["Md_f0 a g s b sg13_lv_nmos w=3u l=0.23u ng=1"])
+
+    def test_width_in_metres_and_nanometres(self):
+        self.assertIn(" w=1.5u ", self.expand("Md a g s b sg13_lv_nmos w=3e-6 l=0.23u ng=2"))
+        self.assertIn(" w=1.5u ", self.expand("Md a g s b sg13_lv_nmos w=3000n l=0.23u ng=2"))
+
+    def test_comments_and_subckt_kept(self):
+        text = lvs_klayout.expand_fingers("* note\n.SUBCKT c a\n\n.ENDS c\n", "case.cdl")
+        self.assertEqual(text, "* note\n.SUBCKT c a\n\n.ENDS c\n")
+
+    def test_garbled_lines_fail(self):
+        for line, message in (
+            ("XP3a xa inp t t sg13_lv_pmos w=20u l=0.5u ng=3", "unparsed line"),
+            ("+ w=20u", "unparsed line"),
+            ("MP3a xa inp t t sg13_lv_pmos w=20u", "parameters must be"),
+            ("MP3a xa inp t t sg13_lv_pmos l=0.5u ng=3", "parameters must be"),
+            ("MP3a xa inp t sg13_lv_pmos w=20u l=0.5u", "needs 4 nets"),
+            ("MP3a xa inp t t sg13_lv_pmos w20u l=0.5u", "can't read the parameter"),
+            ("MP3a xa inp t t sg13_lv_pmos w=20u l=0.5u m=2", "parameters must be"),
+            ("MP3a xa inp t t sg13_lv_pmos w=20u w=20u l=0.5u", "can't read the parameter"),
+            ("MP3a xa inp t t sg13_lv_pmos w=20x l=0.5u", "can't read the length"),
+            ("MP3a xa inp t t sg13_lv_pmos w=nan l=0.5u", "can't read the length"),
+            ("MP3a xa inp t t sg13_lv_pmos w=0u l=0.5u", "must be positive"),
+            ("MP3a xa inp t t sg13_lv_pmos w=20u l=0.5u ng=0", "at least 1"),
+            ("MP3a xa inp t t sg13_lv_pmos w=20u l=0.5u ng=2.5", "whole count"),
+            ("MP3a xa inp t t", "needs 4 nets"),
+        ):
+            with self.subTest(line=line):
+                with self.assertRaisesRegex(lvs_klayout.InputError, message) as raised:
+                    self.expand(line)
+                self.assertIn("case.cdl:2", str(raised.exception))
+
+
 class DeckTest(unittest.TestCase):
     """Runs the kit's deck on the rows of tests/cases/rows/even.toml."""
 
@@ -93,24 +145,33 @@ class DeckTest(unittest.TestCase):
     def test_generated_views_match(self):
         code, output = self.run_check(self.views, ["vc_row", "p3_row"])
         self.assertEqual(code, 0, output)
-        self.assertIn("vc_row: match", output)
-        self.assertIn("p3_row: match", output)
+        self.assertIn("vc_row: match, devices and fingers", output)
+        self.assertIn("p3_row: match, devices and fingers", output)
 
     def test_swapped_gates_fail(self):
         code, output = self.run_check(self.case("vc_row_gates_swapped", "vc_row"), ["vc_row"])
         self.assertEqual(code, 1, output)
-        self.assertIn("vc_row: MISMATCH", output)
+        self.assertIn("vc_row: MISMATCH of devices", output)
 
     def test_removed_finger_fails(self):
         code, output = self.run_check(self.case("p3_row_finger_removed", "p3_row"), ["p3_row"])
         self.assertEqual(code, 1, output)
-        self.assertIn("p3_row: MISMATCH", output)
+        self.assertIn("p3_row: MISMATCH of devices", output)
 
-    # Listed miss temvc:miss:lvs_finger_width: the deck compares total W and L, not the finger count.
-    @unittest.expectedFailure
     def test_finger_count_at_same_width_fails(self):
+        # the deck's default pass matches this case (total W and L agree); the finger pass must not
         code, output = self.run_check(self.case("p3_row_fingers_same_width", "p3_row"), ["p3_row"])
         self.assertEqual(code, 1, output)
+        self.assertIn("p3_row: MISMATCH of fingers", output)
+
+    def test_garbled_cdl_fails(self):
+        folder = self.folder / "garbled"
+        folder.mkdir()
+        text = (self.views / "p3_row.cdl").read_text().replace("ng=", "ng=x", 1)
+        (folder / "p3_row.cdl").write_text(text)
+        code, output = self.run_check(folder, ["p3_row"])
+        self.assertEqual(code, 2, output)
+        self.assertIn("whole count", output)
 
     def test_missing_cdl_fails(self):
         empty = self.folder / "no_cdl"

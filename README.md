@@ -57,7 +57,10 @@ signoff/pending, the list of open items, which CI prints.
 
 The specification names the kit's KLayout deck for LVS on SG13G2, which signoff does not run, so
 that item stands in signoff/pending as a 'tool:' row (temvc:lvs_klayout) and `make lvs-klayout`
-runs the deck on every SG13G2 cell. The deck reads the CDL views in designs/sg13g2/ (device
+runs the deck on every SG13G2 cell, twice: as the deck runs by default, which compares each
+device's total W and L, and finger by finger, with its device combining off and the CDL's ng
+written out as one line a finger, so that a finger count changed at the same total width fails.
+signoff's netgen LVS compares total W only (temvc:checks:lvs_fingers). The deck reads the CDL views in designs/sg13g2/ (device
 lines as M lines, and without the dummies whose terminals all lie on one net, which the deck
 purges from the layout). Nothing is drawn on SKY130 yet, so its column states what signoff will
 run.
@@ -67,7 +70,7 @@ run.
 | part | state |
 |---|---|
 | tiler | the SG13G2 input row (vc_row) and P3 row (p3_row), with guard rings, tracks and LEF |
-| own checks | guard ring (checks/guard_ring.py), the kit's LVS deck on SG13G2 (checks/lvs_klayout.py) |
+| own checks | guard ring (checks/guard_ring.py), the kit's LVS deck on SG13G2 by device and by finger (checks/lvs_klayout.py) |
 | gm/ID tables | both kits, every device and corner, with Pelgrom coefficients and charts (doc/tables.rst) |
 | equation model | operating point, eqs. 1 to 6, the loaded VC gain and every binding row, held against ngspice (doc/model.rst) |
 | optimiser | NSGA-II over the model, every binding row held at every corner, vcm +-50 mV and +-3.7 sigma of mirror error; sizings of both kits (doc/optimiser.rst) |
