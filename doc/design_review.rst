@@ -330,6 +330,43 @@ Two findings on the landed SG13G2 arrays, each checked by a run here before it w
        of the table above (each refused in under 10 ms, nothing written)
      - closed
 
+Findings of the long runs and the faults
+----------------------------------------
+
+Found by reading mc-full's report and the faults' figures in signoff's report.json.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - M1
+     - medium
+     - On the SKY130 sizing chosen with the phase margin held 3 deg inside its row, one of
+       mc-full's 300 samples at ff_cold gave 54.46 deg against 55; the model had read that
+       sizing's phase margin up to 6.2 deg over the schematic (66.38 against 60.19 at ss_hot).
+     - designs/sky130/search.toml holds the phase margin 6 deg inside the row; the new sizing
+       gives 64.90 deg at its worst corner on the schematic and 63.5 deg over 300 samples. Trial
+       searches at 5 and 9 deg gave 61.7 and 62.2 deg over 300 samples at ff_cold.
+     - make mc-full KIT=sky130 (doc/mc_sky130.md, no misses); the own phase_margin_mismatch
+       row in every signoff run
+     - closed on the schematic
+   * - M2
+     - low
+     - The k_cut faults do not miss the GBW row at every corner, as the plan asks: k = 1 keeps
+       about 52 % of the GBW, so SG13G2 keeps 21.33 MHz at ff_cold (14.50 at ss_hot), and
+       SKY130 keeps 20.73 MHz at ff_cold and falls only 19.7 % under 20 MHz at ss_hot (10.7 %
+       on the sizing before M1's).
+     - Not fixed: k is a whole mirror ratio, 1 is its least, and the design is not weakened so
+       that the fault misses more clearly. Both faults are caught by spec:gbw.
+     - the faults check of signoff run on both kits
+     - open (temvc:miss:fault_k_cut)
+
 Timing of CI
 ------------
 

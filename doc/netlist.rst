@@ -83,12 +83,12 @@ Each bench figure was held once against a second reading, on the committed sizin
 ==============================================  ==========================  ==========================
 check                                           SG13G2                      SKY130
 ==============================================  ==========================  ==========================
-loop pm_deg against the ac bench's open-loop    64.30 against 63.33 deg     61.29 against 59.69 deg
+loop pm_deg against the ac bench's open-loop    64.30 against 63.33 deg     65.89 against 64.99 deg
 phase at its unity-gain frequency, tt (within
 3 degrees; every corner in doc/size_KIT.md)
-ac gain_db and gbw_mhz against the model at     41.53 dB against 40.15,     53.31 dB against 50.82,
-the same sizing, tt (within 25 %)               31.82 MHz against 30.17     38.54 MHz against 36.59
-idd_ua against the sum of the branch currents   148.629 against 148.628 uA  178.089 against 178.089 uA
+ac gain_db and gbw_mhz against the model at     41.53 dB against 40.15,     50.30 dB against 48.28,
+the same sizing, tt (within 25 %)               31.82 MHz against 30.17     35.99 MHz against 34.20
+idd_ua against the sum of the branch currents   148.629 against 148.628 uA  167.393 against 167.393 uA
 at the operating point, tt (within 2 %)
 out_range_vdd against a hand reading, tt        0.595 against 0.596 VDD     not read
 (within 0.05 VDD), on the SG13G2 sizing of
@@ -112,13 +112,13 @@ signoff/pending holds the ones that miss, with their figures. Worst figures:
 ==============  ==========================  ==========================  =========
 row             SG13G2                      SKY130                      limit
 ==============  ==========================  ==========================  =========
-fom             714 MHz pF/mW, ss_hot       523 MHz pF/mW, ss_hot       >= 1000
-psrr            56.42 dB, ff_cold           65.64 dB, sf                >= 60
-cmrr            60.78 dB, ff_cold           68.77 dB, sf                >= 60
-input_noise     18.42 uVrms, ss_hot         8.26 uVrms, fs              none
-rise_time       10.62 ns, ss_hot            13.17 ns, ss_hot            none
-fall_time       11.31 ns, ss_hot            14.16 ns, ss_hot            none
-thd             -76.75 dB, ff_cold          -82.47 dB, sf               none
+fom             714 MHz pF/mW, ss_hot       505 MHz pF/mW, ss_hot       >= 1000
+psrr            56.42 dB, ff_cold           65.61 dB, sf                >= 60
+cmrr            60.78 dB, ff_cold           72.58 dB, sf                >= 60
+input_noise     18.42 uVrms, ss_hot         8.99 uVrms, ss_hot          none
+rise_time       10.62 ns, ss_hot            11.71 ns, ss_hot            none
+fall_time       11.31 ns, ss_hot            11.33 ns, ss_hot            none
+thd             -76.75 dB, ff_cold          -87.53 dB, sf               none
 ==============  ==========================  ==========================  =========
 
 Second readings of the stretch figures, at tt on the committed sizings:
@@ -126,13 +126,13 @@ Second readings of the stretch figures, at tt on the committed sizings:
 =========================================  =================================  =================================
 check                                      SG13G2                             SKY130
 =========================================  =================================  =================================
-cmrr_db and psrr_db against a transient    71.16 / 71.14 dB, 58.24 /          74.13 / 74.11 dB, 69.42 /
-run at 1 Hz (within 3 dB)                  58.24 dB                           69.40 dB
-vn_uvrms against the model (within a       15.14 against 16.66 uVrms          8.03 against 7.94 uVrms
+cmrr_db and psrr_db against a transient    71.16 / 71.14 dB, 58.24 /          77.88 / 77.87 dB, 67.87 /
+run at 1 Hz (within 3 dB)                  58.24 dB                           67.86 dB
+vn_uvrms against the model (within a       15.14 against 16.66 uVrms          8.51 against 8.82 uVrms
 factor of 1.5)
-flicker corner, simulated and model        251 kHz and 452 kHz, both over     158 kHz and 289 kHz, both over
+flicker corner, simulated and model        251 kHz and 452 kHz, both over     177 kHz and 327 kHz, both over
 (same side of 500 Hz)                      500 Hz                             500 Hz
-rise_ns against the slew and GBW in        9.55 against 10.99 ns, linear      11.78 against 12.9 ns, partly
+rise_ns against the slew and GBW in        9.55 against 10.99 ns, linear      10.98 against 10.34 ns,
 closed form (within 30 %)                                                     slew-limited
 =========================================  =================================  =================================
 
@@ -143,22 +143,22 @@ takes the output amplitude over the last of three periods. The noise check
 times its floor at 1 MHz.
 
 For the rise time, a one-pole follower rises from 10 % to 90 % in ln 9 / (2 pi GBW): 10.99 ns at
-the ac bench's 31.82 MHz on SG13G2 and 9.07 ns at 38.54 MHz on SKY130. A slew rate from the input
+the ac bench's 31.82 MHz on SG13G2 and 9.72 ns at 35.99 MHz on SKY130. A slew rate from the input
 pair's static current, k times twice I_N0 into 5 pF, is 4.9 V/us on SG13G2 (I_N0 6.10 uA) and
-6.2 V/us on SKY130 (7.77 uA), which would take 16.3 ns and 12.9 ns for the 80 mV between 10 %
-and 90 %. On SG13G2 the measured 9.55 ns is under even the linear figure (-13 %), so the step is
-linear: the VC drives the pair's sources in antiphase and lets N0 carry more than its static
-current while the step lasts. On SKY130 the measured 11.78 ns lies between the two, 9 % under the
-slew estimate and 30 % over the linear one, so the step is partly slew-limited there.
+7.7 V/us on SKY130 (9.67 uA, k = 2), which would take 16.3 ns and 10.3 ns for the 80 mV between
+10 % and 90 %. On SG13G2 the measured 9.55 ns is under even the linear figure (-13 %), so the
+step is linear: the VC drives the pair's sources in antiphase and lets N0 carry more than its
+static current while the step lasts. On SKY130 the slew time is the longer of the two, and the
+measured 10.98 ns lies 6 % over it and 13 % over the linear figure, so the step is slew-limited
+there.
 
 ``make input-range KIT=...`` sweeps the inputs from 250 mV below to 250 mV above vcm in 25 mV
 steps at every corner (doc/input_range_KIT.md). The narrowest usable range is 175 mV below to
-250 mV above vcm at sf on SG13G2 and 225 mV below to 250 mV above at tt on SKY130 (the top of
-the sweep, so it may be wider); the 50 mV swing of the step and thd benches lies inside both.
+250 mV above vcm at sf on SG13G2; on SKY130 every corner holds the whole sweep, 250 mV each way
+(so the range may be wider). The 50 mV swing of the step and thd benches lies inside both.
 
-``make mc-full KIT=...`` runs 300 mismatch samples at tt, ss_hot and ff_cold (doc/mc_KIT.md). On
-SG13G2 no sample misses a row. On SKY130 one sample of 300 at ff_cold misses phase_margin_mismatch
-(54.46 deg against 55), which stands in signoff/pending
-(temvc:miss:mc_full_sky130_phase_margin). The offset sigma over 300 samples is 1.18 to 1.74 mV on
-SG13G2 and 1.41 to 1.42 mV on SKY130, against the model's 1.20 to 1.21 mV and 1.64 to 1.66 mV;
-the SG13G2 model reads low at ff_cold (1.21 against 1.74 mV).
+``make mc-full KIT=...`` runs 300 mismatch samples at tt, ss_hot and ff_cold (doc/mc_KIT.md). No
+sample misses a row on either kit; the least phase margin is 63.5 deg on SKY130, where the sizing
+before this one had one sample of 300 at ff_cold under the row (54.46 deg against 55). The offset
+sigma over 300 samples is 1.18 to 1.74 mV on SG13G2 and 1.59 to 1.61 mV on SKY130, against the
+model's 1.20 to 1.21 mV and 1.83 to 1.84 mV; the SG13G2 model reads low at ff_cold (1.21 against 1.74 mV).

@@ -66,10 +66,10 @@ row               limit                   held at (search.toml margins)
 ================  ======================  ==============================================
 dc_gain           >= 38 dB                39 dB, worst of the 35 cases
 gbw               >= 20 MHz               22 MHz, worst case
-phase_margin      >= 55 deg               58 deg, worst case
+phase_margin      >= 55 deg               58 deg on SG13G2 and 61 deg on SKY130, worst case
 supply_current    <= 250 uA               237.5 uA, worst case
 offset_sigma      <= 3 mV                 2.5 mV at the nominal case of every corner (S4)
-output_range      >= 0.6 VDD              0.62 VDD on SG13G2 and 0.70 VDD on SKY130, at the nominal
+output_range      >= 0.6 VDD              0.62 VDD, at the nominal
                                           case of every corner
 saturation        every device, VDS - Vdsat >= 30 mV in every case
 ================  ======================  ==============================================
@@ -81,7 +81,11 @@ Results
 -------
 
 From ``make size`` on 2026-12-25 (seed 1, population 96, 120 generations). SKY130 reaches
-feasible points from generation 10. On SG13G2 no point is feasible by the margins: the
+feasible points from generation 10. Its phase margin is held 6 deg inside the row, not 3: on the
+sizing before this one the model read the phase margin up to 6.2 deg over the schematic (66.38
+against 60.19 deg at ss_hot), and one of mc-full's 300 samples at ff_cold fell to 54.46 deg.
+Searches with the margin at 5, 6 and 9 deg all found feasible points; at 6 deg the schematic's
+least phase margin over mc-full is 63.5 deg (doc/mc_sky130.md). On SG13G2 no point is feasible by the margins: the
 chosen point is the one with the least violation (0.0143), which holds the gain exactly at its
 39 dB target and leaves the output range at 0.611 VDD, 0.009 under its 0.62 target and over the
 0.6 of the row. So every row is met by the model, and on the schematic (doc/size_sg13g2.md).
@@ -91,13 +95,13 @@ against each other there.
 ============================  =====================  =====================
 worst case, chosen point      SG13G2                 SKY130
 ============================  =====================  =====================
-dc_gain (dB)                  39.01, ss_hot -50 mV   48.53, ff_cold +50 mV
-gbw (MHz)                     23.08, ss_hot -50 mV   28.99, ss_hot -50 mV
-phase_margin (deg)            58.47, ff_cold -50 mV  59.48, ff_cold -50 mV
-supply_current (uA)           172.5, fs +50 mV       201.2, sf +50 mV
-offset_sigma (mV)             1.23, fs               1.66, fs
-output_range (VDD)            0.611, ss_hot          0.630, sf
-least saturation margin (mV)  43.9, P2 at fs         68.3, P2 at sf
+dc_gain (dB)                  39.01, ss_hot -50 mV   46.83, ff_cold +50 mV
+gbw (MHz)                     23.08, ss_hot -50 mV   27.67, ss_hot -50 mV
+phase_margin (deg)            58.47, ff_cold -50 mV  65.42, sf -50 mV
+supply_current (uA)           172.5, fs +50 mV       180.0, sf +50 mV
+offset_sigma (mV)             1.23, fs               1.85, fs
+output_range (VDD)            0.611, ss_hot          0.630, ss_hot
+least saturation margin (mV)  43.9, P2 at fs         97.4, P2 at sf
 ============================  =====================  =====================
 
 ``temvc model --kit KIT`` on the committed sizings gives the nominal case at every corner:
@@ -116,12 +120,12 @@ output_range (VDD)   0.66   0.61    0.69     0.69   0.66
 ===================  =====  ======  =======  =====  =====
 SKY130               tt     ss_hot  ff_cold  sf     fs
 ===================  =====  ======  =======  =====  =====
-dc_gain (dB)         50.82  51.13   50.37    50.49  50.82
-gbw (MHz)            36.59  31.69   41.65    38.11  35.06
-phase_margin (deg)   66.48  66.38   66.48    67.12  66.48
-supply_current (uA)  178.5  179.8   176.9    182.0  176.6
-offset_sigma (mV)    1.65   1.64    1.66     1.65   1.66
-output_range (VDD)   0.66   0.63    0.69     0.63   0.66
+dc_gain (dB)         48.28  48.24   47.83    48.44  48.00
+gbw (MHz)            34.20  29.00   38.22    35.71  32.60
+phase_margin (deg)   67.98  68.71   68.01    67.57  68.60
+supply_current (uA)  167.2  169.1   164.9    168.5  166.2
+offset_sigma (mV)    1.83   1.84    1.84     1.82   1.85
+output_range (VDD)   0.66   0.63    0.69     0.66   0.66
 ===================  =====  ======  =======  =====  =====
 
 These are the model's predictions; doc/size_KIT.md sets the schematic's figures beside them.
@@ -157,8 +161,9 @@ new model: it gives 0.61 and 0.64 VDD for the two wider mirrors, where the bench
 0.528, so the model still misses what wider output devices cost (temvc:miss:model_output_range).
 
 One whole ``temvc size`` on one core (``taskset``, ``--threads 1``), 2026-12-25, as a
-benchmark: 145 s on SG13G2 and 165 s on SKY130, 12.5 to 14 ms a candidate for 35 operating points
-and five output sweeps. Both wrote the committed sizing byte for byte.
+benchmark: 145 s on SG13G2 and 187 s on SKY130 (its search with the 6 deg phase margin), 12.5 to
+16 ms a candidate for 35 operating points and five output sweeps. Both wrote the committed sizing
+byte for byte, and SKY130 the same front.csv as the six-thread run.
 
 Checks of the algorithm
 -----------------------

@@ -7,20 +7,20 @@ offset row is the sigma of the samples.
 
 | row | corner | samples | least | greatest | limit | misses |
 |---|---|---|---|---|---|---|
-| dc_gain_mismatch | tt | 300 | 52.13 | 55.44 | >= 38 | 0 |
-| dc_gain_mismatch | ss_hot | 300 | 52.1 | 54.95 | >= 38 | 0 |
-| dc_gain_mismatch | ff_cold | 300 | 52.1 | 55.94 | >= 38 | 0 |
-| gbw_mismatch | tt | 300 | 35.71 | 41.65 | >= 20 | 0 |
-| gbw_mismatch | ss_hot | 300 | 31.84 | 36.21 | >= 20 | 0 |
-| gbw_mismatch | ff_cold | 300 | 39.44 | 47.28 | >= 20 | 0 |
-| phase_margin_mismatch | tt | 300 | 55.43 | 64.06 | >= 55 | 0 |
-| phase_margin_mismatch | ss_hot | 300 | 55.31 | 62.63 | >= 55 | 0 |
-| phase_margin_mismatch | ff_cold | 300 | 54.46 | 64.67 | >= 55 | 1 |
-| supply_current_mismatch | tt | 300 | 170.1 | 185.5 | <= 250 | 0 |
-| supply_current_mismatch | ss_hot | 300 | 173.3 | 186.5 | <= 250 | 0 |
-| supply_current_mismatch | ff_cold | 300 | 166.5 | 183.9 | <= 250 | 0 |
-| offset_sigma | tt | sigma of 300 | 1.411 | 1.411 | <= 3 | 0 |
-| offset_sigma | ss_hot | sigma of 300 | 1.415 | 1.415 | <= 3 | 0 |
-| offset_sigma | ff_cold | sigma of 300 | 1.411 | 1.411 | <= 3 | 0 |
+| dc_gain_mismatch | tt | 300 | 49.72 | 51.23 | >= 38 | 0 |
+| dc_gain_mismatch | ss_hot | 300 | 49.17 | 50.48 | >= 38 | 0 |
+| dc_gain_mismatch | ff_cold | 300 | 49.74 | 51.46 | >= 38 | 0 |
+| gbw_mismatch | tt | 300 | 34.02 | 38.4 | >= 20 | 0 |
+| gbw_mismatch | ss_hot | 300 | 29.44 | 32.54 | >= 20 | 0 |
+| gbw_mismatch | ff_cold | 300 | 37.18 | 42.95 | >= 20 | 0 |
+| phase_margin_mismatch | tt | 300 | 63.54 | 67.39 | >= 55 | 0 |
+| phase_margin_mismatch | ss_hot | 300 | 64 | 67.22 | >= 55 | 0 |
+| phase_margin_mismatch | ff_cold | 300 | 63.55 | 67.99 | >= 55 | 0 |
+| supply_current_mismatch | tt | 300 | 162.9 | 172.8 | <= 250 | 0 |
+| supply_current_mismatch | ss_hot | 300 | 165.6 | 174.2 | <= 250 | 0 |
+| supply_current_mismatch | ff_cold | 300 | 159.7 | 170.9 | <= 250 | 0 |
+| offset_sigma | tt | sigma of 300 | 1.597 | 1.597 | <= 3 | 0 |
+| offset_sigma | ss_hot | sigma of 300 | 1.611 | 1.611 | <= 3 | 0 |
+| offset_sigma | ff_cold | sigma of 300 | 1.592 | 1.592 | <= 3 | 0 |
 
-Misses: phase_margin_mismatch at ff_cold: 1 of 300.
+Misses: none.
