@@ -178,8 +178,22 @@ The SKY130 offset misses its tolerance and is listed (temvc:miss:model_sky130_a_
 runs of 200 followers, not kept as tests, read 1.32 mV on sg13g2_a and 2.43 mV on sky130_a,
 so the model's offset sigma reads about 20 % high on both kits, and the 30-sample draw of
 sky130_a reads low. The DC gain (eq. 6) reads 5 to 21 % low on every sizing, which puts the
-model on the safe side of the gain row. The output range is not compared with a simulation
-yet; its bench comes with the netlister.
+model on the safe side of the gain row. The output range is held against the range bench at
+every corner in doc/size_KIT.md.
+
+On the committed SG13G2 sizing the model reads the offset sigma flat over the corners (1.20 to
+1.21 mV), where mc-full's 300 followers give 1.31 mV at tt, 1.18 at ss_hot and 1.73 at ff_cold
+(temvc:miss:model_offset_sg13g2_ff_cold). Probe runs on 2026-12-25, not kept as tests, looked for
+the cause. The output's sensitivity to a 1 mV step on each device's gate (a source in series
+with each gate of the follower, one operating point a step) moves by under 8 % between tt and
+ff_cold. The threshold spread at constant current of single fingers of the circuit's own
+geometries (300 instances each, at each device's gate voltage, VDS 50 and 400 mV) does not move
+with the corner either. Whole devices do: P3 as drawn (20 fingers of 9.97 / 0.13 um) spreads
+0.458 mV at tt and 0.745 mV at ff -40 C, where one finger scaled by the square root of 20 gives
+0.44 mV at both; N0 as drawn (10 fingers of 3 / 0.23 um) spreads 1.76 and 1.73 mV against 1.54
+from one finger. So the kit's mismatch of a many-finger device at short length is not the area
+law of its single finger, and at ff it grows for the P3 pair; the model's Pelgrom coefficients,
+fitted at L = 0.5 and 2 um on one finger at tt, do not carry it.
 
 The sign test runs on table rows of the tt tables scaled so that gm_N1 = 2 gm_N0, where the
 loaded form's threshold gm_P3 = 2 gm_N0 + gmb and gds terms comes near gm_N1. At gm_P3 =
