@@ -90,18 +90,19 @@ ac gain_db and gbw_mhz against the model at     41.53 dB against 40.15,     50.3
 the same sizing, tt (within 25 %)               31.82 MHz against 30.17     35.99 MHz against 34.20
 idd_ua against the sum of the branch currents   148.629 against 148.628 uA  167.393 against 167.393 uA
 at the operating point, tt (within 2 %)
-out_range_vdd against a hand reading, tt        0.595 against 0.596 VDD     not read
-(within 0.05 VDD), on the SG13G2 sizing of
-commit 4de21cc
+out_range_vdd against a reading of the         0.668 against 0.672 VDD     0.658 against 0.675 VDD
+open-loop DC transfer, tt (within 0.05 VDD)
 ==============================================  ==========================  ==========================
 
 The branch currents come from supply_current_against_the_branch_currents in src/model_bench.rs,
 which sums the drain currents of every device on vdd and the reference at the follower's
-operating point. For the hand reading, the range bench's tt run of ``signoff run`` on 2026-12-25
-was run again with the sweep written out and the gain plotted against v(out): the peak reads
-140.5 at 0.79 V, so the 3 dB floor is 99.4, which the curve crosses at about 0.268 V and
-0.983 V, a span of 0.715 V or 0.596 VDD. The plot was not kept, and the reading was not made
-again for the sizing that replaced that one.
+operating point. The second reading of the output range is scripts/range_transfer.py KIT
+(2026-12-25): the open loop with inn at vcm and inp swept in 5 uV steps at tt, no servo, its gain
+d v(out) / d v(inp) tabulated against v(out) every 50 mV and the 3 dB floor's crossings read
+between the points. On SG13G2 the gain peaks at 128.0 at 0.78 V and falls through 90.5 at 0.230
+and 1.037 V; on SKY130 it peaks at 291.0 at 0.95 V and falls through 205.7 at 0.322 and 1.537 V.
+The script's reader is held by tests/checks/test_range_transfer.py against a gain parabola whose
+span is integrated by hand.
 
 Stretch rows and long runs
 --------------------------
