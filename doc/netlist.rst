@@ -102,7 +102,7 @@ d v(out) / d v(inp) tabulated against v(out) every 50 mV and the 3 dB floor's cr
 between the points. On SG13G2 the gain peaks at 128.0 at 0.78 V and falls through 90.5 at 0.230
 and 1.037 V; on SKY130 it peaks at 291.0 at 0.95 V and falls through 205.7 at 0.322 and 1.537 V.
 The script's reader is held by tests/checks/test_range_transfer.py against a gain parabola whose
-span is integrated by hand.
+span has a closed form.
 
 Stretch rows and long runs
 --------------------------

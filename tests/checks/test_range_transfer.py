@@ -30,7 +30,7 @@ def out_at(x):
 
 
 class ReadingTest(unittest.TestCase):
-    def test_span_against_the_integral_by_hand(self):
+    def test_span_against_the_closed_form(self):
         vin, vout = parabola()
         peak, _, low, high = range_transfer.reading(vin, vout)
         edge = math.sqrt(1 - 1 / math.sqrt(2))  # where PEAK (1 - x^2) = PEAK / sqrt(2)
