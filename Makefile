@@ -15,7 +15,7 @@ ARRAYS := vc_row p3_row
 
 .SECONDEXPANSION:
 
-.PHONY: all build tables table-files charts search size netlist input-range mc-full layout schematics check-rings lvs-klayout row-variants signoff test clean
+.PHONY: all build tables table-files charts search size netlist report input-range mc-full layout schematics check-rings lvs-klayout row-variants signoff test clean
 
 all: tables charts
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -92,6 +92,11 @@ row-variants: build
 # has drawn arrays so far
 signoff: search netlist $(if $(filter sg13g2,$(KIT)),layout check-rings)
 	signoff run signoff/ota_$(KIT).toml
+	$(MAKE) --no-print-directory KIT=$(KIT) report
+
+# each spec row's worst figure from the last signoff run of the kit (doc/signoff_KIT.md)
+report: build
+	$(TEMVC) report --kit $(KIT) --out doc/signoff_$(KIT).md --run "signoff run signoff/ota_$(KIT).toml on $$(date -u +%F)"
 
 test: tables
 	$(CARGO) test --release --locked

@@ -138,6 +138,26 @@ enum Command {
         #[arg(long)]
         benches: Option<PathBuf>,
     },
+    /// Signoff's figures of one kit, a line a spec row with its worst figure and where it was taken
+    Report {
+        #[arg(long)]
+        kit: String,
+        /// Default: build/signoff/ota_KIT/spec/values.csv
+        #[arg(long)]
+        values: Option<PathBuf>,
+        /// Default: signoff/ota_KIT.limits.toml
+        #[arg(long)]
+        limits: Option<PathBuf>,
+        /// The signoff configuration, for its own rows; default: signoff/ota_KIT.toml
+        #[arg(long)]
+        config: Option<PathBuf>,
+        /// Write the report here as Markdown; default: print it
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// The run that made the figures, for the report's header
+        #[arg(long, default_value = "a signoff run")]
+        run: String,
+    },
     /// Draw the gm/ID chart of every device from its typical-corner table
     Charts {
         #[arg(long)]
@@ -381,6 +401,12 @@ fn main() {
             let benches = benches.clone().unwrap_or_else(|| PathBuf::from(format!("benches/{kit}")));
             netlist::run(&cli.kits, kit, &sizing, &out, &benches)
         }
+        Command::Report { kit, values, limits, config, out, run } => {
+            let values = values.clone().unwrap_or_else(|| PathBuf::from(format!("build/signoff/ota_{kit}/spec/values.csv")));
+            let limits = limits.clone().unwrap_or_else(|| PathBuf::from(format!("signoff/ota_{kit}.limits.toml")));
+            let config = config.clone().unwrap_or_else(|| PathBuf::from(format!("signoff/ota_{kit}.toml")));
+            report_run(&cli.kits, kit, &values, &limits, &config, out.as_deref(), run)
+        }
         Command::Charts { kit, tables, out } => {
             let tables = tables.clone().unwrap_or_else(|| PathBuf::from(format!("build/tables/{kit}")));
             charts(&cli.kits, kit, &tables, out)
@@ -390,4 +416,32 @@ fn main() {
         eprintln!("temvc: error: {error:#}");
         std::process::exit(1);
     }
+}
+
+fn report_run(kits: &Path, kit_name: &str, values: &Path, limits: &Path, config: &Path, out: Option<&Path>, run: &str) -> Result<()> {
+    kit::open(kits, kit_name)?;
+    let mut rows = report::spec_rows(limits)?;
+    for own in report::own_spec_rows(config)? {
+        if rows.iter().any(|row| row.name == own.name) {
+            bail!("{}: row {} is also in {}", config.display(), own.name, limits.display());
+        }
+        rows.push(own);
+    }
+    let measured = report::read_measured(values)?;
+    let table = report::signoff_table(&rows, &measured).with_context(|| values.display().to_string())?;
+    let text = format!(
+        "# Signoff figures of {kit_name}\n\nWritten by `temvc report --kit {kit_name}` from {},\nthe figures of {run}. A row's worst figure is its least against a least limit and its greatest\nagainst a greatest one; a row without a limit shows the span of its figures. Own rows are the\nproject's, in signoff/ota_{kit_name}.toml.\n\n{table}",
+        values.display()
+    );
+    match out {
+        Some(path) => {
+            if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+                std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
+            }
+            std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
+            println!("{}", path.display());
+        }
+        None => print!("{text}"),
+    }
+    Ok(())
 }

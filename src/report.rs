@@ -21,6 +21,9 @@ pub struct SpecRow {
     /// Conditions such as cload and a vdd other than the corner's
     #[serde(default)]
     pub at: BTreeMap<String, toml::Value>,
+    /// A row of the project's signoff configuration, not of the locked limits file
+    #[serde(skip)]
+    pub own: bool,
 }
 
 #[derive(Deserialize)]
@@ -64,6 +67,14 @@ pub fn spec_rows(limits: &Path) -> Result<Vec<SpecRow>> {
         }
     }
     Ok(parsed.spec)
+}
+
+/// The project's own [[spec]] rows of a signoff configuration; a configuration without any is
+/// read as none.
+pub fn own_spec_rows(config: &Path) -> Result<Vec<SpecRow>> {
+    let text = fs::read_to_string(config).with_context(|| format!("cannot read signoff configuration {}", config.display()))?;
+    let parsed: Limits = toml::from_str(&text).with_context(|| format!("cannot parse {}", config.display()))?;
+    Ok(parsed.spec.into_iter().map(|row| SpecRow { own: true, ..row }).collect())
 }
 
 /// The corner where a row is closest to failing: the least value for a row with a least
@@ -253,13 +264,203 @@ pub fn model_csv(figures: &[Figures], rows: &[SpecRow]) -> String {
     text
 }
 
+/// One figure of signoff's spec output (build/signoff/NAME/spec/values.csv): the row, where it
+/// was taken (corner and conditions, or a sample), its value, unit and netlist.
+#[derive(Debug, Clone)]
+pub struct Measured {
+    pub row: String,
+    pub place: String,
+    pub value: f64,
+    pub unit: String,
+    pub netlist: String,
+}
+
+#[derive(Deserialize)]
+struct MeasuredRecord {
+    row: String,
+    #[serde(rename = "where")]
+    place: String,
+    value: String,
+    unit: String,
+    netlist: String,
+}
+
+/// Reads signoff's values.csv. A missing column, a short line or a value that is not a number
+/// fails with the file and line; a value written as NaN is kept, and its row counts as missed.
+pub fn read_measured(path: &Path) -> Result<Vec<Measured>> {
+    let text = fs::read_to_string(path).with_context(|| format!("cannot read signoff's figures {}", path.display()))?;
+    let mut reader = csv::ReaderBuilder::new().from_reader(text.as_bytes());
+    let headers = reader.headers().with_context(|| format!("{}: cannot read the header", path.display()))?.clone();
+    for column in ["row", "where", "value", "unit", "netlist"] {
+        if !headers.iter().any(|header| header == column) {
+            bail!("{}: no column '{column}' in the header", path.display());
+        }
+    }
+    let mut measured = Vec::new();
+    for (index, record) in reader.deserialize::<MeasuredRecord>().enumerate() {
+        let line = index + 2;
+        let record = record.with_context(|| format!("{}:{line}: cannot read the line", path.display()))?;
+        let value = match record.value.trim() {
+            "nan" | "NaN" => f64::NAN,
+            text => text.parse::<f64>().ok().filter(|value| value.is_finite()).with_context(|| {
+                format!("{}:{line}: row {}: value '{}' is not a number", path.display(), record.row, record.value)
+            })?,
+        };
+        measured.push(Measured { row: record.row, place: record.place, value, unit: record.unit, netlist: record.netlist });
+    }
+    if measured.is_empty() {
+        bail!("{} holds no figure", path.display());
+    }
+    Ok(measured)
+}
+
+/// Signoff's figures as one line a spec row: for a row with a limit its worst figure, where it
+/// was taken and whether every figure meets the limit; for a row without one the span of its
+/// figures. Every figure must belong to a row, and every row must have a figure.
+pub fn signoff_table(rows: &[SpecRow], measured: &[Measured]) -> Result<String> {
+    for figure in measured {
+        if !rows.iter().any(|row| row.name == figure.row) {
+            bail!("signoff's figures name row '{}', which no [[spec]] row holds", figure.row);
+        }
+    }
+    let mut text = String::from("| row | kind | limit | worst | where | figures | state |\n|---|---|---|---|---|---|---|\n");
+    for row in rows {
+        let figures: Vec<&Measured> = measured.iter().filter(|figure| figure.row == row.name).collect();
+        if figures.is_empty() {
+            bail!("no figure of signoff for row '{}'", row.name);
+        }
+        let unit = if row.unit.is_empty() { figures[0].unit.clone() } else { row.unit.clone() };
+        let mut netlists: Vec<&str> = figures.iter().map(|figure| figure.netlist.as_str()).collect();
+        netlists.sort_unstable();
+        netlists.dedup();
+        let kind = if row.stretch {
+            "stretch"
+        } else if row.own {
+            "own"
+        } else {
+            "binding"
+        };
+        let kind = format!("{kind}, {}", netlists.join(" and "));
+        let pairs: Vec<(&str, f64)> = figures.iter().map(|figure| (figure.place.as_str(), figure.value)).collect();
+        let show = |value: f64| if value.is_finite() { format!("{value:.4} {unit}") } else { "not a number".into() };
+        if row.min.is_none() && row.max.is_none() {
+            let least = least_and_greatest(&pairs, false);
+            let greatest = least_and_greatest(&pairs, true);
+            let _ = writeln!(
+                text,
+                "| {} | {kind} | none | | | {} | from {} ({}) to {} ({}) |",
+                row.name, figures.len(), show(least.1), least.0, show(greatest.1), greatest.0
+            );
+            continue;
+        }
+        let place = worst(row, &pairs).context("a row with figures has a worst one")?;
+        let value = pairs.iter().find(|(at, _)| *at == place).map(|(_, value)| *value).unwrap_or(f64::NAN);
+        let outside = pairs.iter().filter(|(_, value)| !row.met(*value)).count();
+        let state = if outside == 0 { "met".to_string() } else { format!("missed, {outside} of {} outside", pairs.len()) };
+        let _ = writeln!(
+            text,
+            "| {} | {kind} | {} {unit} | {} | {place} | {} | {state} |",
+            row.name, row.limit_text(), show(value), figures.len()
+        );
+    }
+    Ok(text)
+}
+
+/// The least or greatest of a row's figures, a value that is not a number first of all; equal
+/// values go to the place whose name sorts first.
+fn least_and_greatest<'a>(pairs: &[(&'a str, f64)], greatest: bool) -> (&'a str, f64) {
+    let mut held = pairs[0];
+    for &(place, value) in &pairs[1..] {
+        let better = if !held.1.is_finite() {
+            false
+        } else if !value.is_finite() {
+            true
+        } else if value == held.1 {
+            place < held.0
+        } else {
+            (value > held.1) == greatest
+        };
+        if better {
+            held = (place, value);
+        }
+    }
+    held
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use std::path::PathBuf;
 
     fn row(min: Option<f64>, max: Option<f64>) -> SpecRow {
-        SpecRow { name: "x".into(), figure: "ac.x".into(), min, max, unit: String::new(), stretch: false, at: BTreeMap::new() }
+        SpecRow { name: "x".into(), figure: "ac.x".into(), min, max, unit: String::new(), stretch: false, at: BTreeMap::new(), own: false }
+    }
+
+    fn figure(row: &str, place: &str, value: f64) -> Measured {
+        Measured { row: row.into(), place: place.into(), value, unit: "dB".into(), netlist: "schematic".into() }
+    }
+
+    fn named(name: &str, min: Option<f64>, max: Option<f64>) -> SpecRow {
+        SpecRow { name: name.into(), ..row(min, max) }
+    }
+
+    #[test]
+    fn signoff_worst_in_both_orders() {
+        let rows = [named("dc_gain", Some(38.0), None), named("supply_current", None, Some(250.0)), named("thd", None, None)];
+        let forward = [
+            figure("dc_gain", "tt", 41.0), figure("dc_gain", "ss_hot", 39.2), figure("dc_gain", "ff_cold", 40.5),
+            figure("supply_current", "tt", 210.0), figure("supply_current", "ff_cold", 231.0), figure("supply_current", "sf", 220.0),
+            figure("thd", "tt", -80.0), figure("thd", "sf", -72.5), figure("thd", "fs", -91.0),
+        ];
+        let mut backward = forward.clone();
+        backward.reverse();
+        let table = signoff_table(&rows, &forward).unwrap();
+        assert_eq!(table, signoff_table(&rows, &backward).unwrap());
+        assert!(table.contains("| dc_gain | binding, schematic | >= 38 dB | 39.2000 dB | ss_hot | 3 | met |"), "{table}");
+        assert!(table.contains("| supply_current | binding, schematic | <= 250 dB | 231.0000 dB | ff_cold | 3 | met |"), "{table}");
+        assert!(table.contains("| thd | binding, schematic | none | | | 3 | from -91.0000 dB (fs) to -72.5000 dB (sf) |"), "{table}");
+    }
+
+    #[test]
+    fn signoff_figures_just_past_each_limit() {
+        let rows = [named("dc_gain", Some(38.0), None), named("supply_current", None, Some(250.0))];
+        let on = [figure("dc_gain", "tt", 38.0), figure("supply_current", "tt", 250.0)];
+        let past = [figure("dc_gain", "tt", 37.999), figure("dc_gain", "sf", 39.0), figure("supply_current", "tt", 250.001)];
+        let table = signoff_table(&rows, &on).unwrap();
+        assert_eq!(table.matches("| met |").count(), 2, "{table}");
+        let table = signoff_table(&rows, &past).unwrap();
+        assert!(table.contains("| 37.9990 dB | tt | 2 | missed, 1 of 2 outside |"), "{table}");
+        assert!(table.contains("| 250.0010 dB | tt | 1 | missed, 1 of 1 outside |"), "{table}");
+        let nan = [figure("dc_gain", "tt", 41.0), figure("dc_gain", "sf", f64::NAN), figure("supply_current", "tt", 1.0)];
+        let table = signoff_table(&rows, &nan).unwrap();
+        assert!(table.contains("| not a number | sf | 2 | missed, 1 of 2 outside |"), "{table}");
+    }
+
+    #[test]
+    fn signoff_rows_and_figures_must_match() {
+        let rows = [named("dc_gain", Some(38.0), None), named("gbw", Some(20.0), None)];
+        let error = signoff_table(&rows, &[figure("dc_gain", "tt", 40.0)]).unwrap_err();
+        assert!(format!("{error:#}").contains("no figure of signoff for row 'gbw'"), "{error:#}");
+        let error = signoff_table(&rows[..1], &[figure("dc_gain", "tt", 40.0), figure("gbw", "tt", 25.0)]).unwrap_err();
+        assert!(format!("{error:#}").contains("row 'gbw', which no [[spec]] row holds"), "{error:#}");
+    }
+
+    #[test]
+    fn garbled_values_fail() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/report");
+        let good = read_measured(&root.join("values.csv")).unwrap();
+        assert_eq!(good.len(), 6);
+        assert_eq!(good[1].place, "ss_hot cload=5e-12, sigma of 30 samples");
+        for (file, message) in [
+            ("absent.csv", "cannot read signoff's figures"),
+            ("no_value_column.csv", "no column 'value'"),
+            ("values_not_a_number.csv", "values_not_a_number.csv:3: row gbw: value '2O.5' is not a number"),
+            ("short_line.csv", "short_line.csv:3: cannot read the line"),
+            ("header_only.csv", "holds no figure"),
+        ] {
+            let error = read_measured(&root.join(file)).unwrap_err();
+            assert!(format!("{error:#}").contains(message), "{file}: {error:#}");
+        }
     }
 
     #[test]

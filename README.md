@@ -33,6 +33,8 @@ them to designs/KIT/ota.spice and benches/KIT/ and holds the chosen point agains
 every corner with `signoff sim`, in doc/size_KIT.md. `make input-range KIT=...` sweeps the input
 common mode at every corner (doc/input_range_KIT.md), and `make mc-full KIT=...` runs 300
 mismatch samples at tt, ss_hot and ff_cold (doc/mc_KIT.md); both run outside CI.
+`make report KIT=...` (run by `make signoff`) writes each spec row's worst figure of the last
+signoff run into doc/signoff_KIT.md, and CI prints the same table after each signoff run.
 
 `make layout KIT=sg13g2` draws the arrays of one kit into build/gds/sg13g2/ (one cell per file,
 merged into arrays.gds) and build/lef/sg13g2/, `make check-rings KIT=sg13g2` runs the own
@@ -75,6 +77,7 @@ run.
 | equation model | operating point, eqs. 1 to 6, the loaded VC gain and every binding row, held against ngspice (doc/model.rst) |
 | optimiser | NSGA-II over the model, every binding row held at every corner, vcm +-50 mV and +-3.7 sigma of mirror error; sizings of both kits (doc/optimiser.rst) |
 | netlister and benches | subcircuit and every bench (ac, loop, offset, range, cmrr, psrr, noise, step, thd) on both kits; every row measured on the schematic; input common-mode sweep and mc-full outside CI (doc/netlist.rst, doc/size_KIT.md, doc/input_range_KIT.md, doc/mc_KIT.md) |
+| signoff report | each spec row's worst figure, where it was taken and its state (`temvc report`, doc/signoff_KIT.md) |
 | top cell, mirror rows, views | not built (signoff/pending) |
 | SKY130 | tables, sizing and the schematic's signoff; nothing is drawn (signoff/pending) |
 
