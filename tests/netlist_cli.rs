@@ -4,7 +4,7 @@ use std::process::{Command, Output};
 
 mod common;
 
-use common::{fails_with, root};
+use common::{fails_clearly, root};
 
 fn scratch(name: &str) -> PathBuf {
     common::scratch("netlist_cli", name)
@@ -20,11 +20,6 @@ fn netlist(kit: &str, sizing: &str, out: &Path) -> Output {
         .arg(out.join("benches"))
         .output()
         .expect("temvc runs")
-}
-
-fn fails_clearly(output: &Output, out: &Path, phrases: &[&str]) {
-    fails_with(output, phrases);
-    assert!(!out.exists(), "{} was written", out.display());
 }
 
 #[test]

@@ -4,7 +4,7 @@ use std::process::{Command, Output};
 
 mod common;
 
-use common::{fails_with, root};
+use common::{fails_clearly, root};
 
 const CASES: &str = "tests/cases/report";
 
@@ -21,11 +21,6 @@ fn report(kit: &str, values: &str, limits: &str, out: &Path) -> Output {
         .arg(out.join("report.md"))
         .output()
         .expect("temvc runs")
-}
-
-fn fails_clearly(output: &Output, out: &Path, phrases: &[&str]) {
-    fails_with(output, phrases);
-    assert!(!out.exists(), "{} was written", out.display());
 }
 
 #[test]

@@ -4,7 +4,7 @@ use std::process::{Command, Output};
 
 mod common;
 
-use common::{fails_with, root};
+use common::{fails_clearly, root};
 
 fn scratch(name: &str) -> PathBuf {
     common::scratch("size_cli", name)
@@ -21,11 +21,6 @@ fn size(kit: &str, search: &str, limits: Option<&str>, tables: Option<&str>, out
     }
     command.arg("--out").arg(out);
     command.output().expect("temvc runs")
-}
-
-fn fails_clearly(output: &Output, out: &Path, phrases: &[&str]) {
-    fails_with(output, phrases);
-    assert!(!out.exists(), "{} was written", out.display());
 }
 
 const SMALL: &str = "tests/cases/size/small.toml";

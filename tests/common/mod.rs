@@ -2,7 +2,7 @@
 #![allow(dead_code)]
 
 use std::fs;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::Output;
 
 pub fn root() -> PathBuf {
@@ -23,4 +23,10 @@ pub fn fails_with(output: &Output, phrases: &[&str]) {
     for phrase in phrases {
         assert!(stderr.contains(phrase), "'{phrase}' not in: {stderr}");
     }
+}
+
+/// The command failed with every phrase in its error and wrote nothing at `out`.
+pub fn fails_clearly(output: &Output, out: &Path, phrases: &[&str]) {
+    fails_with(output, phrases);
+    assert!(!out.exists(), "{} was written", out.display());
 }
