@@ -122,6 +122,13 @@ fall_time       11.31 ns, ss_hot            11.33 ns, ss_hot            none
 thd             -76.75 dB, ff_cold          -87.53 dB, sf               none
 ==============  ==========================  ==========================  =========
 
+The SG13G2 PSRR follows the output mirror N3. Probe runs on the schematic (2026-12-25, each
+device group's length scaled at a time, not kept as tests) moved it most with N3: at 1.5 and 2
+times its length the PSRR at ff_cold is 58.15 and 59.65 dB, but the output range at ss_hot falls
+to 0.602 and 0.587 VDD, against the 0.6 of its row, which already binds that sizing. Scaling P2,
+P1 and P0, NB and NP, or N0 and N1 gave 56.9 to 59.3 dB at ff_cold while moving the bias
+currents and the gain; N2 at twice its length lowered the PSRR to 50.1 dB.
+
 Second readings of the stretch figures, at tt on the committed sizings:
 
 =========================================  =================================  =================================
