@@ -15,7 +15,7 @@ ARRAYS := vc_row p3_row
 
 .SECONDEXPANSION:
 
-.PHONY: all build tables table-files charts search size netlist report input-range mc-full layout schematics check-rings lvs-klayout row-variants signoff test clean
+.PHONY: all build tables table-files charts search size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout row-variants signoff test clean
 
 all: tables charts
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -62,6 +62,11 @@ netlist: build
 # the input common-mode range at every corner on the schematic, outside CI (doc/input_range_KIT.md)
 input-range: netlist
 	$(PYTHON) scripts/input_range.py $(KIT) doc/input_range_$(KIT).md
+
+# the ac, loop and range benches at slow and cold and at fast and hot, at the full and 90 % supply,
+# from the decks of the last signoff run, outside CI (doc/crossings_KIT.md)
+crossings:
+	$(PYTHON) scripts/crossings.py $(KIT) doc/crossings_$(KIT).md
 
 # 300 mismatch samples at tt, ss_hot and ff_cold on the schematic, outside CI (doc/mc_KIT.md)
 mc-full: netlist

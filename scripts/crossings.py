@@ -1,0 +1,164 @@
+"""Crossings study of one kit, outside CI: the ac, loop and range benches at the process and
+temperature crossings that the locked corners leave out (slow at -40 C, fast at 125 C), at the
+full supply and at 90 % of it, on the schematic. Each deck is signoff's own deck of the
+ss_hot or ff_cold run, with its temperature and supply changed; the binding rows that these
+benches measure are held against their limits.
+
+usage: crossings.py KIT REPORT.md
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+BENCHES = ["ac", "loop", "range"]
+# crossing: (signoff corner whose deck is taken, temperature in C)
+CROSSINGS = {"ss_cold": ("ss_hot", -40), "ff_hot": ("ff_cold", 125)}
+SUPPLY_FRACTIONS = [1.0, 0.9]
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+# ngspice runs one deck of these three benches in seconds; this bound only stops a hung run
+RUN_TIMEOUT_S = 600
+
+
+class StudyError(Exception):
+    pass
+
+
+def binding_rows(limits_text):
+    """(name, bench, figure, min, max) of every binding row that the benches here measure."""
+    rows = []
+    for row in tomllib.loads(limits_text).get("spec", []):
+        if row.get("stretch") or "samples" in row or "at" in row and set(row["at"]) - {"cload"}:
+            continue
+        bench, _, figure = row["figure"].partition(".")
+        if bench in BENCHES:
+            rows.append((row["name"], bench, figure, row.get("min"), row.get("max")))
+    if not rows:
+        raise StudyError("the limits file holds no binding row of the ac, loop or range bench")
+    return rows
+
+
+def crossing_deck(run_sp, temp_c, vdd):
+    """signoff's deck with its temperature and supply lines replaced; each must be there."""
+    lines = run_sp.splitlines()
+    temps = [i for i, line in enumerate(lines) if line.startswith(".temp ")]
+    supplies = [i for i, line in enumerate(lines) if re.match(r"^\.param vdd=", line)]
+    if len(temps) != 1 or not supplies:
+        raise StudyError(f"the deck has {len(temps)} .temp lines and {len(supplies)} .param vdd lines; expected one and some")
+    lines[temps[0]] = f".temp {temp_c}"
+    for i in supplies:
+        lines[i] = f".param vdd={vdd:g}"
+    return "\n".join(lines) + "\n"
+
+
+def figures(log):
+    """The 'name = value' lines that a bench echoes; a value that is not a number fails."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise StudyError(f"figure {match.group(1)} = '{match.group(2)}' is not a number") from None
+    return found
+
+
+def verdict(value, least, greatest):
+    if value != value:
+        return "missed"
+    if least is not None and value < least:
+        return "missed"
+    if greatest is not None and value > greatest:
+        return "missed"
+    return "met"
+
+
+def run_one(kit, bench, crossing, fraction, vdd_nominal):
+    corner, temp_c = CROSSINGS[crossing]
+    source = Path(f"build/signoff/ota_{kit}/spec/{bench}/{corner}_cload_5e-12")
+    for needed in ("run.sp", "cells.spice"):
+        if not (source / needed).is_file():
+            raise StudyError(f"{source / needed} not found; run signoff run signoff/ota_{kit}.toml first")
+    folder = Path(f"build/crossings/{kit}/{bench}_{crossing}_{int(round(fraction * 100))}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text((source / "cells.spice").read_text())
+    (folder / "run.sp").write_text(crossing_deck((source / "run.sp").read_text(), temp_c, vdd_nominal * fraction))
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(pdk_root))
+    init = ["set num_threads=1"]
+    if kit == "sg13g2":
+        # the kit's compiled PSP models, which its own .spiceinit loads
+        kit_init = pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        if not kit_init.is_file():
+            raise StudyError(f"{kit_init} not found")
+        init.insert(0, kit_init.read_text())
+        env["PDK"] = "ihp-sg13g2"
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=RUN_TIMEOUT_S, env=env)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{folder}: ngspice ran over {RUN_TIMEOUT_S} s") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise StudyError(f"{folder}: ngspice exited with {result.returncode}, see run.log")
+    return figures(result.stdout)
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: crossings.py KIT REPORT.md")
+    kit, report = sys.argv[1], Path(sys.argv[2])
+    limits_path = Path(f"signoff/ota_{kit}.limits.toml")
+    if not limits_path.is_file():
+        sys.exit(f"crossings: {limits_path} not found")
+    limits = tomllib.loads(limits_path.read_text())
+    supplies = {float(corner["vdd"]) for corner in limits.get("corner", []) if "vdd" in corner}
+    if len(supplies) != 1:
+        sys.exit(f"crossings: {limits_path} gives {len(supplies)} corner supplies; expected one")
+    vdd = supplies.pop()
+    rows = binding_rows(limits_path.read_text())
+    jobs = [(bench, crossing, fraction) for bench in BENCHES for crossing in CROSSINGS for fraction in SUPPLY_FRACTIONS]
+    try:
+        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+            results = dict(zip(jobs, pool.map(lambda job: run_one(kit, *job, vdd), jobs)))
+    except StudyError as error:
+        sys.exit(f"crossings: {error}")
+
+    lines = [
+        f"# Crossings study of {kit}",
+        "",
+        f"Written by `make crossings KIT={kit}` (scripts/crossings.py): signoff's ss_hot and ff_cold decks",
+        "of the ac, loop and range benches from the last `signoff run`, run again by ngspice on the",
+        "schematic with the temperature and supply changed: slow at -40 C and fast at 125 C, each at",
+        f"the full {vdd:g} V and at 90 % of it. Outside CI; a row missed here is listed in signoff/pending.",
+        "",
+        "| row | limit | " + " | ".join(f"{c} {int(f * 100)} %" for c in CROSSINGS for f in SUPPLY_FRACTIONS) + " |",
+        "|---|---|" + "---|" * (len(CROSSINGS) * len(SUPPLY_FRACTIONS)),
+    ]
+    misses = []
+    for name, bench, figure, least, greatest in rows:
+        limit = f">= {least:g}" if least is not None else f"<= {greatest:g}"
+        cells = []
+        for crossing in CROSSINGS:
+            for fraction in SUPPLY_FRACTIONS:
+                found = results[(bench, crossing, fraction)]
+                if figure not in found:
+                    sys.exit(f"crossings: {bench} at {crossing} {fraction:g} printed no {figure}")
+                value = found[figure]
+                state = verdict(value, least, greatest)
+                if state == "missed":
+                    misses.append(f"{name} at {crossing}, {int(fraction * 100)} % supply: {value:.4g}")
+                cells.append(f"{value:.4g}" + ("" if state == "met" else " (missed)"))
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + " |")
+    lines += ["", "Misses: " + ("; ".join(misses) if misses else "none") + "."]
+    report.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

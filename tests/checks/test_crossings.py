@@ -1,0 +1,71 @@
+import importlib.util
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
+crossings = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(crossings)
+
+DECK = """* run at ss, 1.2 V, 125 C
+.lib cornerMOSlv.lib mos_ss
+.temp 125
+.param vdd=1.2
+.include cells.spice
+.control
+ac dec 10 1 1e9
+.endc
+.param vdd=1.2
+.end
+"""
+
+
+class DeckTest(unittest.TestCase):
+    def test_temperature_and_every_supply_line_replaced(self):
+        deck = crossings.crossing_deck(DECK, -40, 1.08)
+        self.assertIn("\n.temp -40\n", deck)
+        self.assertEqual(deck.count(".param vdd=1.08"), 2)
+        self.assertNotIn("vdd=1.2", deck)
+        self.assertNotIn(".temp 125", deck)
+        self.assertIn(".lib cornerMOSlv.lib mos_ss", deck)
+
+    def test_deck_without_or_with_two_temperatures_fails(self):
+        with self.assertRaisesRegex(crossings.StudyError, "0 .temp lines"):
+            crossings.crossing_deck(DECK.replace(".temp 125\n", ""), -40, 1.08)
+        with self.assertRaisesRegex(crossings.StudyError, "2 .temp lines"):
+            crossings.crossing_deck(DECK.replace(".temp 125\n", ".temp 125\n.temp 27\n"), -40, 1.08)
+        with self.assertRaisesRegex(crossings.StudyError, "0 .param vdd lines"):
+            crossings.crossing_deck(DECK.replace(".param vdd=1.2\n", ""), -40, 1.08)
+
+
+class FiguresTest(unittest.TestCase):
+    def test_echoed_figures(self):
+        log = "Circuit: x\ngain_db = 43.5648\nNote: y\n  pm_deg = 61.8887  \n"
+        self.assertEqual(crossings.figures(log), {"gain_db": 43.5648, "pm_deg": 61.8887})
+
+    def test_figure_that_is_not_a_number_fails(self):
+        with self.assertRaisesRegex(crossings.StudyError, "gain_db = 'abc' is not a number"):
+            crossings.figures("gain_db = abc\n")
+
+    def test_verdict_just_past_each_limit(self):
+        self.assertEqual(crossings.verdict(38.0, 38.0, None), "met")
+        self.assertEqual(crossings.verdict(37.999, 38.0, None), "missed")
+        self.assertEqual(crossings.verdict(250.0, None, 250.0), "met")
+        self.assertEqual(crossings.verdict(250.001, None, 250.0), "missed")
+        self.assertEqual(crossings.verdict(float("nan"), 38.0, None), "missed")
+
+
+class RowsTest(unittest.TestCase):
+    def test_binding_rows_of_the_locked_sg13g2_limits(self):
+        rows = crossings.binding_rows((ROOT / "signoff" / "ota_sg13g2.limits.toml").read_text())
+        self.assertEqual([row[0] for row in rows], ["dc_gain", "gbw", "phase_margin", "supply_current", "output_range"])
+        self.assertEqual(rows[3], ("supply_current", "ac", "idd_ua", None, 250))
+
+    def test_limits_without_such_a_row_fail(self):
+        text = '[[spec]]\nname = "offset_sigma"\nfigure = "offset.vos_mv"\nmax = 3\nsamples = 30\n'
+        with self.assertRaisesRegex(crossings.StudyError, "no binding row"):
+            crossings.binding_rows(text)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -33,6 +33,8 @@ them to designs/KIT/ota.spice and benches/KIT/ and holds the chosen point agains
 every corner with `signoff sim`, in doc/size_KIT.md. `make input-range KIT=...` sweeps the input
 common mode at every corner (doc/input_range_KIT.md), and `make mc-full KIT=...` runs 300
 mismatch samples at tt, ss_hot and ff_cold (doc/mc_KIT.md); both run outside CI.
+`make crossings KIT=...` runs the ac, loop and range benches of the last signoff run again at
+slow and cold and at fast and hot, at the full and 90 % supply (doc/crossings_KIT.md), outside CI.
 `make report KIT=...` (run by `make signoff`) writes each spec row's worst figure of the last
 signoff run into doc/signoff_KIT.md, and CI prints the same table after each signoff run.
 
