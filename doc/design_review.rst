@@ -366,6 +366,16 @@ Found by reading mc-full's report and the faults' figures in signoff's report.js
        that the fault misses more clearly. Both faults are caught by spec:gbw.
      - the faults check of signoff run on both kits
      - open (temvc:miss:fault_k_cut)
+   * - M3
+     - medium
+     - The locked corners pair slow with hot and fast with cold only. Run at the crossings, the
+       SG13G2 output range falls to 0.583 VDD at fast, 125 C and 1.08 V (90 % supply), and to
+       0.601 VDD at the full supply, against the 0.6 of its row.
+     - Not fixed: the output range already binds the SG13G2 sizing against its gain
+       (doc/optimiser.rst). The study runs signoff's own decks at the crossings.
+     - make crossings KIT=... (doc/crossings_KIT.md), with tests/checks/test_crossings.py; SKY130
+       meets every row there
+     - open (temvc:miss:crossing_sg13g2_output_range)
 
 Timing of CI
 ------------
