@@ -381,22 +381,24 @@ Timing of CI
 ------------
 
 One run of ``.ci/run`` on a clean clone of main with an empty HOME, on two cores
-(taskset -c 0,1), 2026-12-25, at the commit that modelled the output range as the range bench
-measures it: 9 min 36 s in all.
+(taskset -c 0,1), 2026-12-25, at commit e7774b4 (the crossings study): 12 min 24 s in all. An
+earlier run the same day, before the finger pass and the reporter, took 9 min 48 s, so the
+machine's own speed moves these figures by up to a fifth.
 
 ============================================  =====  =====================================
 part                                          time   budget on 2 cores
 ============================================  =====  =====================================
-install (packages present, crates cached)     1 s    6 min with the Rust build
-Rust build and gm/ID tables, both kits        131 s  6 min for the tables
-all tests (make test)                         76 s   3 min
-optimiser and netlister, both kits            159 s  2 min with layouts and views
-SG13G2 layouts, ring check, kit's LVS deck    4 s    counted with the optimiser
-signoff run, SG13G2, faults included          97 s   10 min (spec 62 s, faults 34 s)
-signoff run, SKY130, faults included          78 s   25 min (spec 75 s, faults 3 s)
-row variants (three drc and lvs runs)         30 s   counted with the SG13G2 signoff
+install (packages present, crates cached)     0 s    6 min with the Rust build
+Rust build and gm/ID tables, both kits        161 s  6 min for the tables
+all tests (make test)                         105 s  3 min
+optimiser and netlister, both kits            197 s  2 min with layouts and views
+SG13G2 layouts, ring check, kit's LVS deck    8 s    counted with the optimiser
+(devices and fingers)
+signoff run and report, SG13G2                115 s  10 min (spec 68 s, faults 46 s)
+signoff run and report, SKY130                110 s  25 min (spec 105 s, faults 4 s)
+row variants (three drc and lvs runs)         48 s   counted with the SG13G2 signoff
 ============================================  =====  =====================================
 
-The optimiser and netlister take 163 s with the layouts, over the 2 minutes that the plan gives
-them with the views: the output sweeps that the model now makes and the larger search (96 x 120)
-cost it. The whole run stays far inside the 60 minutes.
+The optimiser and netlister take 205 s with the layouts, over the 2 minutes that the plan gives
+them with the views: the output sweeps of the model and the larger search (96 x 120) cost it.
+The whole run stays far inside the 60 minutes.

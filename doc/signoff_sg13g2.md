@@ -1,7 +1,7 @@
 # Signoff figures of sg13g2
 
-Written by `temvc report --kit sg13g2` from /work/cici/build/signoff/ota_sg13g2/spec/values.csv,
-the figures of the signoff run of .ci/run on 2026-12-25, on the commit that resized SKY130. A row's worst figure is its least against a least limit and its greatest
+Written by `temvc report --kit sg13g2` from build/signoff/ota_sg13g2/spec/values.csv,
+the figures of signoff run signoff/ota_sg13g2.toml in .ci/run on a clean clone of commit e7774b4, 2026-12-25. A row's worst figure is its least against a least limit and its greatest
 against a greatest one; a row without a limit shows the span of its figures. Own rows are the
 project's, in signoff/ota_sg13g2.toml.
 
