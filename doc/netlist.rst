@@ -73,8 +73,7 @@ SKY130  165   165   150     5      5 each                   as SG13G2, without t
 
 That is 519 runs on SG13G2 and 510 on SKY130, before the faults, which simulate their one row at
 the five corners. The spec check took 68 s on SG13G2 and 105 s on SKY130 on two cores (.ci/run at
-commit e7774b4), against
-the 10 and 25 minutes budgeted for each kit's whole signoff.
+commit e7774b4), against the 10 and 25 minutes budgeted for each kit's whole signoff.
 
 Checks of the benches
 ---------------------
