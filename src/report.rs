@@ -82,30 +82,34 @@ pub fn own_spec_rows(config: &Path) -> Result<Vec<SpecRow>> {
 /// the worst of all. Equal values go to the corner whose name sorts first, so the order in
 /// which the corners come does not change the answer.
 pub fn worst<'a>(row: &SpecRow, values: &[(&'a str, f64)]) -> Option<&'a str> {
+    extreme(values, row.min.is_none() && row.max.is_some()).map(|(corner, _)| corner)
+}
+
+/// The greatest or least of the values with its corner, under the rules of `worst`.
+pub fn extreme<'a>(values: &[(&'a str, f64)], greatest: bool) -> Option<(&'a str, f64)> {
     let badness = |value: f64| -> f64 {
         if !value.is_finite() {
             f64::INFINITY
-        } else if row.min.is_some() || row.max.is_none() {
-            -value
-        } else {
+        } else if greatest {
             value
+        } else {
+            -value
         }
     };
     let mut best: Option<(&str, f64)> = None;
     for &(corner, value) in values {
-        let score = badness(value);
-        best = match best {
-            None => Some((corner, score)),
-            Some((held, held_score)) => {
-                if score > held_score || (score == held_score && corner < held) {
-                    Some((corner, score))
-                } else {
-                    Some((held, held_score))
-                }
+        let replaces = match best {
+            None => true,
+            Some((held, held_value)) => {
+                let (score, held_score) = (badness(value), badness(held_value));
+                score > held_score || (score == held_score && corner < held)
             }
         };
+        if replaces {
+            best = Some((corner, value));
+        }
     }
-    best.map(|(corner, _)| corner)
+    best
 }
 
 /// Every row, model figure, node and margin at every corner, with the worst corner of each
@@ -344,8 +348,8 @@ pub fn signoff_table(rows: &[SpecRow], measured: &[Measured]) -> Result<String> 
         let pairs: Vec<(&str, f64)> = figures.iter().map(|figure| (figure.place.as_str(), figure.value)).collect();
         let show = |value: f64| if value.is_finite() { format!("{value:.4} {unit}") } else { "not a number".into() };
         if row.min.is_none() && row.max.is_none() {
-            let least = least_and_greatest(&pairs, false);
-            let greatest = least_and_greatest(&pairs, true);
+            let least = extreme(&pairs, false).context("a row with figures has a least one")?;
+            let greatest = extreme(&pairs, true).context("a row with figures has a greatest one")?;
             let _ = writeln!(
                 text,
                 "| {} | {kind} | none | | | {} | from {} ({}) to {} ({}) |",
@@ -353,8 +357,8 @@ pub fn signoff_table(rows: &[SpecRow], measured: &[Measured]) -> Result<String> 
             );
             continue;
         }
-        let place = worst(row, &pairs).context("a row with figures has a worst one")?;
-        let value = pairs.iter().find(|(at, _)| *at == place).map(|(_, value)| *value).unwrap_or(f64::NAN);
+        let (place, value) =
+            extreme(&pairs, row.min.is_none() && row.max.is_some()).context("a row with figures has a worst one")?;
         let outside = pairs.iter().filter(|(_, value)| !row.met(*value)).count();
         let state = if outside == 0 { "met".to_string() } else { format!("missed, {outside} of {} outside", pairs.len()) };
         let _ = writeln!(
@@ -364,27 +368,6 @@ pub fn signoff_table(rows: &[SpecRow], measured: &[Measured]) -> Result<String> 
         );
     }
     Ok(text)
-}
-
-/// The least or greatest of a row's figures, a value that is not a number first of all; equal
-/// values go to the place whose name sorts first.
-fn least_and_greatest<'a>(pairs: &[(&'a str, f64)], greatest: bool) -> (&'a str, f64) {
-    let mut held = pairs[0];
-    for &(place, value) in &pairs[1..] {
-        let better = if !held.1.is_finite() {
-            false
-        } else if !value.is_finite() {
-            true
-        } else if value == held.1 {
-            place < held.0
-        } else {
-            (value > held.1) == greatest
-        };
-        if better {
-            held = (place, value);
-        }
-    }
-    held
 }
 
 #[cfg(test)]
