@@ -376,6 +376,16 @@ Found by reading mc-full's report and the faults' figures in signoff's report.js
      - make crossings KIT=... (doc/crossings_KIT.md), with tests/checks/test_crossings.py; SKY130
        meets every row there
      - open (temvc:miss:crossing_sg13g2_output_range)
+   * - M4
+     - low
+     - The crossings study and the range reading first ran SKY130 decks without the kit's
+       ngspice start-up file: signoff's own ss_hot ac deck then gives 48.92 dB where signoff
+       reported 49.68 dB, and the range read 0.675 VDD where the bench gave 0.658.
+     - Both scripts take the start-up file, the PDK variable, the library line and the supply
+       from kits/KIT/devices.toml, as the binary does (scripts/kit_spice.py).
+     - tests/checks/test_kit_spice.py; the SKY130 range now reads 0.659 VDD, and the crossings
+       were run again (doc/crossings_sky130.md)
+     - closed
 
 Timing of CI
 ------------

@@ -90,7 +90,7 @@ ac gain_db and gbw_mhz against the model at     41.53 dB against 40.15,     50.3
 the same sizing, tt (within 25 %)               31.82 MHz against 30.17     35.99 MHz against 34.20
 idd_ua against the sum of the branch currents   148.629 against 148.628 uA  167.393 against 167.393 uA
 at the operating point, tt (within 2 %)
-out_range_vdd against a reading of the         0.668 against 0.672 VDD     0.658 against 0.675 VDD
+out_range_vdd against a reading of the         0.668 against 0.672 VDD     0.658 against 0.659 VDD
 open-loop DC transfer, tt (within 0.05 VDD)
 ==============================================  ==========================  ==========================
 
@@ -100,7 +100,11 @@ operating point. The second reading of the output range is scripts/range_transfe
 (2026-12-25): the open loop with inn at vcm and inp swept in 5 uV steps at tt, no servo, its gain
 d v(out) / d v(inp) tabulated against v(out) every 50 mV and the 3 dB floor's crossings read
 between the points. On SG13G2 the gain peaks at 128.0 at 0.78 V and falls through 90.5 at 0.230
-and 1.037 V; on SKY130 it peaks at 291.0 at 0.95 V and falls through 205.7 at 0.322 and 1.537 V.
+and 1.037 V; on SKY130 it peaks at 327.4 at 0.97 V and falls through 231.5 at 0.347 and 1.532 V.
+This script and the crossings study run ngspice with the kit's start-up file named in
+kits/KIT/devices.toml (scripts/kit_spice.py), as the binary's own runs do; without it, SKY130's
+models read otherwise (signoff's own ss_hot ac deck gives 49.68 dB with it, the figure signoff
+reported, and 48.92 dB without), and a first SKY130 reading of 0.675 VDD came from such a run.
 The script's reader is held by tests/checks/test_range_transfer.py against a gain parabola whose
 span has a closed form.
 

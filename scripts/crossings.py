@@ -14,6 +14,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import kit_spice
+
 BENCHES = ["ac", "loop", "range"]
 # crossing: (signoff corner whose deck is taken, temperature in C)
 CROSSINGS = {"ss_cold": ("ss_hot", -40), "ff_hot": ("ff_cold", 125)}
@@ -87,17 +89,10 @@ def run_one(kit, bench, crossing, fraction, vdd_nominal):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text((source / "cells.spice").read_text())
     (folder / "run.sp").write_text(crossing_deck((source / "run.sp").read_text(), temp_c, vdd_nominal * fraction))
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(pdk_root))
-    init = ["set num_threads=1"]
-    if kit == "sg13g2":
-        # the kit's compiled PSP models, which its own .spiceinit loads
-        kit_init = pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        if not kit_init.is_file():
-            raise StudyError(f"{kit_init} not found")
-        init.insert(0, kit_init.read_text())
-        env["PDK"] = "ihp-sg13g2"
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    try:
+        env = kit_spice.prepare(kit, folder)
+    except ValueError as error:
+        raise StudyError(str(error)) from None
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=RUN_TIMEOUT_S, env=env)
@@ -116,11 +111,10 @@ def main():
     limits_path = Path(f"signoff/ota_{kit}.limits.toml")
     if not limits_path.is_file():
         sys.exit(f"crossings: {limits_path} not found")
-    limits = tomllib.loads(limits_path.read_text())
-    supplies = {float(corner["vdd"]) for corner in limits.get("corner", []) if "vdd" in corner}
-    if len(supplies) != 1:
-        sys.exit(f"crossings: {limits_path} gives {len(supplies)} corner supplies; expected one")
-    vdd = supplies.pop()
+    try:
+        vdd = kit_spice.supply_v(kit)
+    except ValueError as error:
+        sys.exit(f"crossings: {error}")
     rows = binding_rows(limits_path.read_text())
     jobs = [(bench, crossing, fraction) for bench in BENCHES for crossing in CROSSINGS for fraction in SUPPLY_FRACTIONS]
     try:

@@ -4,7 +4,6 @@ v(out) every 50 mV, and the span where the gain stays within 3 dB of its peak. O
 
 usage: range_transfer.py KIT
 """
-import os
 import subprocess
 import sys
 import tomllib
@@ -12,11 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-LIBS = {
-    "sg13g2": ".lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-    "sky130": ".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-}
-SUPPLY = {"sg13g2": 1.2, "sky130": 1.8}
+import kit_spice
+
 SWEEP_V = 0.02
 STEP_V = 5e-6
 
@@ -47,15 +43,19 @@ def reading(vin, vout):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in LIBS:
-        sys.exit(f"usage: range_transfer.py KIT, with KIT one of {', '.join(LIBS)}")
+    if len(sys.argv) != 2:
+        sys.exit("usage: range_transfer.py KIT")
     kit = sys.argv[1]
-    vdd = SUPPLY[kit]
+    try:
+        vdd = kit_spice.supply_v(kit)
+        lib = kit_spice.lib_line(kit, "tt")
+    except ValueError as error:
+        sys.exit(f"range_transfer: {error}")
     vcm = tomllib.loads(Path(f"designs/{kit}/sizing.toml").read_text())["amplifier"]["vcm"]
     folder = Path(f"build/range_transfer/{kit}")
     folder.mkdir(parents=True, exist_ok=True)
     deck = f"""* open-loop DC transfer of the committed {kit} ota at tt, inn at vcm, inp swept
-{LIBS[kit].format(pdk=os.environ.get('PDK_ROOT', '/opt/pdk'))}
+{lib}
 .temp 27
 .include {Path(f'designs/{kit}/ota.spice').resolve()}
 vdd vdd 0 {vdd}
@@ -71,10 +71,10 @@ wrdata transfer.txt v(out)
 .end
 """
     (folder / "dc.spice").write_text(deck)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if kit == "sg13g2":
-        (folder / ".spiceinit").write_text(init.read_text())
-    env = dict(os.environ, PDK="ihp-sg13g2" if kit == "sg13g2" else "sky130A")
+    try:
+        env = kit_spice.prepare(kit, folder)
+    except ValueError as error:
+        sys.exit(f"range_transfer: {error}")
     result = subprocess.run(["ngspice", "-b", "dc.spice"], cwd=folder, env=env, capture_output=True, text=True)
     transfer = folder / "transfer.txt"
     if result.returncode != 0 or not transfer.is_file():

@@ -1,8 +1,10 @@
 import importlib.util
+import sys
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
 SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
 crossings = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(crossings)

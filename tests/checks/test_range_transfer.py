@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 import math
 import unittest
 from pathlib import Path
@@ -6,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
 SPEC = importlib.util.spec_from_file_location("range_transfer", ROOT / "scripts" / "range_transfer.py")
 range_transfer = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(range_transfer)

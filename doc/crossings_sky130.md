@@ -7,10 +7,10 @@ the full 1.8 V and at 90 % of it. Outside CI; a row missed here is listed in sig
 
 | row | limit | ss_cold 100 % | ss_cold 90 % | ff_hot 100 % | ff_hot 90 % |
 |---|---|---|---|---|---|
-| dc_gain | >= 38 | 49.7 | 45.7 | 48.09 | 47.25 |
-| gbw | >= 20 | 41.89 | 39.7 | 29.34 | 28.98 |
-| phase_margin | >= 55 | 65.52 | 71.67 | 67.71 | 68.34 |
-| supply_current | <= 250 | 166.7 | 185.9 | 168.8 | 169.3 |
-| output_range | >= 0.6 | 0.6984 | 0.6575 | 0.6419 | 0.6242 |
+| dc_gain | >= 38 | 50.87 | 46.78 | 49 | 48.15 |
+| gbw | >= 20 | 41.73 | 40.14 | 29.27 | 28.94 |
+| phase_margin | >= 55 | 65.19 | 71.29 | 67.52 | 68.16 |
+| supply_current | <= 250 | 166.8 | 186.6 | 168.8 | 169.4 |
+| output_range | >= 0.6 | 0.6757 | 0.6328 | 0.6332 | 0.613 |
 
 Misses: none.
