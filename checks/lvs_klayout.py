@@ -50,7 +50,7 @@ def expand_fingers(cdl_text, where):
         if not stripped or stripped.startswith("*") or head in (".SUBCKT", ".ENDS"):
             out.append(line)
             continue
-        if not stripped[0] in "Mm":
+        if stripped[0] not in "Mm":
             raise InputError(f"{at}: unparsed line '{stripped}'")
         fields = stripped.split()
         if len(fields) < 7 or any("=" in field for field in fields[1:6]):
