@@ -59,7 +59,8 @@ for ordinary operation, once for limits, errors and mode changes, once for the b
      - the model reports both halves and every device's saturation margin at every corner
        (p2_out_of_saturation_at_one_corner); the crossings study
      - model and optimiser parts closed (the optimiser holds every device's saturation in every
-       case, doc/optimiser.rst); the study is open (temvc:study)
+       case, doc/optimiser.rst); the crossings study meets every row of the ac, loop and range
+       benches at ss -40 C on both kits (SG13G2 GBW 33.97 MHz at 1.2 V, doc/crossings_KIT.md)
    * - R5
      - high
      - An ABBA input pair on shared diffusion shorts xa to xb or da to db, and dummies on vss
