@@ -11,9 +11,9 @@ use std::collections::BTreeMap;
 use std::f64::consts::PI;
 use std::path::Path;
 
-/// Device groups of one side (a or b) and the single bias devices. P0 is not written in a
-/// sizing: it is k times P1.
-pub const GROUPS: [&str; 10] = ["N0", "N1", "P3", "P2", "N2", "P1", "N3", "NB", "NP", "PB"];
+/// Device groups of one side (a or b) and the single bias devices. The mirror ratio k is P0's
+/// fingers over P1's.
+pub const GROUPS: [&str; 11] = ["N0", "N1", "P3", "P2", "N2", "P1", "P0", "N3", "NB", "NP", "PB"];
 
 /// Load of every bench
 pub const CLOAD: f64 = 5e-12;
@@ -280,7 +280,7 @@ pub struct Model {
 impl Model {
     pub fn new(kit: &Kit, sizing: &Sizing) -> Result<Model> {
         let Some(amplifier) = sizing.amplifier.clone() else {
-            bail!("sizing has no [amplifier] (vcm, k, ibias_ua)");
+            bail!("sizing has no [amplifier] (vcm, ibias_ua)");
         };
         let mut groups = BTreeMap::new();
         for name in GROUPS {
@@ -296,9 +296,12 @@ impl Model {
                 bail!("{name}: {} has the wrong polarity for this group", size.model);
             }
         }
-        let p1 = groups["P1"].clone();
-        groups.insert("P0", DeviceSize { fingers: p1.fingers * amplifier.k, ..p1 });
         Ok(Model { amplifier, groups, case: Case::default() })
+    }
+
+    /// Mirror ratio of P0 to P1.
+    pub fn k(&self) -> f64 {
+        f64::from(self.groups["P0"].fingers) / f64::from(self.groups["P1"].fingers)
     }
 
     /// The same sizing in one of the optimiser's cases.
@@ -445,7 +448,7 @@ impl Model {
     pub fn evaluate(&self, tables: &CornerTables, pelgrom: &[Coefficients], detail: Detail) -> Result<Figures> {
         let op = self.operating_point(tables)?;
         let vdd = tables.corner.vdd;
-        let k = f64::from(self.amplifier.k);
+        let k = self.k();
         let d = |name: &str| op.devices[name].row;
         let (n0, n1, p3, p2, n2, p1, p0a, p0b, n3a, n3b) =
             (d("N0"), d("N1"), d("P3"), d("P2"), d("N2"), d("P1"), d("P0a"), d("P0b"), d("N3a"), d("N3b"));
@@ -613,7 +616,7 @@ impl Model {
     /// Input offset sigma in V from every device's threshold and current-factor spread, each
     /// carried to the output current and referred back through k times the half-circuit gm.
     fn offset_sigma(&self, op: &OperatingPoint, pelgrom: &[Coefficients], g_xa: f64, gm_half: f64) -> Result<f64> {
-        let k = f64::from(self.amplifier.k);
+        let k = self.k();
         let n0 = op.devices["N0"].row;
         let mut variance = 0.0;
         let mut add = |group: &str, point: &str, sensitivity_v: f64, sensitivity_i: f64| -> Result<()> {

@@ -33,16 +33,10 @@ pub const LINES: [(&str, &str, &str, &str, &str, &str); 18] = [
     ("PB", "PB", "pbias", "pbias", "vdd", "vdd"),
 ];
 
-/// The size of a group; P0 is k times P1.
+/// The size of a group and its finger count.
 fn group_size(sizing: &Sizing, group: &str) -> Result<(DeviceSize, u32)> {
-    let Some(amplifier) = sizing.amplifier.as_ref() else {
-        bail!("sizing has no [amplifier] (vcm, k, ibias_ua)");
-    };
-    if group == "P0" {
-        let Some(p1) = sizing.device.get("P1") else {
-            bail!("sizing has no [device.P1]");
-        };
-        return Ok((p1.clone(), p1.fingers * amplifier.k));
+    if sizing.amplifier.is_none() {
+        bail!("sizing has no [amplifier] (vcm, ibias_ua)");
     }
     let Some(size) = sizing.device.get(group) else {
         bail!("sizing has no [device.{group}]");

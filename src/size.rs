@@ -36,7 +36,7 @@ pub enum Kind {
 /// Genes in order, with their kind.
 pub const VARIABLES: [(&str, Kind); 17] = [
     ("vcm", Kind::Real),
-    ("k", Kind::Count),
+    ("k", Kind::Real),
     ("input_l_um", Kind::Real),
     ("input_w_um", Kind::Real),
     ("n0_half_fingers", Kind::Count),
@@ -46,16 +46,18 @@ pub const VARIABLES: [(&str, Kind); 17] = [
     ("p3_half_fingers", Kind::Count),
     ("mirror_l_um", Kind::Real),
     ("mirror_w_um", Kind::Real),
-    ("p1_fingers", Kind::Count),
-    ("n3_fingers", Kind::Count),
+    ("p1_half_fingers", Kind::Count),
+    ("n3_half_fingers", Kind::Count),
     ("bias_l_um", Kind::Real),
     ("bias_w_um", Kind::Real),
-    ("n2_fingers", Kind::Count),
-    ("p2_fingers", Kind::Count),
+    ("n2_half_fingers", Kind::Count),
+    ("p2_half_fingers", Kind::Count),
 ];
 
-/// Fingers of the bias diodes NB and PB, and of NP, which copies NB.
-const BIAS_FINGERS: u32 = 2;
+/// Fingers of the bias diodes NB and PB, and of NP, which copies NB: two in each half-row, so
+/// that ibias and pbias meet an even number of finger ends there and N2 and P2 may take any
+/// count.
+pub const BIAS_FINGERS: u32 = 4;
 
 /// Extraction margins: how far inside its limit each row is held.
 #[derive(Debug, Clone, Deserialize)]
@@ -131,8 +133,16 @@ fn check_search(search: &Search, kit: &Kit) -> Result<()> {
             bail!("[models] has {name}, which the amplifier does not have");
         }
     }
-    if search.models["N0"] != search.models["N1"] {
-        bail!("[models] N0 and N1 share one row, so they must be one device");
+    for (row, first, second) in [
+        ("vc_row", "N0", "N1"),
+        ("p1p0_row", "P1", "P0"),
+        ("n2_row", "N2", "NB"),
+        ("n2_row", "N2", "NP"),
+        ("p2_row", "P2", "PB"),
+    ] {
+        if search.models[first] != search.models[second] {
+            bail!("[models] {first} and {second} share {row}, so they must be one device");
+        }
     }
     for (name, _) in VARIABLES {
         let Some(&[least, greatest]) = search.variables.get(name) else {
@@ -159,25 +169,33 @@ fn check_search(search: &Search, kit: &Kit) -> Result<()> {
         bail!("[variables] vcm with dvcm_v {} leaves 0 to {supply} V", search.dvcm_v);
     }
 
-    // rows that the tiler draws
+    // rows that the tiler draws, at the greatest counts of the box; P0 takes what P1 leaves
     let row_max = f64::from(kit.devices.row_fingers_max);
-    let input = search.variables["n0_half_fingers"][1] + search.variables["n1_half_fingers"][1];
-    if 4.0 * input + 2.0 > row_max {
-        bail!("[variables] n0_half_fingers and n1_half_fingers can reach {} fingers in vc_row, over row_fingers_max {row_max}", 4.0 * input + 2.0);
-    }
-    let p3 = search.variables["p3_half_fingers"][1];
-    if 4.0 * p3 + 2.0 > row_max {
-        bail!("[variables] p3_half_fingers can reach {} fingers in p3_row, over row_fingers_max {row_max}", 4.0 * p3 + 2.0);
+    let greatest = |name: &str| search.variables[name][1];
+    let bias = f64::from(BIAS_FINGERS);
+    for (row, fingers, names) in [
+        ("vc_row", 4.0 * (greatest("n0_half_fingers") + greatest("n1_half_fingers")) + 2.0, "n0_half_fingers and n1_half_fingers"),
+        ("p3_row", 4.0 * greatest("p3_half_fingers") + 2.0, "p3_half_fingers"),
+        ("p1p0_row", 4.0 * (greatest("p1_half_fingers") + 1.0) + 2.0, "p1_half_fingers with one P0 finger a half"),
+        ("n3_row", 4.0 * greatest("n3_half_fingers") + 2.0, "n3_half_fingers"),
+        ("n2_row", 4.0 * greatest("n2_half_fingers") + 2.0 * bias + 2.0, "n2_half_fingers"),
+        ("p2_row", 2.0 * greatest("p2_half_fingers") + bias + 2.0, "p2_half_fingers"),
+    ] {
+        if fingers > row_max {
+            bail!("[variables] {names} can reach {fingers} fingers in {row}, over row_fingers_max {row_max}");
+        }
     }
     let [n1_least, n1_greatest] = search.variables["n1_half_fingers"];
     let [n0_least, n0_greatest] = search.variables["n0_half_fingers"];
     if n1_least == n1_greatest && n1_least % 2.0 == 0.0 && n0_least == n0_greatest && n0_least % 2.0 == 1.0 {
         bail!("[variables] an odd n0_half_fingers with an even n1_half_fingers can't be drawn, and the ranges allow nothing else");
     }
-    for name in ["p1_fingers", "n3_fingers", "n2_fingers", "p2_fingers"] {
-        if search.variables[name][1] > row_max {
-            bail!("[variables] {name} can reach {}, over row_fingers_max {row_max}", search.variables[name][1]);
-        }
+    if search.variables["p1_half_fingers"][0] < 2.0 {
+        bail!("[variables] p1_half_fingers must start at 2: P1's diode net joins its gate through a column between two P1 fingers of one half-row");
+    }
+    let [k_least, _] = search.variables["k"];
+    if k_least <= 0.0 {
+        bail!("[variables] k = [{k_least}, ...] must be a positive ratio");
     }
     Ok(())
 }
@@ -203,8 +221,32 @@ fn on_grid(value: f64, grid: f64, least: f64, greatest: f64) -> f64 {
     (snapped * 1e6).round() / 1e6
 }
 
+/// The nearest whole count to `target` inside [least, greatest], and of the other parity when
+/// `odd_allowed` is false and the nearest is odd.
+fn nearest_count(target: f64, least: u32, greatest: u32, odd_allowed: bool) -> u32 {
+    let nearest = (target.round().max(f64::from(least)) as u32).min(greatest);
+    if odd_allowed || nearest % 2 == 0 {
+        return nearest;
+    }
+    let below = nearest.checked_sub(1).filter(|&count| count >= least);
+    let above = Some(nearest + 1).filter(|&count| count <= greatest);
+    match (below, above) {
+        (Some(below), Some(above)) => {
+            if (target - f64::from(below)).abs() <= (f64::from(above) - target).abs() {
+                below
+            } else {
+                above
+            }
+        }
+        (Some(below), None) => below,
+        (None, Some(above)) => above,
+        (None, None) => nearest,
+    }
+}
+
 /// The sizing of one genome. Every count decodes to a row that the tiler can draw: an odd
-/// N0 half-row count with an even N1 one moves N1 by one finger a half-row.
+/// N0 half-row count with an even N1 one moves N1 by one finger a half-row, and P0 takes the
+/// count nearest k times P1 that the P1/P0 row holds and that leaves at most two odd nets there.
 pub fn decode(genome: &[f64], search: &Search, kit: &Kit) -> Sizing {
     let gene = |name: &str| -> f64 {
         let index = VARIABLES.iter().position(|(known, _)| *known == name).expect("known variable");
@@ -232,6 +274,14 @@ pub fn decode(genome: &[f64], search: &Search, kit: &Kit) -> Sizing {
         let [least, _] = search.variables["n1_half_fingers"];
         h1 = if f64::from(h1) > least { h1 - 1 } else { h1 + 1 };
     }
+
+    // P1/P0: two half-rows of P1a, P0a, P1b and P0b, and the end dummies
+    let p1_half = count("p1_half_fingers");
+    let p0_room = (kit.devices.row_fingers_max - 2) / 4 - p1_half;
+    let [k_least, k_greatest] = search.variables["k"];
+    let k = gene("k").clamp(k_least, k_greatest);
+    let p0_half = nearest_count(k * f64::from(p1_half), 1, p0_room, p1_half % 2 == 0);
+
     let (input_w, input_l) = (gene("input_w_um"), gene("input_l_um"));
     let (mirror_w, mirror_l) = (gene("mirror_w_um"), gene("mirror_l_um"));
     let (bias_w, bias_l) = (gene("bias_w_um"), gene("bias_l_um"));
@@ -239,28 +289,38 @@ pub fn decode(genome: &[f64], search: &Search, kit: &Kit) -> Sizing {
     device.insert("N0".to_string(), size("N0", input_w, input_l, 2 * h0));
     device.insert("N1".to_string(), size("N1", input_w, input_l, 2 * h1));
     device.insert("P3".to_string(), size("P3", gene("p3_w_um"), gene("p3_l_um"), 2 * count("p3_half_fingers")));
-    device.insert("P1".to_string(), size("P1", mirror_w, mirror_l, count("p1_fingers")));
-    device.insert("N3".to_string(), size("N3", mirror_w, mirror_l, count("n3_fingers")));
+    device.insert("P1".to_string(), size("P1", mirror_w, mirror_l, 2 * p1_half));
+    device.insert("P0".to_string(), size("P0", mirror_w, mirror_l, 2 * p0_half));
+    device.insert("N3".to_string(), size("N3", mirror_w, mirror_l, 2 * count("n3_half_fingers")));
     device.insert("NB".to_string(), size("NB", bias_w, bias_l, BIAS_FINGERS));
     device.insert("NP".to_string(), size("NP", bias_w, bias_l, BIAS_FINGERS));
-    device.insert("N2".to_string(), size("N2", bias_w, bias_l, count("n2_fingers")));
+    device.insert("N2".to_string(), size("N2", bias_w, bias_l, 2 * count("n2_half_fingers")));
     device.insert("PB".to_string(), size("PB", bias_w, bias_l, BIAS_FINGERS));
-    device.insert("P2".to_string(), size("P2", bias_w, bias_l, count("p2_fingers")));
+    device.insert("P2".to_string(), size("P2", bias_w, bias_l, 2 * count("p2_half_fingers")));
     let vcm_range = search.variables["vcm"];
     let vcm = ((gene("vcm").clamp(vcm_range[0], vcm_range[1]) / 0.001).round() * 0.001 * 1e6).round() / 1e6;
-    let amplifier = Amplifier { vcm, k: count("k"), ibias_ua: search.ibias_ua, swing_mv: Some((search.dvcm_v * 1e6).round() / 1e3) };
+    let amplifier = Amplifier { vcm, ibias_ua: search.ibias_ua, swing_mv: Some((search.dvcm_v * 1e6).round() / 1e3) };
     Sizing { amplifier: Some(amplifier), device }
 }
 
-/// Whether the tiler can draw every row of a sizing.
+/// Whether the tiler can draw every row of a sizing: the walk of each row, its diode joins,
+/// one unit finger a row and the row's length.
 pub fn drawable(sizing: &Sizing, kit: &Kit) -> Result<()> {
     for array in ARRAYS {
         let mut fingers = BTreeMap::new();
+        let mut total = 2;
+        for group in array.groups() {
+            let size = sizing.group(group)?;
+            let first = sizing.group(array.links[0].group)?;
+            if (&size.model, size.w_um, size.l_um) != (&first.model, first.w_um, first.l_um) {
+                bail!("{}: {group} is not drawn from the unit finger of {}", array.cell, array.links[0].group);
+            }
+            fingers.insert(group, size.fingers);
+        }
         for link in array.links {
-            fingers.insert(link.group, sizing.device[link.group].fingers);
+            total += fingers[link.group];
         }
         arrays::row(array, &fingers)?;
-        let total: u32 = array.links.iter().map(|link| sizing.device[link.group].fingers).sum::<u32>() + 2;
         if total > kit.devices.row_fingers_max {
             bail!("{}: {total} fingers, over row_fingers_max", array.cell);
         }
@@ -586,9 +646,10 @@ pub fn sizing_text(kit: &Kit, search_path: &Path, search: &Search, sizing: &Sizi
         let _ = writeln!(text, "#   {line}");
     }
     let _ = writeln!(text, "# w_um is the width of one finger, fingers counts one side (N0 is N0a, and N0b has as many).");
+    let _ = writeln!(text, "# The mirror ratio k is P0's fingers over P1's.");
     let _ = writeln!(text, "\nkit = \"{}\"\n", kit.name);
     let amplifier = sizing.amplifier.as_ref().expect("decoded sizings have an amplifier");
-    let _ = writeln!(text, "[amplifier]\nvcm = {}\nk = {}\nibias_ua = {}", amplifier.vcm, amplifier.k, amplifier.ibias_ua);
+    let _ = writeln!(text, "[amplifier]\nvcm = {}\nibias_ua = {}", amplifier.vcm, amplifier.ibias_ua);
     if let Some(swing) = amplifier.swing_mv {
         let _ = writeln!(text, "swing_mv = {}", number(swing));
     }
@@ -754,7 +815,7 @@ fn front_csv(problem: &SizeProblem, front: &[(Sizing, Outcome, &Individual)]) ->
             format!("{:.4}", outcome.worst_gain_db),
             format!("{:.4}", outcome.worst_fom),
             format!("{}", amplifier.vcm),
-            amplifier.k.to_string(),
+            format!("{:.4}", f64::from(sizing.device["P0"].fingers) / f64::from(sizing.device["P1"].fingers)),
         ];
         for group in GROUPS {
             let size = &sizing.device[group];
@@ -954,7 +1015,7 @@ mod tests {
         for (file, phrase) in [
             ("garbled.toml", "cannot parse search file"),
             ("swapped_bounds.toml", "[variables] bias_l_um = [4, 0.5]: the least must not exceed the greatest"),
-            ("missing_variable.toml", "[variables] has no p2_fingers"),
+            ("missing_variable.toml", "[variables] has no p2_half_fingers"),
             ("odd_population.toml", "population = 47 must be even"),
             ("wide_row.toml", "fingers in vc_row, over row_fingers_max"),
             ("unknown_model.toml", "[models] P3 = 'nokit_pmos' is not a device of sg13g2"),

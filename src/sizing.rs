@@ -25,8 +25,6 @@ pub struct DeviceSize {
 pub struct Amplifier {
     /// Input common mode in V
     pub vcm: f64,
-    /// Mirror ratio of P0 to P1
-    pub k: u32,
     /// Reference current into the ibias pin in uA
     pub ibias_ua: f64,
     /// Half the step, and the sine amplitude, of the follower benches about vcm, in mV; the
@@ -163,9 +161,6 @@ fn check(written: WrittenSizing, kit: &Kit) -> Result<Sizing> {
         if !(amplifier.vcm.is_finite() && amplifier.vcm > 0.0 && amplifier.vcm < supply) {
             bail!("amplifier: vcm = {} V is not inside 0 to {supply} V", amplifier.vcm);
         }
-        if amplifier.k < 1 {
-            bail!("amplifier: k = 0 is under the least ratio of 1");
-        }
         if !(amplifier.ibias_ua.is_finite() && amplifier.ibias_ua > 0.0) {
             bail!("amplifier: ibias_ua = {} is not a positive current", amplifier.ibias_ua);
         }
@@ -251,23 +246,24 @@ mod tests {
 
     #[test]
     fn amplifier_limits() {
-        let with = |vcm: &str, k: &str, ibias: &str| format!("{GOOD}\n[amplifier]\nvcm = {vcm}\nk = {k}\nibias_ua = {ibias}\n");
-        let sizing = parse(&with("0.55", "2", "10")).unwrap();
-        assert_eq!(sizing.amplifier.unwrap().k, 2);
-        parse(&with("1.199", "1", "0.001")).unwrap();
+        let with = |vcm: &str, ibias: &str| format!("{GOOD}\n[amplifier]\nvcm = {vcm}\nibias_ua = {ibias}\n");
+        let sizing = parse(&with("0.55", "10")).unwrap();
+        assert_eq!(sizing.amplifier.unwrap().vcm, 0.55);
+        parse(&with("1.199", "0.001")).unwrap();
         for (text, phrase) in [
-            (with("1.2", "2", "10"), "vcm = 1.2 V is not inside 0 to 1.2 V"),
-            (with("0", "2", "10"), "vcm = 0 V is not inside"),
-            (with("nan", "2", "10"), "vcm = NaN V is not inside"),
-            (with("0.55", "0", "10"), "k = 0 is under the least ratio of 1"),
-            (with("0.55", "2", "0"), "ibias_ua = 0 is not a positive current"),
-            (with("0.55", "2", "-10"), "ibias_ua = -10 is not a positive current"),
+            (with("1.2", "10"), "vcm = 1.2 V is not inside 0 to 1.2 V"),
+            (with("0", "10"), "vcm = 0 V is not inside"),
+            (with("nan", "10"), "vcm = NaN V is not inside"),
+            (with("0.55", "0"), "ibias_ua = 0 is not a positive current"),
+            (with("0.55", "-10"), "ibias_ua = -10 is not a positive current"),
         ] {
             let error = parse(&text).unwrap_err().to_string();
             assert!(error.contains(phrase), "{error}");
         }
-        assert!(parse(&with("0.55", "-1", "10")).is_err());
-        assert!(parse(&format!("{GOOD}\n[amplifier]\nvcm = 0.55\nk = 2\n")).is_err());
+        assert!(parse(&format!("{GOOD}\n[amplifier]\nvcm = 0.55\n")).is_err());
+        // k follows from P0's fingers; a sizing that still states it is refused
+        let error = format!("{:#}", parse(&format!("{GOOD}\n[amplifier]\nvcm = 0.55\nk = 2\nibias_ua = 10\n")).unwrap_err());
+        assert!(error.contains("unknown field `k`"), "{error}");
     }
 
     #[test]

@@ -6,7 +6,7 @@
 //! to that net's track above. The end dummies' straps run out to the ring, which is the row's
 //! off rail.
 
-use crate::arrays::{ArrayDef, Finger};
+use crate::arrays::{diode_columns, ArrayDef, Finger};
 use crate::kit::Polarity;
 use crate::layout::{Cell, Label, Pin, Rect};
 use crate::rules::{Layer, Rules};
@@ -195,8 +195,13 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
     let track_x1 = diff.x1 + r.track_width;
     let diffusion_nets = first_seen(columns.iter().copied());
     let gate_nets = first_seen(fingers.iter().map(|finger| finger.gate).filter(|&gate| gate != array.rail));
+    // the off rail gets a track too, outermost under the row, where it is no diffusion net
+    let mut lower_nets = diffusion_nets.clone();
+    if !lower_nets.contains(&array.rail) {
+        lower_nets.push(array.rail);
+    }
     let mut tracks: Vec<(&str, Rect)> = Vec::new();
-    for (index, net) in diffusion_nets.iter().enumerate() {
+    for (index, net) in lower_nets.iter().enumerate() {
         let y1 = -r.poly_endcap - r.track_space - index as i64 * track_pitch;
         tracks.push((net, Rect::new(track_x0, y1 - r.track_width, track_x1, y1)));
     }
@@ -209,13 +214,16 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
     }
     let track_of = |net: &str| -> Rect { tracks.iter().find(|(name, _)| *name == net).map(|(_, rect)| *rect).unwrap() };
 
-    // column stripes down to their tracks
+    // column stripes down to their tracks; a diode net's column between two of its own gates
+    // also rises into their strap, which joins its diffusion and gate tracks
+    let joins = diode_columns(fingers);
     for (column, net) in columns.iter().enumerate() {
         let track = track_of(net);
         let x = row.column_centre(column);
         let y = (track.y0 + track.y1) / 2;
         let bottom = y - r.via1_size / 2 - r.metal1_via1_endcap;
-        drawing.add(layers.metal1, Rect::new(x - stripe_width / 2, bottom, x - stripe_width / 2 + stripe_width, row.stripe_top()));
+        let top = if joins.contains(&column) { strap_y1 } else { row.stripe_top() };
+        drawing.add(layers.metal1, Rect::new(x - stripe_width / 2, bottom, x - stripe_width / 2 + stripe_width, top));
         drawing.via1(x, y);
     }
 
@@ -284,14 +292,12 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
         drawing.add(layers.metal1, strap);
     }
 
-    // a diffusion net that is also the ring's rail meets the ring at both ends of its track
-    if diffusion_nets.contains(&array.rail) {
-        let track = track_of(array.rail);
-        drawing.add(layers.metal2, Rect::new(outside.x0, track.y0, outside.x1, track.y1));
-        let y = (track.y0 + track.y1) / 2;
-        drawing.via1(outside.x0 + ring_width / 2, y);
-        drawing.via1(inside.x1 + ring_width / 2, y);
-    }
+    // the rail's track meets the ring at both ends
+    let track = track_of(array.rail);
+    drawing.add(layers.metal2, Rect::new(outside.x0, track.y0, outside.x1, track.y1));
+    let y = (track.y0 + track.y1) / 2;
+    drawing.via1(outside.x0 + ring_width / 2, y);
+    drawing.via1(inside.x1 + ring_width / 2, y);
 
     // pins: one label on each track, and the rail's on the ring
     for (net, track) in &tracks {

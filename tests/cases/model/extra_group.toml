@@ -3,7 +3,6 @@ kit = "sg13g2"
 
 [amplifier]
 vcm = 0.55
-k = 2
 ibias_ua = 10
 
 [device.N0]
@@ -41,6 +40,12 @@ model = "sg13_lv_pmos"
 w_um = 2.0
 l_um = 1.0
 fingers = 4
+
+[device.P0]
+model = "sg13_lv_pmos"
+w_um = 2.0
+l_um = 1.0
+fingers = 8
 
 [device.N3]
 model = "sg13_lv_nmos"

@@ -4,7 +4,6 @@ kit = "sg13g2"
 
 [amplifier]
 vcm = 0.54
-k = 3
 ibias_ua = 10
 
 [device.N0]
@@ -42,6 +41,12 @@ model = "sg13_lv_pmos"
 w_um = 2.0
 l_um = 1.0
 fingers = 4
+
+[device.P0]
+model = "sg13_lv_pmos"
+w_um = 2.0
+l_um = 1.0
+fingers = 12
 
 [device.N3]
 model = "sg13_lv_nmos"

@@ -4,7 +4,6 @@ kit = "sky130"
 
 [amplifier]
 vcm = 1.04
-k = 3
 ibias_ua = 10
 
 [device.N0]
@@ -42,6 +41,12 @@ model = "sky130_fd_pr__pfet_01v8"
 w_um = 2.0
 l_um = 0.5
 fingers = 4
+
+[device.P0]
+model = "sky130_fd_pr__pfet_01v8"
+w_um = 2.0
+l_um = 0.5
+fingers = 12
 
 [device.N3]
 model = "sky130_fd_pr__nfet_01v8"

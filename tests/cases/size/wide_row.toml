@@ -22,6 +22,7 @@ P3 = "sg13_lv_pmos"
 P2 = "sg13_lv_pmos"
 N2 = "sg13_lv_nmos"
 P1 = "sg13_lv_pmos"
+P0 = "sg13_lv_pmos"
 N3 = "sg13_lv_nmos"
 NB = "sg13_lv_nmos"
 NP = "sg13_lv_nmos"
@@ -39,9 +40,9 @@ p3_w_um = [1.0, 10.0]
 p3_half_fingers = [1, 10]
 mirror_l_um = [0.5, 4.0]
 mirror_w_um = [1.0, 8.0]
-p1_fingers = [1, 8]
-n3_fingers = [1, 24]
+p1_half_fingers = [2, 4]
+n3_half_fingers = [1, 12]
 bias_l_um = [0.5, 4.0]
 bias_w_um = [1.0, 8.0]
-n2_fingers = [2, 32]
-p2_fingers = [2, 48]
+n2_half_fingers = [1, 13]
+p2_half_fingers = [1, 24]
