@@ -11,7 +11,7 @@ CARGO ?= cargo
 TEMVC := target/release/temvc
 
 GDS := build/gds/$(KIT)
-ARRAYS := vc_row p3_row
+ARRAYS := p2_row p3_row p1p0_row vc_row n2_row n3_row
 
 .SECONDEXPANSION:
 
@@ -91,7 +91,7 @@ lvs-klayout: layout
 
 # the rows at other finger counts than the sizing's, through signoff's drc and lvs and the kit's LVS deck
 row-variants: build
-	scripts/row_variants.sh $(KIT) tests/cases/rows/*.toml
+	scripts/row_variants.sh $(KIT) "$(ARRAYS)" tests/cases/rows/*.toml
 
 # signoff holds the committed sizing, netlist and benches to the ones rebuilt here; only SG13G2
 # has drawn arrays so far

@@ -1,41 +1,98 @@
 Device arrays
 =============
 
-The two matched arrays at the heart of the amplifier are drawn by ``temvc tile`` from unit fingers.
-Every device of a row uses one finger width and length, and neighbouring fingers share their
-diffusion, so a row is a walk along the chain of its diffusion nets (doc/plan.rst, Tiler).
+``temvc tile`` draws the amplifier's six matched rows from unit fingers. Every device of a row
+uses one finger width and length, and neighbouring fingers share their diffusion, so a row is a
+trail over the graph of its diffusion nets, one finger a link (src/arrays.rs). The first
+half-row is one trail and the second half is the same trail mirrored, so every device of the row
+has its centroid at the row's centre.
 
 Rows
 ----
 
-============  ======================  ============  ==========================================
-cell          chain                   off rail      devices (drain, gate, source)
-============  ======================  ============  ==========================================
-vc_row        da, xa, vdd, xb, db     vss           N0a (da, inp, xa), N1a (vdd, inn, xa),
-                                                    N1b (vdd, inp, xb), N0b (db, inn, xb)
-p3_row        xa, t, xb               t             P3a (xa, inp, t), P3b (xb, inn, t)
-============  ======================  ============  ==========================================
+================  ======  ========  ===============================================================
+cell              well    off rail  devices (drain, gate, source)
+================  ======  ========  ===============================================================
+p2_row            n, vdd  vdd       P2 (t, pbias, vdd), PB (pbias, pbias, vdd)
+p3_row            n, t    t         P3a (xa, inp, t), P3b (xb, inn, t)
+p1p0_row          n, vdd  vdd       P1a (da, da, vdd), P0a (out, da, vdd), P1b (db, db, vdd),
+                                    P0b (ob, db, vdd)
+vc_row            p-sub   vss       N0a (da, inp, xa), N1a (vdd, inn, xa), N1b (vdd, inp, xb),
+                                    N0b (db, inn, xb)
+n2_row            p-sub   vss       N2a (xa, ibias, vss), NB (ibias, ibias, vss),
+                                    NP (pbias, ibias, vss), N2b (xb, ibias, vss)
+n3_row            p-sub   vss       N3a (out, ob, vss), N3b (ob, ob, vss)
+================  ======  ========  ===============================================================
 
-With the provisional SG13G2 sizing (four N0 and two N1 fingers a side, eight P3 fingers a side)
-the tiler prints these finger orders, with D for an end dummy:
+The input and P3 rows are chains (da, xa, vdd, xb, db and xa, t, xb). The four mirror rows are
+stars around their rail: every finger joins the rail to one drain net. P0a and P0b sit in one
+row with P1a and P1b, so both outputs of the mirror share P1's centroid at the ratio k = P0 / P1,
+which the sizing states through P0's finger count. NB and NP sit with N2, and PB with P2, so each
+bias mirror shares its row's centroid too.
+
+The walk
+--------
+
+A half-row can be drawn when its links are connected and at most two nets meet an odd number of
+finger ends. With no odd net the trail is closed and starts on the rail; otherwise it runs from
+one odd net to the other and starts on the one that comes first in the rail, then the row's own
+order (the ``ends`` of each row in src/arrays.rs, with a side of a matched pair last). Fleury's
+rule keeps the trail from cutting itself off, and among the links it may take next it takes the
+one least far through its own count, the lower link on a tie. Each device's fingers are thereby
+spread along the half-row instead of standing in one block. The tiler refuses a half-row with
+more than two odd nets and names them.
+
+The mirror rows add two rules. Each device is split between the halves, so every count a side is
+even. A diode net (da, db, ob, ibias, pbias) must have at least one column between two fingers
+gated by it, where its diffusion meets its gate strap (below). That column can't be a row end,
+so P1 needs at least two fingers in each half-row, and NB, NP and PB have two a half-row (four a
+side), which also keeps ibias and pbias even in the N2 and P2 rows. The optimiser's decode gives
+only such counts (doc/optimiser.rst).
+
+The walk replaces the chain walk of the first two rows, which bounced on each link as often as it
+needed before moving on. For the sizing committed before this one that walk gave blocks (vc_row: five N0a, five
+N1a, five N1b, ten N0b and back; p3_row: ten P3a, twenty P3b, ten P3a). The new one gives the
+same counts, the same end nets and the same number of columns a net, in a wave that interleaves
+the devices, so linear gradients along the half-row cancel over shorter spans. Its GDS is
+therefore not the same bytes. vc_row also changes for the vss track below.
+
+Committed sizing
+----------------
+
+From ``temvc tile --kit sg13g2`` on designs/sg13g2/sizing.toml (D is an end dummy):
 
 .. code-block:: text
 
-   vc_row  D N0a N0a N1a N1b N0b N0b N0b N0b N1b N1a N0a N0a D
-           diffusions xa da xa vdd xb db xb db xb vdd xa da xa (dummies on xa)
-   p3_row  D P3a P3a P3a P3a P3b P3b P3b P3b P3b P3b P3b P3b P3a P3a P3a P3a D
-           diffusions t, alternating with xa or xb (dummies on t)
+   p2_row    D P2 P2 PB PB P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 PB PB P2 P2 D
+   p3_row    D P3a P3b P3b P3a P3a P3b P3b P3a P3a ... P3b P3b P3a D   (15 P3a and 15 P3b a half)
+   p1p0_row  D P1a P0a P0a P1b P1b P0b P0b P0a P0a P0b P0b P1a P1a P0a P0a P0b P0b P0a P0a P0b
+             P0b P1b P1b | mirrored
+   vc_row    D N0a N1a N1b N0b N0b N1b N1a N0a N0a N1a N1b N0b | mirrored
+   n2_row    D N2a NB NB NP NP N2b N2b N2a N2a N2b N2b ... N2a N2a N2b N2b | mirrored
+   n3_row    D N3a N3b N3b N3a N3a N3b N3b N3a N3a N3b | mirrored
+
+================  ========================  =======  ======================================
+row               fingers a half            end net  why
+================  ========================  =======  ======================================
+p2_row            P2 9, PB 2                vdd      t and vdd odd; the rail comes first
+p3_row            P3a 15, P3b 15            xa       xa and xb odd
+p1p0_row          P1a 3, P0a 8, P1b 3, P0b 8 da      da and db odd
+vc_row            3 each                    da       da and db odd
+n2_row            N2a 7, NB 2, NP 2, N2b 7  xa       xa and xb odd
+n3_row            N3a 5, N3b 5              out      out and ob odd; out comes first
+================  ========================  =======  ======================================
 
 Each end dummy is one unit finger whose diffusions take the end net and whose gate goes to the
-off rail. The row schematics (``designs/KIT/*_row.spice``) list both dummies, with the end net taken
-from the parity rule of doc/plan.rst rather than from the tiler, so LVS compares two statements
-of the finger order. Where a row ends on xa (the committed vc_row) or da, both dummies load the a
-side with one end diffusion (0.34 um by the finger width) and one gate overlap each, which xb
-does not see. This small imbalance is in the extracted netlist that signoff simulates; it is
-not measured yet. A row that ends on vdd or t loads neither side.
-
-``make row-variants`` draws both rows at the counts in tests/cases/rows/ (every parity of the
-input row, and open and closed walks of the P3 row) and runs signoff's drc and lvs on each.
+off rail. A row that ends on its rail leaves both dummies wholly on the rail, where signoff and
+the kit's deck drop them; p2_row does so, and so does every mirror row whose half counts are all
+even. A row whose odd nets are a matched pair must end on one side of it, because the whole row
+doubles every count: with the committed counts vc_row and p1p0_row put both their dummies on da,
+and p3_row and n2_row on xa. Each dummy adds one end diffusion (0.34 um by the finger width) and
+a gate overlap to that side only. No walk avoids this at those counts; even half counts for P1,
+P3, N2 and N0 with N1 would, at the cost of the decode's freedom. The row schematics list every
+dummy that is not wholly on one net (designs/rows_spice.py, which states the end net a second
+time from the same rule), and the amplifier's subcircuit must carry them too once it is written
+from the rows (the top cell's step).
 
 Drawing
 -------
@@ -44,17 +101,38 @@ Gates run vertically. Each diffusion column carries a stack of contacts under a 
 drops to its net's metal2 track below the row. Each gate has a contacted poly head above the row.
 The heads of neighbouring fingers with one gate net share a metal1 strap, which rises to that
 net's track above the row. The dummies' straps run out to the ring. A p-implant covers the PMOS
-devices, and the P3 row sits in an n-well that also holds its ring.
+devices, and each PMOS row sits in an n-well that also holds its ring.
+
+Every row has a metal2 track of its off rail, tied through via1 to the ring's metal1 at both
+ends, so the ring reaches its supply on metal wherever the top cell lands on that track. In the
+mirror rows the rail is a diffusion net and the track is its own; vc_row gets a vss track of its
+own, the outermost one under the row.
+
+A diode net has a track on each side: its diffusion track below and its gate track above. Each of
+its columns that lies between two fingers gated by it rises in metal1 into their strap, which
+joins the two tracks in the row. Both tracks are one pin in the row's LEF.
 
 Every array is closed by a ring of tap diffusion, 0.3 um wide, with a row of contacts under
-metal1 all round: substrate taps tied to vss around vc_row, n-well taps tied to t around p3_row.
-The ring carries the rail's label. On p3_row the t track also meets the ring at both ends.
+metal1 all round: substrate taps tied to vss around the NMOS rows, n-well taps tied to vdd around
+p2_row and p1p0_row and to t around p3_row. The ring carries the rail's label.
 
 On SG13G2 the contacted finger pitch is L + 0.38 um: a 0.16 um contact with 0.11 um to each gate
 (Cnt.a, Cnt.f), against 0.18 um of poly space (Gat.b). The end diffusion is 0.34 um. The gate
 heads sit 0.21 um above the diffusion, where their straps clear the column stripes by the metal1
 space. Tracks are 0.3 um wide at a 0.6 um pitch. The tiler checks its own widths and spaces against
 the kit's rules before it draws, and refuses a finger under 0.3 um wide (one contact).
+
+``make row-variants`` draws the six rows at the counts in tests/cases/rows/ and runs signoff's
+drc and lvs and both passes of the kit's LVS deck on each:
+
+================  ==================================================================
+case              covers
+================  ==================================================================
+even.toml         every row closed (even half counts), P1/P0 at k = 3
+odd.toml          open trails: P2, P1, N2 and N3 odd a half-row, P1/P0 at k = 2
+p0_odd.toml       P0 odd a half-row with P1 even (k = 1.5), so p1p0_row ends on out
+wide.toml         wider fingers, P1/P0 at k = 1, P2 and N3 odd a half-row
+================  ==================================================================
 
 Outputs
 -------
@@ -68,5 +146,15 @@ build/gds/KIT/layers.toml              the drawn layers under the names the own 
 build/lef/KIT/CELL.lef                 abstract: size, pins on the metal2 tracks and the ring, metal1 blocked inside the ring
 =====================================  ==========================================================
 
-Ports are labelled on their metal (text and pin shape on the pin and text layers). The ports of
-vc_row are da, db, xa, xb, vdd, inp, inn and vss; those of p3_row are xa, xb, inp, inn and t.
+Ports are labelled on their metal (text and pin shape on the pin and text layers).
+
+================  =====================================
+cell              ports
+================  =====================================
+p2_row            t, pbias, vdd
+p3_row            xa, xb, inp, inn, t
+p1p0_row          da, db, out, ob, vdd
+vc_row            da, db, xa, xb, vdd, inp, inn, vss
+n2_row            xa, xb, ibias, pbias, vss
+n3_row            out, ob, vss
+================  =====================================

@@ -228,9 +228,11 @@ plan and the changes given. Nothing was simulated in that review.
        exists, and the refusal returns after sizing.
      - One rule for every row (at most two odd nets a half-row), a general walk for the star
        rows, and the optimiser decodes every count variable to drawable counts.
-     - arrays test parity_rule_agrees_with_a_search for chains; every_decoded_genome_can_be_drawn
-       for the optimiser's input and P3 rows; the star rows are not built
-     - open (temvc:tiler:mirrors, temvc:optimiser:drawable_rows)
+     - arrays tests parity_rule_agrees_with_a_search, star_of_four_drains_in_both_orders,
+       three_odd_nets_are_refused_by_name and mirror_rows_at_every_drawable_count;
+       every_decoded_genome_can_be_drawn on all six rows; make row-variants
+     - closed: the four mirror rows pass signoff's drc, lvs, pex and lef and the kit's deck on
+       SG13G2
    * - D2
      - high
      - One sigma a mirror is 1.4 sigma of the combined error (3 (e_P2 - e_N2), 8.5 % at 2 % a
@@ -247,8 +249,8 @@ plan and the changes given. Nothing was simulated in that review.
        terminal on one net, and a dummy listed in the schematic might be dropped on one side only.
      - The generator takes the end net from the stated parity rule; signoff matched the listed
        dummies in every case tried, fully shorted or not.
-     - make row-variants (odd, even and mixed parities of both rows, drc and lvs clean on
-       2026-12-25) and the committed p3_row, a closed walk
+     - make row-variants (odd, even and mixed parities of all six rows, drc and lvs clean on
+       2026-12-25); closed mirror rows in even.toml
      - closed
    * - D4
      - medium
@@ -266,8 +268,7 @@ plan and the changes given. Nothing was simulated in that review.
      - Decode the counts to drawable pairs inside every evaluation.
      - every_decoded_genome_can_be_drawn (3000 random genomes a kit, and the corners of the
        box, all drawn by the tiler's row rule)
-     - closed for the input and P3 rows; the mirror rows join the decode when they are drawn
-       (temvc:optimiser:drawable_rows)
+     - closed for all six rows (every_decoded_genome_can_be_drawn)
    * - D6
      - low
      - The guard-ring check reads the layer numbers that the tiler writes, so a wrong layer
@@ -376,7 +377,9 @@ Found by reading mc-full's report and the faults' figures in signoff's report.js
        (doc/optimiser.rst). The study runs signoff's own decks at the crossings.
      - make crossings KIT=... (doc/crossings_KIT.md), with tests/checks/test_crossings.py; SKY130
        meets every row there
-     - open (temvc:miss:crossing_sg13g2_output_range)
+     - closed: the search holds the output range at fast and 125 C at the full and 90 % supply
+       (doc/optimiser.rst, Crossings); the new SG13G2 sizing gives 0.6114 VDD there
+       (doc/crossings_sg13g2.md)
    * - M4
      - low
      - The crossings study and the range reading first ran SKY130 decks without the kit's
@@ -386,6 +389,117 @@ Found by reading mc-full's report and the faults' figures in signoff's report.js
        from kits/KIT/devices.toml, as the binary does (scripts/kit_spice.py).
      - tests/checks/test_kit_spice.py; the SKY130 range now reads 0.659 VDD, and the crossings
        were run again (doc/crossings_sky130.md)
+     - closed
+
+Review of the top cell, the SKY130 port and the views
+-----------------------------------------------------
+
+Five findings of the plan's review before the mirror rows, the top cell, the SKY130 drawing and
+the views (V1 to V5 in the plan's review). V1, V2 and V5 bear on the mirror rows and are carried
+here; V3 and V4 belong to the views and the SKY130 drawing and stay with those steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - V1
+     - high
+     - A row that ends on one side of a matched pair keeps both end dummies in LVS (diffusion on
+       that net, gate on the off rail); an amplifier subcircuit without them fails LVS of the top
+       cell, and the benches leave out their load.
+     - The walk ends a row on its rail where the counts allow, so its dummies drop out, and
+       otherwise on the net that the row's order prefers (doc/arrays.rst, The walk); every row
+       schematic lists each dummy that is not wholly on one net. The amplifier's subcircuit from
+       the rows comes with the top cell.
+     - arrays tests closed_mirror_rows_end_on_their_rail and single_odd_device_walks_an_open_trail;
+       tests/checks/test_rows_spice.py; signoff lvs and the kit's deck on all six rows
+     - rows closed; the committed counts put both dummies on da in vc_row and p1p0_row and on xa
+       in p3_row and n2_row (doc/arrays.rst); the subcircuit waits for the top cell
+       (temvc:tiler:top_cell)
+   * - V2
+     - high
+     - The k fault cut k from 2 to 1 with P1 at 6 fingers a side, so the P1/P0 half-row was 3, 3,
+       3, 3, four odd nets; its build would stop in the tiler and signoff count no catch.
+     - sizing.toml states P0's fingers and k follows; the k faults cut P0 (SG13G2 16 to 4 with
+       P1 at 6, k = 0.67; SKY130 12 to 4 with P1 at 4, k = 1); a unit test applies every sizing
+       patch of tests/faults to a copy and runs the tiler's count check on it.
+     - src/size.rs every_sizing_fault_can_be_drawn; the k_cut faults of both kits in signoff run
+     - closed
+   * - V5
+     - medium
+     - vc_row's ring and dummy gates reached vss through metal1 only, with no track for the top
+       cell to land on, so the ring could be tied to vss through the substrate alone.
+     - Every row draws a metal2 track of its off rail, tied to the ring through via1 at both
+       ends; the diode nets' diffusion and gate tracks are joined in the row.
+     - src/tiler.rs diode_net_reaches_both_its_tracks and the rail track's entries in
+       check_choices; signoff lvs on every row; the ring check's metal path to the rail's pin
+       comes with the top cell
+     - rows closed; the top-cell path check waits for the top cell (temvc:tiler:top_cell)
+
+Findings of the mirror rows and the new sizings
+-----------------------------------------------
+
+Found while drawing the mirror rows and sizing both kits again, each checked by a run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - W1
+     - high
+     - A diode net has a track of its name on each side of the row. The tiler looked tracks up by
+       name, so the gate strap's stub dropped onto the diffusion track below, through the row,
+       with a short via1 endcap (V1.c1), and the gate track floated: LVS failed with the port
+       open on all four mirror rows of the first variant run.
+     - The tiler keeps the tracks under and over the row apart; columns and the rail take the one
+       under, gate stubs the one over.
+     - src/tiler.rs diode_net_reaches_both_its_tracks (fails with the old lookup); make
+       row-variants
+     - closed
+   * - W2
+     - high
+     - The model's GBW leaves out the mirror doublet at ob, which halves the gain above its pole.
+       A SKY130 search chose N3 at 16 fingers of 11.5 um by 3.83 um (7 pF on ob, pole 5.5 MHz):
+       the model read 37.4 MHz and 64 deg at ss_hot where the schematic gave 19.5 MHz and 39 deg.
+     - The search holds the mirror pole at three times the GBW or more (mirror_pole_gbw in
+       search.toml), where the doublet costs under 5 % of GBW.
+     - the search's summary prints the least ratio (SG13G2 9.1, SKY130 21.3 on the committed
+       sizings); confirmation against the schematic in doc/size_KIT.md
+     - closed in the search; the model itself still leaves the doublet's magnitude out
+   * - W3
+     - high
+     - With P3 fingers up to 30 um on SKY130 the search chose P3 near 900 um a side, and the
+       schematic's phase margin at ss_hot fell 10 to 13 deg under the model's (56.5 against
+       69.9 deg with the margin held 12 deg inside), so a wider margin only bought a larger
+       error.
+     - The SKY130 box keeps P3 fingers at 10 um, where the model reads the phase margin 2 to 5 deg
+       high (doc/size_sky130.md). The model's capacitance at xa, which leaves out N0's
+       gate-source capacitance and the source junctions there, was not mended.
+     - doc/size_sky130.md (make size); temvc:miss:model_sky130_phase_margin_wide_p3
+     - open for the model
+   * - W4
+     - medium
+     - The mirror rows need every count a side even and every diode net joined at a column
+       between two of its own fingers: N3 at one finger a side and P2 at eleven (the SG13G2
+       sizing before this one) can't be drawn, nor NB at one finger a half-row.
+     - The decode gives half-row counts, P1 at two a half-row or more, P0 at the drawable count
+       nearest k times P1, and four fingers a side of NB, NP and PB. N3 got its own unit finger,
+       since with P1's it could no longer be one small finger, and the gain it had cost the
+       SG13G2 search every feasible point.
+     - every_decoded_genome_can_be_drawn (all six rows); tile_cli refusals of P1 at two fingers
+       a side and of four odd nets
      - closed
 
 Timing of CI

@@ -38,8 +38,8 @@ Rows of any drawable finger count
    row's end and centre. The mirror rows share one rail, so their nets form a star around it,
    and the rule binds there too. P1 at two fingers a side with k = 3 leaves da, db, out and ob
    all odd, and can't be drawn; nor can NB at one finger a half-row against N2 at five. The
-   tiler's walk covers chains (the two rows built so far), and the mirror rows need the general
-   walk (an Euler trail of the half-row's net graph) before they are drawn.
+   tiler's walk is this general one, an Euler trail of the half-row's net graph, for all six
+   rows (doc/arrays.rst, The walk).
 
 End dummies in the schematic
    Each row ends in one dummy finger a side, whose diffusions take the end net of the row and

@@ -1,11 +1,23 @@
 #!/usr/bin/env bash
 # LVS and DRC of the arrays at other finger counts than the committed sizing, one signoff run each,
 # and on SG13G2 the kit's KLayout LVS deck as well.
-# usage: scripts/row_variants.sh KIT SIZING...
+# usage: scripts/row_variants.sh KIT "CELL..." SIZING...   (the Makefile passes its ARRAYS)
 set -euo pipefail
+if [ $# -lt 3 ]; then
+    echo "usage: scripts/row_variants.sh KIT \"CELL...\" SIZING..." >&2
+    exit 2
+fi
 kit=$1
-shift
+cell_names=$2
+read -r -a cells <<< "$cell_names"
+shift 2
+if [ ${#cells[@]} -eq 0 ] || [[ "${cells[*]}" == *.toml* ]]; then
+    echo "row_variants: no cell list before the sizings, got '$cell_names'" >&2
+    exit 2
+fi
 python=${PYTHON_EXE:-/opt/eda/bin/python3}
+cell_list=$(printf '"%s", ' "${cells[@]}")
+cell_pattern=$(IFS='|'; echo "${cells[*]}")
 status=0
 for sizing in "$@"; do
     name=$(basename "$sizing" .toml)
@@ -19,18 +31,18 @@ include = "signoff/ota_$kit.limits.toml"
 name = "variant_${kit}_$name"
 
 [library]
-cells = ["vc_row", "p3_row"]
+cells = [${cell_list%, }]
 layout = "$dir/gds/{cell}.gds"
 schematic = "$dir/{cell}.spice"
 CONFIG
     echo "== $sizing"
-    grep -E "^(vc_row|p3_row): [a-zA-Z]" "$dir/tile.out"
+    grep -E "^($cell_pattern): [a-zA-Z]" "$dir/tile.out"
     # signoff exits 1 when drc or lvs fails
     if ! signoff run "$dir/variant.toml" --only drc,lvs -v | tee "$dir/signoff.out" | grep -E "pass |fail |SIGNOFF"; then
         status=1
     fi
     if [ "$kit" = sg13g2 ] && ! "$python" checks/lvs_klayout.py --gds-dir "$dir/gds" --cdl-dir "$dir" \
-            --run-dir "$dir/lvs_klayout" vc_row p3_row; then
+            --run-dir "$dir/lvs_klayout" "${cells[@]}"; then
         status=1
     fi
 done

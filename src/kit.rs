@@ -68,6 +68,18 @@ pub struct Tables {
     /// Each column as a sum of operating-point values; a leading '-' subtracts one.
     pub columns: BTreeMap<String, Vec<String>>,
     pub noise: Noise,
+    /// Corners swept beside those of the limits file, at the kit's supply, for the search to
+    /// hold rows at crossings of process and temperature that the limits file does not pair.
+    #[serde(default)]
+    pub crossings: Vec<Crossing>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Crossing {
+    pub name: String,
+    pub process: String,
+    pub temp: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -187,6 +199,11 @@ fn check_axis(key: &str, values: &[f64], least: f64) -> Result<()> {
 }
 
 fn check_tables(tables: &Tables, supply_v: f64) -> Result<()> {
+    for crossing in &tables.crossings {
+        if !crossing.temp.is_finite() || crossing.name.is_empty() || crossing.process.is_empty() {
+            bail!("tables.crossings: {} needs a name, a process and a finite temp", crossing.name);
+        }
+    }
     let axes = [("tables.l_um", &tables.l_um, f64::MIN_POSITIVE), ("tables.vds", &tables.vds, f64::MIN_POSITIVE), ("tables.vsb", &tables.vsb, 0.0)];
     for (key, values, least) in axes {
         check_axis(key, values, least)?;

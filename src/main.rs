@@ -261,7 +261,7 @@ struct TableRequest<'a> {
 
 fn tables(kits: &Path, request: &TableRequest) -> Result<()> {
     let kit = kit::open(kits, request.kit)?;
-    let corners = sweep::corners(request.limits)?;
+    let corners = sweep::table_corners(request.limits, &kit)?;
     for name in request.devices {
         if kit.model(name).is_none() {
             let known: Vec<&str> = kit.devices.device.iter().map(|device| device.model.as_str()).collect();

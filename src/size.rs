@@ -14,6 +14,7 @@ use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
+use std::sync::Mutex;
 
 /// Binding rows that the search holds, by name in the limits file, with the model's figure.
 pub const ROWS: [(&str, &str); 6] = [
@@ -34,7 +35,7 @@ pub enum Kind {
 }
 
 /// Genes in order, with their kind.
-pub const VARIABLES: [(&str, Kind); 17] = [
+pub const VARIABLES: [(&str, Kind); 19] = [
     ("vcm", Kind::Real),
     ("k", Kind::Real),
     ("input_l_um", Kind::Real),
@@ -47,6 +48,8 @@ pub const VARIABLES: [(&str, Kind); 17] = [
     ("mirror_l_um", Kind::Real),
     ("mirror_w_um", Kind::Real),
     ("p1_half_fingers", Kind::Count),
+    ("n3_l_um", Kind::Real),
+    ("n3_w_um", Kind::Real),
     ("n3_half_fingers", Kind::Count),
     ("bias_l_um", Kind::Real),
     ("bias_w_um", Kind::Real),
@@ -85,11 +88,31 @@ pub struct Search {
     pub offset_hold_mv: f64,
     /// Least VDS less Vdsat of every device, V
     pub saturation_v: f64,
+    /// Least ratio of the mirror pole at ob to the GBW. The model's GBW leaves out the mirror
+    /// doublet, which halves the gain above it, so it holds only where that pole lies well
+    /// above the unity-gain frequency.
+    pub mirror_pole_gbw: f64,
     pub margin: Margins,
     /// Device of each group
     pub models: BTreeMap<String, String>,
     /// Range of each variable, [least, greatest]
     pub variables: BTreeMap<String, [f64; 2]>,
+    /// Crossing corners of the kit's tables at which the output range is held too
+    #[serde(default)]
+    pub crossing: Vec<CrossingHold>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CrossingHold {
+    /// A crossing corner of kits/KIT/devices.toml
+    pub corner: String,
+    /// Supplies at which the output range is held there, V
+    pub vdd: Vec<f64>,
+    /// How far the model's output range reads under the range bench at this crossing, VDD; the
+    /// range is held at the row's limit less this
+    #[serde(default)]
+    pub model_low_vdd: f64,
 }
 
 pub fn load_search(path: &Path, kit: &Kit) -> Result<Search> {
@@ -110,6 +133,7 @@ fn check_search(search: &Search, kit: &Kit) -> Result<()> {
         ("ibias_ua", search.ibias_ua),
         ("mirror_sigmas", search.mirror_sigmas),
         ("offset_hold_mv", search.offset_hold_mv),
+        ("mirror_pole_gbw", search.mirror_pole_gbw),
     ] {
         if !(value.is_finite() && value > 0.0) {
             bail!("{name} = {value} must be a positive number");
@@ -192,6 +216,18 @@ fn check_search(search: &Search, kit: &Kit) -> Result<()> {
     }
     if search.variables["p1_half_fingers"][0] < 2.0 {
         bail!("[variables] p1_half_fingers must start at 2: P1's diode net joins its gate through a column between two P1 fingers of one half-row");
+    }
+    for hold in &search.crossing {
+        if !kit.devices.tables.crossings.iter().any(|crossing| crossing.name == hold.corner) {
+            let known: Vec<&str> = kit.devices.tables.crossings.iter().map(|crossing| crossing.name.as_str()).collect();
+            bail!("[[crossing]] {} is not a crossing corner of {} (it has: {})", hold.corner, kit.name, known.join(", "));
+        }
+        if !(hold.model_low_vdd.is_finite() && (0.0..0.1).contains(&hold.model_low_vdd)) {
+            bail!("[[crossing]] {}: model_low_vdd = {} must lie from 0 to under 0.1", hold.corner, hold.model_low_vdd);
+        }
+        if hold.vdd.is_empty() || hold.vdd.iter().any(|&vdd| !(vdd.is_finite() && vdd > 0.0 && vdd <= kit.devices.supply_v)) {
+            bail!("[[crossing]] {}: vdd = {:?} must be supplies above 0 and at most {} V", hold.corner, hold.vdd, kit.devices.supply_v);
+        }
     }
     let [k_least, _] = search.variables["k"];
     if k_least <= 0.0 {
@@ -291,7 +327,7 @@ pub fn decode(genome: &[f64], search: &Search, kit: &Kit) -> Sizing {
     device.insert("P3".to_string(), size("P3", gene("p3_w_um"), gene("p3_l_um"), 2 * count("p3_half_fingers")));
     device.insert("P1".to_string(), size("P1", mirror_w, mirror_l, 2 * p1_half));
     device.insert("P0".to_string(), size("P0", mirror_w, mirror_l, 2 * p0_half));
-    device.insert("N3".to_string(), size("N3", mirror_w, mirror_l, 2 * count("n3_half_fingers")));
+    device.insert("N3".to_string(), size("N3", gene("n3_w_um"), gene("n3_l_um"), 2 * count("n3_half_fingers")));
     device.insert("NB".to_string(), size("NB", bias_w, bias_l, BIAS_FINGERS));
     device.insert("NP".to_string(), size("NP", bias_w, bias_l, BIAS_FINGERS));
     device.insert("N2".to_string(), size("N2", bias_w, bias_l, 2 * count("n2_half_fingers")));
@@ -373,6 +409,8 @@ pub struct CaseFigures {
     pub fom: f64,
     pub least_margin_v: f64,
     pub least_margin_device: &'static str,
+    /// Mirror pole at ob over the GBW
+    pub ob_pole_ratio: f64,
 }
 
 impl CaseFigures {
@@ -389,6 +427,7 @@ impl CaseFigures {
             fom: figures.fom,
             least_margin_v: margin,
             least_margin_device: device,
+            ob_pole_ratio: figures.pole_ob_hz / (figures.gbw_mhz * 1e6),
         }
     }
 
@@ -425,6 +464,7 @@ fn least(op: &OperatingPoint) -> (&'static str, f64) {
 /// and offset are worked out in the nominal case of each corner only). Equal values go to
 /// the label that sorts first, so the order of the cases does not matter.
 pub fn worst_cases<'a>(rows: &[SpecRow], cases: &'a [CaseFigures]) -> Vec<(String, Option<&'a CaseFigures>)> {
+    let cases: Vec<&CaseFigures> = cases.iter().filter(|case| !case.label.ends_with(CROSSING)).collect();
     rows.iter()
         .map(|row| {
             let figure = row.figure.rsplit('.').next().unwrap_or_default();
@@ -434,9 +474,30 @@ pub fn worst_cases<'a>(rows: &[SpecRow], cases: &'a [CaseFigures]) -> Vec<(Strin
                 .filter(|(_, value)| !value.is_nan())
                 .collect();
             let label = report::worst(row, &values);
-            (row.name.clone(), label.and_then(|label| cases.iter().find(|case| case.label == label)))
+            (row.name.clone(), label.and_then(|label| cases.iter().copied().find(|case| case.label == label)))
         })
         .collect()
+}
+
+/// Label ending of a case at a crossing corner, which holds the output range at its limit and is
+/// left out of every other row.
+pub const CROSSING: &str = " crossing";
+
+/// The least ratio of the mirror pole to the GBW over the cases that have a GBW; a ratio that
+/// is not a number wins.
+fn least_pole_ratio(cases: &[CaseFigures]) -> f64 {
+    cases
+        .iter()
+        .filter(|case| !case.label.ends_with(CROSSING))
+        .map(|case| case.ob_pole_ratio)
+        .fold(f64::INFINITY, |least, ratio| if least.is_nan() || ratio.is_nan() { f64::NAN } else { least.min(ratio) })
+}
+
+/// Tables of one crossing at one supply, and how far the model reads the output range under the
+/// range bench there.
+pub struct CrossingTables {
+    pub tables: CornerTables,
+    pub model_low_vdd: f64,
 }
 
 /// What the search needs loaded before the first evaluation.
@@ -445,7 +506,12 @@ pub struct SizeProblem {
     pub search: Search,
     pub rows: Vec<SpecRow>,
     pub corners: Vec<CornerTables>,
+    /// Tables of each held crossing at each of its supplies
+    pub crossings: Vec<CrossingTables>,
     pub pelgrom: Vec<Coefficients>,
+    /// Every evaluated genome that meets each binding row at its limit, with its worst-corner
+    /// gain and FOM. Evaluations push from several threads, so the order is not kept.
+    pub at_limits: Mutex<Vec<(Vec<f64>, f64, f64)>>,
 }
 
 /// Outcome of one candidate.
@@ -455,7 +521,10 @@ pub struct Outcome {
     /// Worst over corners of the nominal case
     pub worst_gain_db: f64,
     pub worst_fom: f64,
+    /// Shortfall against the rows held inside their limits by the margins
     pub violation: f64,
+    /// Shortfall against the rows' own limits
+    pub limit_violation: f64,
     /// A case that the model could not solve
     pub failure: Option<String>,
 }
@@ -485,6 +554,7 @@ impl SizeProblem {
                 worst_gain_db: f64::NAN,
                 worst_fom: f64::NAN,
                 violation: 1e3,
+                limit_violation: 1e3,
                 failure: Some(format!("{error:#}")),
             },
         }
@@ -522,19 +592,38 @@ impl SizeProblem {
                 }
             }
         }
+
+        // the output range and every saturation margin at the crossings
+        for CrossingTables { tables, .. } in &self.crossings {
+            let figures = model.evaluate(tables, &self.pelgrom, Detail { vc_only: false, output_range: true })?;
+            let mut case = CaseFigures::from(format!("{}{CROSSING}", tables.corner.name), &figures);
+            (case.gain_db, case.gbw_mhz, case.pm_deg, case.idd_ua, case.vos_mv, case.fom) = (f64::NAN, f64::NAN, f64::NAN, f64::NAN, f64::NAN, f64::NAN);
+            cases.push(case);
+        }
         Ok(cases)
     }
 
     fn judge(&self, cases: Vec<CaseFigures>) -> Outcome {
+        let violation = self.shortfall(&cases, true);
+        let limit_violation = self.shortfall(&cases, false);
+        let nominal: Vec<&CaseFigures> = cases.iter().filter(|case| case.label.ends_with(" nominal")).collect();
+        let worst_gain_db = nominal.iter().map(|case| case.gain_db).fold(f64::INFINITY, f64::min);
+        let worst_fom = nominal.iter().map(|case| case.fom).fold(f64::INFINITY, f64::min);
+        Outcome { cases, worst_gain_db, worst_fom, violation, limit_violation, failure: None }
+    }
+
+    /// Sum of the rows' shortfalls, each divided by its target, against the held targets or
+    /// against the limits themselves, with every saturation margin held in both.
+    fn shortfall(&self, cases: &[CaseFigures], held: bool) -> f64 {
         let mut violation = 0.0;
-        for (row, (_, worst)) in self.rows.iter().zip(worst_cases(&self.rows, &cases)) {
+        for (row, (_, worst)) in self.rows.iter().zip(worst_cases(&self.rows, cases)) {
             let Some(worst) = worst else {
                 violation += 1.0;
                 continue;
             };
             let figure = row.figure.rsplit('.').next().unwrap_or_default();
             let value = worst.figure(figure);
-            let target = self.target(row);
+            let target = if held { self.target(row) } else { row.min.or(row.max).unwrap_or(f64::NAN) };
             let shortfall = match (row.min, row.max) {
                 (Some(_), _) => (target - value) / target.abs(),
                 (None, Some(_)) => (value - target) / target.abs(),
@@ -545,14 +634,31 @@ impl SizeProblem {
             } else if shortfall > 0.0 {
                 violation += shortfall;
             }
+            // at a crossing the output range is held at the row's limit, because the margins
+            // are room for extraction at the locked corners
+            if row.name == "output_range" {
+                for (case, target) in self.crossing_targets(row, cases) {
+                    let value = case.out_range_vdd;
+                    if !value.is_finite() {
+                        violation += 1.0;
+                    } else if value < target {
+                        violation += (target - value) / target.abs();
+                    }
+                }
+            }
         }
         // a figure that every case must have, or that a nominal case must have, and that is not
         // a number counts as a miss; min and max below would pass over it
-        for case in &cases {
-            let nominal = case.label.ends_with(" nominal");
-            let required = [case.gain_db, case.gbw_mhz, case.pm_deg, case.idd_ua, case.fom, case.least_margin_v];
-            let detailed = [case.vos_mv, case.out_range_vdd];
-            if required.iter().any(|value| !value.is_finite()) || (nominal && detailed.iter().any(|value| !value.is_finite())) {
+        for case in cases {
+            let missing = if case.label.ends_with(CROSSING) {
+                !(case.out_range_vdd.is_finite() && case.least_margin_v.is_finite())
+            } else {
+                let nominal = case.label.ends_with(" nominal");
+                let required = [case.gain_db, case.gbw_mhz, case.pm_deg, case.idd_ua, case.fom, case.least_margin_v];
+                let detailed = [case.vos_mv, case.out_range_vdd];
+                required.iter().any(|value| !value.is_finite()) || (nominal && detailed.iter().any(|value| !value.is_finite()))
+            };
+            if missing {
                 violation += 1.0;
             }
         }
@@ -560,10 +666,31 @@ impl SizeProblem {
         if least_margin < self.search.saturation_v {
             violation += (self.search.saturation_v - least_margin) / 0.1;
         }
-        let nominal: Vec<&CaseFigures> = cases.iter().filter(|case| case.label.ends_with(" nominal")).collect();
-        let worst_gain_db = nominal.iter().map(|case| case.gain_db).fold(f64::INFINITY, f64::min);
-        let worst_fom = nominal.iter().map(|case| case.fom).fold(f64::INFINITY, f64::min);
-        Outcome { cases, worst_gain_db, worst_fom, violation, failure: None }
+        let least_ratio = least_pole_ratio(cases);
+        if least_ratio.is_nan() {
+            violation += 1.0;
+        } else if least_ratio < self.search.mirror_pole_gbw {
+            violation += (self.search.mirror_pole_gbw - least_ratio) / self.search.mirror_pole_gbw;
+        }
+        violation
+    }
+
+    /// Each crossing case with its output-range target: the row's limit less the model's error
+    /// at that crossing.
+    fn crossing_targets<'a>(&self, row: &SpecRow, cases: &'a [CaseFigures]) -> Vec<(&'a CaseFigures, f64)> {
+        let limit = row.min.unwrap_or(f64::NAN);
+        cases
+            .iter()
+            .filter(|case| case.label.ends_with(CROSSING))
+            .map(|case| {
+                let low = self
+                    .crossings
+                    .iter()
+                    .find(|crossing| case.label == format!("{}{CROSSING}", crossing.tables.corner.name))
+                    .map_or(f64::NAN, |crossing| crossing.model_low_vdd);
+                (case, limit - low)
+            })
+            .collect()
     }
 
     /// A row's limit moved inward by its extraction margin; offset is held at offset_hold_mv.
@@ -591,6 +718,9 @@ impl Problem for SizeProblem {
         let outcome = self.outcome(&sizing);
         if outcome.failure.is_some() {
             return Evaluation { objectives: vec![0.0, 0.0], violation: outcome.violation };
+        }
+        if outcome.limit_violation == 0.0 {
+            self.at_limits.lock().expect("no evaluation panics while it holds the archive").push((genome.to_vec(), outcome.worst_gain_db, outcome.worst_fom));
         }
         Evaluation { objectives: vec![-outcome.worst_gain_db, -outcome.worst_fom], violation: outcome.violation }
     }
@@ -696,6 +826,25 @@ pub fn summary(problem: &SizeProblem, outcome: &Outcome) -> (Vec<String>, Vec<St
             misses.push(format!("{} = {value:.3} {} at {}, limit {}", row.name, row.unit, worst.label, row.limit_text()));
         }
     }
+    for row in problem.rows.iter().filter(|row| row.name == "output_range") {
+        for (case, target) in problem.crossing_targets(row, &outcome.cases) {
+            let value = case.out_range_vdd;
+            let low = row.min.unwrap_or(f64::NAN) - target;
+            let verdict = if value >= target { "met" } else { "miss" };
+            lines.push(format!(
+                "{} = {value:.3} {} at {} (limit {}, held at {target:.3}, the model reading {low:.3} under the range bench here), {verdict}",
+                row.name, row.unit, case.label, row.limit_text()
+            ));
+            if value < target {
+                misses.push(format!("{} = {value:.3} {} at {}, held at {target:.3} for the limit {}", row.name, row.unit, case.label, row.limit_text()));
+            }
+        }
+    }
+    let ratio = least_pole_ratio(&outcome.cases);
+    lines.push(format!("least mirror pole over GBW = {ratio:.2} (held at {:.2})", problem.search.mirror_pole_gbw));
+    if !(ratio >= problem.search.mirror_pole_gbw) {
+        misses.push(format!("mirror pole at ob only {ratio:.2} times the GBW, where the model's GBW does not hold"));
+    }
     if let Some(case) = outcome.cases.iter().min_by(|a, b| a.least_margin_v.total_cmp(&b.least_margin_v).then(a.label.cmp(&b.label))) {
         lines.push(format!("least saturation margin = {:.1} mV, {} at {}", case.least_margin_v * 1e3, case.least_margin_device, case.label));
         if case.least_margin_v < 0.0 {
@@ -716,9 +865,23 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
     for corner in sweep::corners(limits)? {
         corners.push(CornerTables::load(tables_dir, &corner, &models)?);
     }
+    let mut crossings = Vec::new();
+    for hold in &search.crossing {
+        let table_corner = sweep::table_corners(limits, &kit)?
+            .into_iter()
+            .find(|corner| corner.name == hold.corner)
+            .expect("crossing checked against the kit");
+        for &vdd in &hold.vdd {
+            // the tables are swept at the kit's supply and read here at a lower one
+            let mut tables = CornerTables::load(tables_dir, &table_corner, &models)?;
+            tables.corner.vdd = vdd;
+            tables.corner.name = format!("{} {}V", hold.corner, vdd);
+            crossings.push(CrossingTables { tables, model_low_vdd: hold.model_low_vdd });
+        }
+    }
     let pelgrom_path = tables_dir.join("pelgrom.tsv");
     let pelgrom = crate::pelgrom::load(&pelgrom_path).context("run make tables first")?;
-    let problem = SizeProblem { kit, search, rows, corners, pelgrom };
+    let problem = SizeProblem { kit, search, rows, corners, crossings, pelgrom, at_limits: Mutex::new(Vec::new()) };
 
     println!(
         "temvc size: kit {}, {} variables, population {}, generations {}, seed {}, {} corners",
@@ -758,13 +921,35 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
     front.sort_by(|a, b| {
         a.2.evaluation.objectives[1].total_cmp(&b.2.evaluation.objectives[1]).then(a.2.evaluation.objectives[0].total_cmp(&b.2.evaluation.objectives[0]))
     });
-    let csv = front_csv(&problem, &front);
-    let svg = front_svg(&problem, &population, chosen_index)?;
+    let csv = front_csv(&problem, &front, "first front of the final population");
+
+    // the trade of gain against FOM among the points that meet every row at its limit, which
+    // the final population no longer shows when no point meets the margins
+    let at_limits = limit_front(&problem.at_limits.lock().expect("search finished").clone());
+    let limit_members: Vec<Individual> = at_limits
+        .iter()
+        .map(|(genome, gain, fom)| {
+            let sizing = decode(genome, &problem.search, &problem.kit);
+            let evaluation = Evaluation { objectives: vec![-gain, -fom], violation: problem.outcome(&sizing).violation };
+            Individual { genome: genome.clone(), evaluation, rank: 0, crowding: 0.0 }
+        })
+        .collect();
+    let limit_rows: Vec<(Sizing, Outcome, &Individual)> = limit_members
+        .iter()
+        .map(|member| {
+            let sizing = decode(&member.genome, &problem.search, &problem.kit);
+            let outcome = problem.outcome(&sizing);
+            (sizing, outcome, member)
+        })
+        .collect();
+    let limits_csv = front_csv(&problem, &limit_rows, "front of every evaluated point that meets each binding row at its limit");
+    let svg = front_svg(&problem, &population, chosen_index, &at_limits)?;
     let text = sizing_text(&problem.kit, search_path, &problem.search, &chosen, &lines);
     crate::sizing::parse_text(&text, &problem.kit).context("the chosen sizing does not read back")?;
 
     std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
     crate::layout::write_atomic(&out.join("front.csv"), csv.as_bytes())?;
+    crate::layout::write_atomic(&out.join("front_limits.csv"), limits_csv.as_bytes())?;
     crate::layout::write_atomic(&out.join("front.svg"), svg.as_bytes())?;
     crate::layout::write_atomic(&out.join("sizing.toml"), text.as_bytes())?;
 
@@ -780,18 +965,29 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
             println!("  {miss}");
         }
     }
-    for name in ["front.csv", "front.svg", "sizing.toml"] {
+    match (at_limits.first(), at_limits.last()) {
+        (Some(first), Some(last)) => println!(
+            "front of the points that meet every row at its limit: {} points, gain {:.2} to {:.2} dB, worst-corner FOM {:.1} to {:.1}",
+            at_limits.len(),
+            first.1,
+            last.1,
+            last.2,
+            first.2
+        ),
+        _ => println!("front of the points that meet every row at its limit: no such point was evaluated"),
+    }
+    for name in ["front.csv", "front_limits.csv", "front.svg", "sizing.toml"] {
         println!("{}", out.join(name).display());
     }
     Ok(())
 }
 
-fn front_csv(problem: &SizeProblem, front: &[(Sizing, Outcome, &Individual)]) -> String {
+fn front_csv(problem: &SizeProblem, front: &[(Sizing, Outcome, &Individual)], what: &str) -> String {
     let mut text = String::new();
     let search = &problem.search;
     let _ = writeln!(
         text,
-        "# temvc size: kit {}, seed {}, population {}, generations {}; first front, best worst-corner FOM first",
+        "# temvc size: kit {}, seed {}, population {}, generations {}; {what}, best worst-corner FOM first",
         problem.kit.name, search.seed, search.population, search.generations
     );
     let mut header = vec!["point".to_string(), "feasible".into(), "violation".into(), "worst_gain_db".into(), "worst_fom".into(), "vcm".into(), "k".into()];
@@ -836,21 +1032,40 @@ fn front_csv(problem: &SizeProblem, front: &[(Sizing, Outcome, &Individual)]) ->
     text
 }
 
-fn front_svg(problem: &SizeProblem, population: &[Individual], chosen: usize) -> Result<String> {
+/// The points that no other point beats in both worst-corner gain and FOM, best FOM first.
+/// Equal points are kept once, and the order of the input does not matter.
+pub fn limit_front(points: &[(Vec<f64>, f64, f64)]) -> Vec<(Vec<f64>, f64, f64)> {
+    let mut sorted: Vec<&(Vec<f64>, f64, f64)> = points.iter().filter(|(_, gain, fom)| gain.is_finite() && fom.is_finite()).collect();
+    sorted.sort_by(|a, b| {
+        b.2.total_cmp(&a.2).then(b.1.total_cmp(&a.1)).then_with(|| {
+            a.0.iter().zip(&b.0).map(|(x, y)| x.total_cmp(y)).find(|order| order.is_ne()).unwrap_or(std::cmp::Ordering::Equal)
+        })
+    });
+    let mut front: Vec<(Vec<f64>, f64, f64)> = Vec::new();
+    for point in sorted {
+        if front.last().is_none_or(|(_, gain, _)| point.1 > *gain) {
+            front.push(point.clone());
+        }
+    }
+    front
+}
+
+fn front_svg(problem: &SizeProblem, population: &[Individual], chosen: usize, at_limits: &[(Vec<f64>, f64, f64)]) -> Result<String> {
     use plotters::prelude::*;
     let points: Vec<(f64, f64, bool)> = population
         .iter()
         .map(|member| (-member.evaluation.objectives[1], -member.evaluation.objectives[0], member.evaluation.violation == 0.0))
         .filter(|(fom, gain, _)| fom.is_finite() && gain.is_finite() && (*fom != 0.0 || *gain != 0.0))
         .collect();
+    let limit_points: Vec<(f64, f64)> = at_limits.iter().map(|(_, gain, fom)| (*fom, *gain)).collect();
     let (mut fom_low, mut fom_high, mut gain_low, mut gain_high) = (f64::INFINITY, f64::NEG_INFINITY, f64::INFINITY, f64::NEG_INFINITY);
-    for (fom, gain, _) in &points {
+    for (fom, gain) in points.iter().map(|(fom, gain, _)| (fom, gain)).chain(limit_points.iter().map(|(fom, gain)| (fom, gain))) {
         fom_low = fom_low.min(*fom);
         fom_high = fom_high.max(*fom);
         gain_low = gain_low.min(*gain);
         gain_high = gain_high.max(*gain);
     }
-    if points.is_empty() {
+    if points.is_empty() && limit_points.is_empty() {
         (fom_low, fom_high, gain_low, gain_high) = (0.0, 1.0, 0.0, 1.0);
     }
     let pad = |low: f64, high: f64| {
@@ -888,6 +1103,12 @@ fn front_svg(problem: &SizeProblem, population: &[Individual], chosen: usize) ->
             .map_err(|error| anyhow::anyhow!("{error}"))?
             .label("feasible")
             .legend(|(x, y)| Circle::new((x, y), 3, BLUE.filled()));
+        let green = RGBColor(20, 150, 60);
+        chart
+            .draw_series(limit_points.iter().map(|(fom, gain)| TriangleMarker::new((*fom, *gain), 4, green.filled())))
+            .map_err(|error| anyhow::anyhow!("{error}"))?
+            .label("front at the limits, whole search")
+            .legend(move |(x, y)| TriangleMarker::new((x, y), 4, green.filled()));
         let member = &population[chosen];
         let marked = (-member.evaluation.objectives[1], -member.evaluation.objectives[0]);
         chart
@@ -937,6 +1158,103 @@ mod tests {
         }
     }
 
+    #[test]
+    fn limit_front_keeps_the_trade_in_either_order() {
+        let point = |tag: f64, gain: f64, fom: f64| (vec![tag], gain, fom);
+        let points = vec![point(1.0, 40.0, 800.0), point(2.0, 39.0, 900.0), point(3.0, 38.5, 850.0), point(4.0, 41.0, 700.0), point(5.0, 40.0, 800.0)];
+        let mut reversed = points.clone();
+        reversed.reverse();
+        for set in [points, reversed] {
+            let front = limit_front(&set);
+            let kept: Vec<(f64, f64)> = front.iter().map(|(_, gain, fom)| (*gain, *fom)).collect();
+            // 38.5 dB at 850 is beaten by 39 dB at 900; the equal pair is kept once
+            assert_eq!(kept, [(39.0, 900.0), (40.0, 800.0), (41.0, 700.0)]);
+            assert_eq!(front[1].0, vec![1.0], "ties go to the lower genome");
+        }
+        assert!(limit_front(&[point(1.0, f64::NAN, 900.0)]).is_empty());
+    }
+
+    #[test]
+    fn nearest_count_keeps_parity_and_range() {
+        assert_eq!(nearest_count(5.4, 1, 15, true), 5);
+        assert_eq!(nearest_count(5.4, 1, 15, false), 6, "5 is odd; 6 is nearer than 4");
+        assert_eq!(nearest_count(4.6, 1, 15, false), 4);
+        assert_eq!(nearest_count(0.2, 1, 15, false), 2, "1 is odd and the least");
+        assert_eq!(nearest_count(30.0, 1, 13, false), 12, "13 is odd and the greatest");
+        assert_eq!(nearest_count(30.0, 1, 13, true), 13);
+    }
+
+    #[test]
+    fn least_pole_ratio_takes_a_nan_and_leaves_out_crossings() {
+        let with = |label: &str, ratio: f64| CaseFigures { ob_pole_ratio: ratio, ..case(label, 40.0, 60.0, 150.0) };
+        let cases = vec![with("tt nominal", 4.0), with("ss_hot nominal", 3.5), with("ff_hot 1.08V crossing", 1.0)];
+        assert_eq!(least_pole_ratio(&cases), 3.5);
+        let mut reversed = cases.clone();
+        reversed.reverse();
+        assert_eq!(least_pole_ratio(&reversed), 3.5);
+        let with_nan = vec![with("tt nominal", 4.0), with("fs nominal", f64::NAN), with("sf nominal", 2.0)];
+        assert!(least_pole_ratio(&with_nan).is_nan());
+    }
+
+    #[test]
+    fn crossing_holds_that_must_fail() {
+        let kit = kit("sg13g2");
+        let text = std::fs::read_to_string(root().join("designs/sg13g2/search.toml")).unwrap();
+        let with = |from: &str, to: &str| -> String {
+            assert!(text.contains(from), "{from}");
+            text.replace(from, to)
+        };
+        for (case, phrase) in [
+            (with("corner = \"ff_hot\"", "corner = \"nokit_hot\""), "[[crossing]] nokit_hot is not a crossing corner of sg13g2 (it has: ff_hot)"),
+            (with("vdd = [1.2, 1.08]", "vdd = [1.2, 1.205]"), "must be supplies above 0 and at most 1.2 V"),
+            (with("vdd = [1.2, 1.08]", "vdd = []"), "must be supplies"),
+            (with("model_low_vdd = 0.02", "model_low_vdd = 0.1"), "model_low_vdd = 0.1 must lie from 0 to under 0.1"),
+            (with("model_low_vdd = 0.02", "model_low_vdd = nan"), "model_low_vdd = NaN"),
+            (with("mirror_pole_gbw = 3.0", "mirror_pole_gbw = 0.0"), "mirror_pole_gbw = 0 must be a positive number"),
+            (with("vdd = [1.2, 1.08]", "vdd = [1.2, 1.08]\nrows = [\"gain\"]"), "unknown field `rows`"),
+        ] {
+            let search: Result<Search> = toml::from_str(&case).map_err(anyhow::Error::from);
+            let error = match search {
+                Ok(search) => format!("{:#}", check_search(&search, &kit).unwrap_err()),
+                Err(error) => format!("{error:#}"),
+            };
+            assert!(error.contains(phrase), "{phrase}: {error}");
+        }
+        let search: Search = toml::from_str(&text).unwrap();
+        check_search(&search, &kit).unwrap();
+    }
+
+    /// Every planted fault that patches a sizing must still give rows that the tiler draws, or
+    /// its build would stop in the tiler and signoff would count no catch.
+    #[test]
+    fn every_sizing_fault_can_be_drawn() {
+        let mut checked = 0;
+        let mut patches: Vec<PathBuf> = std::fs::read_dir(root().join("tests/faults")).unwrap().map(|entry| entry.unwrap().path()).collect();
+        patches.sort();
+        for patch in patches {
+            let text = std::fs::read_to_string(&patch).unwrap();
+            let Some(target) = text.lines().find_map(|line| line.strip_prefix("+++ b/")).map(|path| path.split_whitespace().next().unwrap().to_string()) else {
+                panic!("{}: no +++ line", patch.display());
+            };
+            if !target.ends_with("sizing.toml") {
+                continue;
+            }
+            let kit_name = target.split('/').nth(1).unwrap();
+            let scratch = std::env::temp_dir().join(format!("temvc_fault_{}_{}", std::process::id(), patch.file_stem().unwrap().to_string_lossy()));
+            let _ = std::fs::remove_dir_all(&scratch);
+            std::fs::create_dir_all(scratch.join(Path::new(&target).parent().unwrap())).unwrap();
+            std::fs::copy(root().join(&target), scratch.join(&target)).unwrap();
+            let status = std::process::Command::new("patch").args(["-s", "-p1", "-d"]).arg(&scratch).arg("-i").arg(&patch).status().expect("patch runs");
+            assert!(status.success(), "{} does not apply to {target}", patch.display());
+            let kit = kit(kit_name);
+            let sizing = crate::sizing::load(&scratch.join(&target), &kit).unwrap_or_else(|error| panic!("{}: {error:#}", patch.display()));
+            drawable(&sizing, &kit).unwrap_or_else(|error| panic!("{}: {error:#}", patch.display()));
+            std::fs::remove_dir_all(&scratch).unwrap();
+            checked += 1;
+        }
+        assert!(checked >= 4, "only {checked} sizing patches in tests/faults");
+    }
+
     /// Second review, case 1: N2 at 60 uA and P3 at 40 uA a side give 20 uA in N0 plus N1;
     /// N2 5 % high and P2 5 % low give 63 - 38 = 25 uA.
     #[test]
@@ -984,6 +1302,7 @@ mod tests {
             fom: 1000.0,
             least_margin_v: 0.1,
             least_margin_device: "P2",
+            ob_pole_ratio: 5.0,
         }
     }
 

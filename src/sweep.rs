@@ -35,6 +35,18 @@ pub fn corners(limits: &Path) -> Result<Vec<Corner>> {
     Ok(parsed.corner)
 }
 
+/// The corners of the limits file and the kit's crossing corners, each swept at its supply.
+pub fn table_corners(limits: &Path, kit: &crate::kit::Kit) -> Result<Vec<Corner>> {
+    let mut corners = corners(limits)?;
+    for crossing in &kit.devices.tables.crossings {
+        if corners.iter().any(|corner| corner.name == crossing.name) {
+            bail!("crossing corner {} of {} is also a corner of {}", crossing.name, kit.name, limits.display());
+        }
+        corners.push(Corner { name: crossing.name.clone(), process: crossing.process.clone(), vdd: kit.devices.supply_v, temp: crossing.temp });
+    }
+    Ok(corners)
+}
+
 pub fn table_name(device: &str, corner: &str) -> String {
     format!("{device}_{corner}.tsv")
 }
@@ -381,6 +393,23 @@ mod tests {
         }
         let error = corners(&root().join("tests/cases/tables/absent.toml")).unwrap_err().to_string();
         assert!(error.contains("cannot read limits file"), "{error}");
+    }
+
+    #[test]
+    fn crossing_corners_follow_the_locked_ones() {
+        let kit = crate::kit::open(&root().join("kits"), "sg13g2").unwrap();
+        let limits = root().join("signoff/ota_sg13g2.limits.toml");
+        let all = table_corners(&limits, &kit).unwrap();
+        let last = all.last().unwrap();
+        assert_eq!((all.len(), last.name.as_str(), last.process.as_str(), last.vdd, last.temp), (6, "ff_hot", "ff", 1.2, 125.0));
+        let sky130 = crate::kit::open(&root().join("kits"), "sky130").unwrap();
+        assert_eq!(table_corners(&root().join("signoff/ota_sky130.limits.toml"), &sky130).unwrap().len(), 5);
+
+        // a crossing that takes a locked corner's name is refused
+        let mut clash = crate::kit::open(&root().join("kits"), "sg13g2").unwrap();
+        clash.devices.tables.crossings[0].name = "ss_hot".into();
+        let error = table_corners(&limits, &clash).unwrap_err().to_string();
+        assert!(error.contains("crossing corner ss_hot of sg13g2 is also a corner of"), "{error}");
     }
 
     #[test]

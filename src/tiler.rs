@@ -200,25 +200,30 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
     if !lower_nets.contains(&array.rail) {
         lower_nets.push(array.rail);
     }
-    let mut tracks: Vec<(&str, Rect)> = Vec::new();
+    let mut lower_tracks: Vec<(&str, Rect)> = Vec::new();
     for (index, net) in lower_nets.iter().enumerate() {
         let y1 = -r.poly_endcap - r.track_space - index as i64 * track_pitch;
-        tracks.push((net, Rect::new(track_x0, y1 - r.track_width, track_x1, y1)));
+        lower_tracks.push((net, Rect::new(track_x0, y1 - r.track_width, track_x1, y1)));
     }
     let head = row.head_contact(0);
     let strap_y0 = head.y0 - r.metal1_contact_endcap;
     let strap_y1 = head.y1 + r.metal1_contact_endcap;
+    let mut upper_tracks: Vec<(&str, Rect)> = Vec::new();
     for (index, net) in gate_nets.iter().enumerate() {
         let y0 = strap_y1 + r.track_space + index as i64 * track_pitch;
-        tracks.push((net, Rect::new(track_x0, y0, track_x1, y0 + r.track_width)));
+        upper_tracks.push((net, Rect::new(track_x0, y0, track_x1, y0 + r.track_width)));
     }
-    let track_of = |net: &str| -> Rect { tracks.iter().find(|(name, _)| *name == net).map(|(_, rect)| *rect).unwrap() };
+    // a diode net has a track on each side, so the side must be named
+    let find = |tracks: &[(&str, Rect)], net: &str| -> Rect { tracks.iter().find(|(name, _)| *name == net).map(|(_, rect)| *rect).unwrap() };
+    let lower_of = |net: &str| find(&lower_tracks, net);
+    let upper_of = |net: &str| find(&upper_tracks, net);
+    let tracks: Vec<(&str, Rect)> = lower_tracks.iter().chain(&upper_tracks).copied().collect();
 
     // column stripes down to their tracks; a diode net's column between two of its own gates
     // also rises into their strap, which joins its diffusion and gate tracks
     let joins = diode_columns(fingers);
     for (column, net) in columns.iter().enumerate() {
-        let track = track_of(net);
+        let track = lower_of(net);
         let x = row.column_centre(column);
         let y = (track.y0 + track.y1) / 2;
         let bottom = y - r.via1_size / 2 - r.metal1_via1_endcap;
@@ -250,7 +255,7 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
         drawing.add(layers.metal1, strap);
         let middle = row.head_contact((first + last) / 2);
         let x = (middle.x0 + middle.x1) / 2;
-        let track = track_of(fingers[first].gate);
+        let track = upper_of(fingers[first].gate);
         let y = (track.y0 + track.y1) / 2;
         let top = y + r.via1_size / 2 + r.metal1_via1_endcap;
         drawing.add(layers.metal1, Rect::new(x - stripe_width / 2, strap_y0, x - stripe_width / 2 + stripe_width, top));
@@ -293,7 +298,7 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
     }
 
     // the rail's track meets the ring at both ends
-    let track = track_of(array.rail);
+    let track = lower_of(array.rail);
     drawing.add(layers.metal2, Rect::new(outside.x0, track.y0, outside.x1, track.y1));
     let y = (track.y0 + track.y1) / 2;
     drawing.via1(outside.x0 + ring_width / 2, y);
@@ -326,13 +331,17 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
 fn check_choices(r: &Rules, row: &RowGeometry, stripe_width: i64) -> Result<()> {
     let via_in_track = (r.track_width - r.via1_size) / 2;
     let column_pitch = row.pitch();
-    let ring_implant = r.contact_size + 2 * r.diff_contact_enclosure + 2 * r.pimplant_tap_enclosure;
+    let ring_width = r.contact_size + 2 * r.diff_contact_enclosure;
+    let ring_implant = ring_width + 2 * r.pimplant_tap_enclosure;
+    let via_in_ring = (ring_width - r.via1_size) / 2;
     let ring_contact_pitch = r.contact_size + r.contact_space;
     let choices = [
         ("metal2 track width", r.track_width, r.metal2_width, "M2.a"),
         ("metal2 track space", r.track_space, r.metal2_space, "M2.b"),
         ("metal2 enclosure of via1 in a track", via_in_track, r.metal2_via1_enclosure, "M2.c"),
         ("metal2 track end past its outermost via", row.column_centre(0) - r.via1_size / 2 + r.track_width, r.metal2_via1_endcap, "M2.c1"),
+        ("metal2 of the rail track past its via1 on the ring", via_in_ring, r.metal2_via1_endcap, "M2.c1"),
+        ("metal1 of the ring round the rail track's via1", via_in_ring, r.metal1_via1_enclosure, "V1.c"),
         ("metal1 stripe width", stripe_width, r.metal1_width, "M1.a"),
         ("space of stripes in neighbouring columns", column_pitch - stripe_width, r.metal1_space, "M1.b"),
         ("space of vias in neighbouring columns", column_pitch - r.via1_size, r.via1_space, "V1.b"),
@@ -450,9 +459,40 @@ mod tests {
             let error = format!("{:#}", row_of(&past).unwrap_err());
             assert!(error.contains(rule), "{rule}: {error}");
         }
+        // the rail track ends 55 nm past its via1 on the ring, well short of a column's 355 nm
+        let mut at = base.clone();
+        at.metal2_via1_endcap = 55;
+        assert!(row_of(&at).is_ok());
+        at.metal2_via1_endcap = 60;
+        let error = format!("{:#}", row_of(&at).unwrap_err());
+        assert!(error.contains("rail track past its via1 on the ring") && error.contains("M2.c1"), "{error}");
         let mut close = base.clone();
         close.tap_contact_extension = 335;
         assert!(format!("{:#}", row_of(&close).unwrap_err()).contains("LU.d1"));
+    }
+
+    #[test]
+    fn diode_net_reaches_both_its_tracks() {
+        // a diode net's gate stub must land on its gate track above the row, not on its
+        // diffusion track of the same name below it
+        let rules = rules();
+        for (cell, sizes) in [("n3_row", vec![("N3", 4)]), ("p1p0_row", vec![("P1", 4), ("P0", 4)]), ("n2_row", vec![("N2", 6), ("NB", 4), ("NP", 4)])] {
+            let array = crate::arrays::find(cell).unwrap();
+            let per_side = sizes.into_iter().collect();
+            let fingers = crate::arrays::row(array, &per_side).unwrap();
+            let drawn = draw(array, &fingers, Unit { w: 2000, l: 500 }, &rules).unwrap();
+            let vias: Vec<Rect> = drawn.shapes.iter().filter(|(layer, _)| *layer == rules.layers.via1).map(|(_, rect)| *rect).collect();
+            let tracks: Vec<&Pin> = drawn.pins.iter().filter(|pin| pin.layer == rules.layers.metal2).collect();
+            for track in &tracks {
+                let landed = vias.iter().any(|via| via.x0 >= track.rect.x0 && via.x1 <= track.rect.x1 && via.y0 >= track.rect.y0 && via.y1 <= track.rect.y1);
+                assert!(landed, "{cell}: the {} track at y {} has no via1", track.net, track.rect.y0);
+            }
+            let diodes: Vec<&str> = array.links.iter().map(|link| link.gate).filter(|gate| array.nets().contains(gate)).collect();
+            assert!(!diodes.is_empty(), "{cell}");
+            for net in diodes {
+                assert_eq!(tracks.iter().filter(|pin| pin.net == net).count(), 2, "{cell}: {net}");
+            }
+        }
     }
 
     #[test]

@@ -76,6 +76,20 @@ fn undrawable_input_row_writes_no_cell() {
 }
 
 #[test]
+fn diode_net_without_an_inner_column_writes_no_cell() {
+    let out = scratch("p1_two_fingers");
+    let output = tile("sg13g2", Some(Path::new("tests/cases/sizing/p1_two_fingers.toml")), &out);
+    fails_clearly(&output, &out, &["p1p0_row", "da is a gate and a diffusion net", "P1 needs at least two fingers"]);
+}
+
+#[test]
+fn four_odd_nets_in_a_mirror_row_write_no_cell() {
+    let out = scratch("p1p0_four_odd_nets");
+    let output = tile("sg13g2", Some(Path::new("tests/cases/sizing/p1p0_four_odd_nets.toml")), &out);
+    fails_clearly(&output, &out, &["p1p0_row", "P1a 3, P0a 3, P1b 3, P0b 3", "the nets da, out, db, ob", "at most two"]);
+}
+
+#[test]
 fn unequal_unit_fingers_in_one_row_are_refused() {
     let out = scratch("unequal_units");
     let output = tile("sg13g2", Some(Path::new("tests/cases/sizing/unequal_units.toml")), &out);
@@ -143,7 +157,12 @@ fn committed_sizing_gives_the_same_files_twice() {
         let output = tile("sg13g2", None, out);
         assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     }
-    for name in ["gds/vc_row.gds", "gds/p3_row.gds", "gds/layers.toml", "lef/vc_row.lef", "lef/p3_row.lef"] {
+    let mut names = vec!["gds/layers.toml".to_string()];
+    for cell in ["p2_row", "p3_row", "p1p0_row", "vc_row", "n2_row", "n3_row"] {
+        names.push(format!("gds/{cell}.gds"));
+        names.push(format!("lef/{cell}.lef"));
+    }
+    for name in &names {
         let a = fs::read(first.join(name)).expect(name);
         let b = fs::read(second.join(name)).expect(name);
         assert!(!a.is_empty() && a == b, "{name} differs between two runs");

@@ -2,7 +2,7 @@
 * Typed out by temvc netlist from benches/templates/step.spice and designs/sky130/sizing.toml.
 * The input rises from vcm - 50 mV to vcm + 50 mV at 1 us and falls back at 3 us,
 * in 100 ps; rise and fall are 10 % to 90 % of the step.
-.param vcm=1.003
+.param vcm=1.061
 .param dvcm=0
 .param half=50e-3
 vdd vdd 0 {vdd}

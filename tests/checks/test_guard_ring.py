@@ -7,7 +7,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "guard_ring.py"
-RINGS = ROOT / "checks" / "rings.toml"
 CASES = ROOT / "tests" / "cases" / "guard_ring"
 LAYERS = CASES / "layers.toml"
 BUILD = ROOT / "build" / "test" / "guard_ring"
@@ -31,6 +30,7 @@ class GuardRingTest(unittest.TestCase):
 
         cls.vc_rings = cls.write("vc_row.toml", VC_ROW)
         cls.p3_rings = cls.write("p3_row.toml", P3_ROW)
+        cls.both_rings = cls.write("both_rows.toml", VC_ROW + "\n" + P3_ROW)
 
     @classmethod
     def tearDownClass(cls):
@@ -100,12 +100,12 @@ class GuardRingTest(unittest.TestCase):
         self.assert_fails("no n-tap diffusion", 1, "ntap_ok", layers=layers, rings=self.p3_rings)
 
     def test_one_failing_array_fails_the_gds(self):
-        output = self.assert_fails("guard_ring: FAIL, 1 of 2 arrays", 1, "two_arrays", rings=RINGS)
+        output = self.assert_fails("guard_ring: FAIL, 1 of 2 arrays", 1, "two_arrays", rings=self.both_rings)
         self.assertIn("vc_row: pass", output)
         self.assertIn("p3_row: FAIL, no 't' label on the ring metal1", output)
 
     def test_failing_array_first_fails_the_gds(self):
-        output = self.assert_fails("guard_ring: FAIL, 1 of 2 arrays", 1, "two_arrays_reversed", rings=RINGS)
+        output = self.assert_fails("guard_ring: FAIL, 1 of 2 arrays", 1, "two_arrays_reversed", rings=self.both_rings)
         self.assertIn("vc_row: FAIL, p-tap ring is open", output)
         self.assertIn("p3_row: pass", output)
 

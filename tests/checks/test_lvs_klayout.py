@@ -17,6 +17,9 @@ BUILD = ROOT / "build" / "test" / "lvs_klayout"
 spec = importlib.util.spec_from_file_location("lvs_klayout", CHECK)
 lvs_klayout = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lvs_klayout)
+spec = importlib.util.spec_from_file_location("rows_spice", ROOT / "designs" / "rows_spice.py")
+rows_spice = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(rows_spice)
 
 
 class ReadOutcomeTest(unittest.TestCase):
@@ -143,10 +146,12 @@ class DeckTest(unittest.TestCase):
         return folder
 
     def test_generated_views_match(self):
-        code, output = self.run_check(self.views, ["vc_row", "p3_row"])
+        cells = list(rows_spice.ROWS)
+        self.assertEqual(len(cells), 6)
+        code, output = self.run_check(self.views, cells)
         self.assertEqual(code, 0, output)
-        self.assertIn("vc_row: match, devices and fingers", output)
-        self.assertIn("p3_row: match, devices and fingers", output)
+        for cell in cells:
+            self.assertIn(f"{cell}: match, devices and fingers", output)
 
     def test_swapped_gates_fail(self):
         code, output = self.run_check(self.case("vc_row_gates_swapped", "vc_row"), ["vc_row"])

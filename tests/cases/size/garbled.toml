@@ -7,6 +7,7 @@ dvcm_v = 0.05
 mirror_sigmas = 3.7
 offset_hold_mv = 2.5
 saturation_v = 0.03
+mirror_pole_gbw = 3.0
 
 [margin]
 dc_gain_db = 1.0

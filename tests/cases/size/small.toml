@@ -7,6 +7,7 @@ dvcm_v = 0.05
 mirror_sigmas = 3.7
 offset_hold_mv = 2.5
 saturation_v = 0.03
+mirror_pole_gbw = 3.0
 
 [margin]
 dc_gain_db = 1.0
@@ -41,6 +42,8 @@ p3_half_fingers = [1, 10]
 mirror_l_um = [0.5, 4.0]
 mirror_w_um = [1.0, 8.0]
 p1_half_fingers = [2, 4]
+n3_l_um = [0.5, 4.0]
+n3_w_um = [0.5, 10.0]
 n3_half_fingers = [1, 12]
 bias_l_um = [0.5, 4.0]
 bias_w_um = [1.0, 8.0]

@@ -25,7 +25,7 @@ draws each device's gm/ID chart from its typical-corner table into doc/gmid_KIT_
 `temvc model --kit KIT --sizing FILE` solves the amplifier's operating point from the tables and
 prints every figure at every corner, with the worst corner of each binding row marked and the
 predicted misses (doc/model.rst). `make size KIT=sg13g2` runs the NSGA-II search
-(designs/KIT/search.toml, doc/optimiser.rst) into build/size/KIT/ (front.csv, front.svg and
+(designs/KIT/search.toml, doc/optimiser.rst) into build/size/KIT/ (front.csv, front_limits.csv, front.svg and
 sizing.toml) and copies the chosen sizing to designs/KIT/sizing.toml; `make search KIT=...` runs
 the search alone, as CI does. `make netlist KIT=...` writes the amplifier's subcircuit and its
 benches (ac, loop, offset, range) into build/netlist/KIT/ (doc/netlist.rst); `make size` copies
@@ -38,7 +38,7 @@ slow and cold and at fast and hot, at the full and 90 % supply (doc/crossings_KI
 `make report KIT=...` (run by `make signoff`) writes each spec row's worst figure of the last
 signoff run into doc/signoff_KIT.md, and CI prints the same table after each signoff run.
 
-`make layout KIT=sg13g2` draws the arrays of one kit into build/gds/sg13g2/ (one cell per file,
+`make layout KIT=sg13g2` draws the six rows of one kit into build/gds/sg13g2/ (one cell per file,
 merged into arrays.gds) and build/lef/sg13g2/, `make check-rings KIT=sg13g2` runs the own
 guard-ring check on them, `make lvs-klayout KIT=sg13g2` runs the kit's KLayout LVS deck on them,
 and `make row-variants KIT=sg13g2` draws the rows at the other finger counts of tests/cases/rows/
@@ -73,29 +73,34 @@ run.
 
 | part | state |
 |---|---|
-| tiler | the SG13G2 input row (vc_row) and P3 row (p3_row), with guard rings, tracks and LEF |
+| tiler | the six SG13G2 rows (p2_row, p3_row, p1p0_row, vc_row, n2_row, n3_row) by one walk, with guard rings, tracks, the off rail's track and LEF (doc/arrays.rst) |
 | own checks | guard ring (checks/guard_ring.py), the kit's LVS deck on SG13G2 by device and by finger (checks/lvs_klayout.py) |
 | gm/ID tables | both kits, every device and corner, with Pelgrom coefficients and charts (doc/tables.rst) |
 | equation model | operating point, eqs. 1 to 6, the loaded VC gain and every binding row, held against ngspice (doc/model.rst) |
-| optimiser | NSGA-II over the model, every binding row held at every corner, vcm +-50 mV and +-3.7 sigma of mirror error; sizings of both kits (doc/optimiser.rst) |
+| optimiser | NSGA-II over the model, every binding row held at every corner, vcm +-50 mV and +-3.7 sigma of mirror error, the SG13G2 output range at fast and 125 C, every count decoded to drawable rows; sizings of both kits (doc/optimiser.rst) |
 | netlister and benches | subcircuit and every bench (ac, loop, offset, range, cmrr, psrr, noise, step, thd) on both kits; every row measured on the schematic; input common-mode sweep and mc-full outside CI (doc/netlist.rst, doc/size_KIT.md, doc/input_range_KIT.md, doc/mc_KIT.md) |
 | signoff report | each spec row's worst figure, where it was taken and its state (`temvc report`, doc/signoff_KIT.md) |
-| top cell, mirror rows, views | not built (signoff/pending) |
+| top cell, views | not built (signoff/pending) |
 | SKY130 | tables, sizing and the schematic's signoff; nothing is drawn (signoff/pending) |
 
-designs/KIT/sizing.toml is written by `make size`; signoff's [[rebuilt]] holds the SG13G2 one
-to the sizing that CI rebuilds, and .ci/run compares the SKY130 one. The arrays follow the finger order described in doc/arrays.rst; doc/plan.rst lists
+designs/KIT/sizing.toml is written by `make size`; each kit's signoff [[rebuilt]] holds it to the
+sizing that CI rebuilds. The rows follow the walk described in doc/arrays.rst; doc/plan.rst lists
 what changed in the plan, and doc/design_review.rst the review findings and their state.
 
 ## SG13G2 arrays
 
 From `signoff run signoff/ota_sg13g2.toml` on 2026-12-25 (build/signoff/ota_sg13g2/report.json),
-verdict SIGNOFF OPEN with drc, lvs, pex, lef, rebuilt, lock and faults passing:
+verdict SIGNOFF OPEN with drc, lvs, pex, lef, rebuilt, lock and faults passing. Fingers are
+counted a side (P3a has 30, and P3b as many); each row has two end dummies.
 
-| cell | devices | size (um) | area (um2) | wiring (fF) |
-|---|---|---|---|---|
-| vc_row | N0a, N0b (10 fingers each), N1a, N1b (10 each), 3 um / 0.23 um fingers, 2 dummies | 27.98 x 9.19 | 257.14 | 56.15 |
-| p3_row | P3a, P3b (20 fingers each), 9.97 um / 0.13 um fingers, 2 dummies | 24.20 x 15.38 | 372.20 | 82.18 |
+| cell | devices | unit finger (um) | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| p2_row | P2 18, PB 4 | 3.945 / 3.7 | 100.70 x 8.755 | 881.63 | 101.4 |
+| p3_row | P3a, P3b 30 | 10.0 / 0.195 | 38.43 x 15.41 | 592.21 | 121.9 |
+| p1p0_row | P1a, P1b 6, P0a, P0b 16 (k = 2.67) | 1.93 / 0.425 | 39.81 x 8.54 | 339.98 | 63.92 |
+| vc_row | N0a, N0b 6, N1a, N1b 6 | 6.53 / 0.25 | 18.74 x 13.335 | 249.90 | 50.05 |
+| n2_row | N2a, N2b 14, NB 4, NP 4 | 3.945 / 3.7 | 157.40 x 9.535 | 1500.80 | 215.4 |
+| n3_row | N3a, N3b 10 | 0.73 / 0.695 | 26.01 x 5.145 | 133.82 | 20.48 |
 
 ## Layout of the repository
 

@@ -7,10 +7,10 @@ the full 1.2 V and at 90 % of it. Outside CI; a row missed here is listed in sig
 
 | row | limit | ss_cold 100 % | ss_cold 90 % | ff_hot 100 % | ff_hot 90 % |
 |---|---|---|---|---|---|
-| dc_gain | >= 38 | 43.56 | 40.17 | 40.11 | 39.28 |
-| gbw | >= 20 | 33.97 | 35.27 | 29.82 | 29.05 |
-| phase_margin | >= 55 | 61.89 | 68.12 | 66.2 | 67.67 |
-| supply_current | <= 250 | 125.7 | 134.6 | 176.9 | 177.3 |
-| output_range | >= 0.6 | 0.6899 | 0.7013 | 0.6008 | 0.5831 (missed) |
+| dc_gain | >= 38 | 44.54 | 42.53 | 40.85 | 40.17 |
+| gbw | >= 20 | 37.2 | 36.48 | 28.1 | 27.23 |
+| phase_margin | >= 55 | 60.96 | 65.26 | 65.47 | 66.82 |
+| supply_current | <= 250 | 101.1 | 104.2 | 122.9 | 123 |
+| output_range | >= 0.6 | 0.7182 | 0.729 | 0.6241 | 0.6114 |
 
-Misses: output_range at ff_hot, 90 % supply: 0.5831.
+Misses: none.

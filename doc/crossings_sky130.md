@@ -7,10 +7,10 @@ the full 1.8 V and at 90 % of it. Outside CI; a row missed here is listed in sig
 
 | row | limit | ss_cold 100 % | ss_cold 90 % | ff_hot 100 % | ff_hot 90 % |
 |---|---|---|---|---|---|
-| dc_gain | >= 38 | 50.87 | 46.78 | 49 | 48.15 |
-| gbw | >= 20 | 41.73 | 40.14 | 29.27 | 28.94 |
-| phase_margin | >= 55 | 65.19 | 71.29 | 67.52 | 68.16 |
-| supply_current | <= 250 | 166.8 | 186.6 | 168.8 | 169.4 |
-| output_range | >= 0.6 | 0.6757 | 0.6328 | 0.6332 | 0.613 |
+| dc_gain | >= 38 | 47.58 | 45.96 | 44.91 | 44 |
+| gbw | >= 20 | 34.45 | 30.26 | 25.49 | 24.86 |
+| phase_margin | >= 55 | 60.73 | 62.99 | 62.85 | 63.89 |
+| supply_current | <= 250 | 114.9 | 114.3 | 123 | 122.8 |
+| output_range | >= 0.6 | 0.7052 | 0.6865 | 0.6507 | 0.6301 |
 
 Misses: none.
