@@ -364,10 +364,11 @@ Found by reading mc-full's report and the faults' figures in signoff's report.js
        about 52 % of the GBW, so SG13G2 keeps 21.33 MHz at ff_cold (14.50 at ss_hot), and
        SKY130 keeps 20.73 MHz at ff_cold and falls only 19.7 % under 20 MHz at ss_hot (10.7 %
        on the sizing before M1's).
-     - Not fixed: k is a whole mirror ratio, 1 is its least, and the design is not weakened so
-       that the fault misses more clearly. Both faults are caught by spec:gbw.
-     - the faults check of signoff run on both kits
-     - open (temvc:miss:fault_k_cut)
+     - With P0's fingers in the sizing, k may go under 1 (review V2): the faults now cut P0 to
+       4 fingers a side, k = 0.67 on SG13G2 and 1 on SKY130 (against 2.67 and 3).
+     - the faults check of signoff run on both kits, 2026-12-25: SG13G2 7.32 to 11.67 MHz, SKY130
+       9.45 to 12.12 MHz, every corner at least 39 % under 20 MHz
+     - closed
    * - M3
      - medium
      - The locked corners pair slow with hot and fast with cold only. Run at the crossings, the

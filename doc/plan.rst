@@ -85,6 +85,35 @@ Mirror mismatch in the binding rows
    signoff/ota_KIT.toml holds gain, GBW, supply current and phase margin on 30 fixed-seed
    mismatch samples at every corner (own rows ``*_mismatch``).
 
+Counts of the mirror rows
+   Each count gene is a half-row count, so every device has an even count a side. k is a real
+   gene, the P0 : P1 ratio aimed at; P0 takes the nearest count that the P1/P0 row holds and that
+   leaves at most two odd nets there, so the committed k need not be whole (2.67 on SG13G2). P1
+   has two fingers a half-row or more, so that da and db each meet their gate strap at an inner
+   column. NB, NP and PB have four fingers a side, two a half-row, so ibias and pbias are even in
+   their rows and N2 and P2 may take any count. N3 has its own unit finger (n3_l_um, n3_w_um): it
+   is a row of its own, and with P1's unit at two fingers a side or more it cost the SG13G2 search
+   the gain that one small N3 finger had given.
+
+The mirror pole above the GBW
+   The model's GBW, k gm_N0 (1 + A_vVC) / (2 pi (CL + Cout)), holds only while the mirror pole at
+   ob lies well above it: above that pole the mirrored half of the signal is lost and the gain
+   halves. The search holds the pole at three times the GBW or more in every case.
+
+A crossing corner
+   kits/KIT/devices.toml may list crossing corners (a process and a temperature that the locked
+   corners do not pair), which the table step sweeps at the kit's supply beside the locked ones.
+   designs/KIT/search.toml names the crossings and supplies at which the search holds the output
+   range (at the row's limit less the model's error measured there) and every saturation margin.
+   SG13G2 lists fast at 125 C, held at 1.2 and 1.08 V, where the crossings study found the range
+   short (doc/optimiser.rst, Crossings). The tables step gains two sweeps on SG13G2.
+
+The front at the limits
+   When the margins leave no feasible point, the last population gathers round the least
+   violation. The search also keeps every evaluated point that meets each binding row at its own
+   limit and writes the non-dominated ones (front_limits.csv), so the trade of gain against FOM
+   is still shown.
+
 Netlister and benches
 ---------------------
 

@@ -7,20 +7,20 @@ offset row is the sigma of the samples.
 
 | row | corner | samples | least | greatest | limit | misses |
 |---|---|---|---|---|---|---|
-| dc_gain_mismatch | tt | 300 | 49.72 | 51.23 | >= 38 | 0 |
-| dc_gain_mismatch | ss_hot | 300 | 49.17 | 50.48 | >= 38 | 0 |
-| dc_gain_mismatch | ff_cold | 300 | 49.74 | 51.46 | >= 38 | 0 |
-| gbw_mismatch | tt | 300 | 34.02 | 38.4 | >= 20 | 0 |
-| gbw_mismatch | ss_hot | 300 | 29.44 | 32.54 | >= 20 | 0 |
-| gbw_mismatch | ff_cold | 300 | 37.18 | 42.95 | >= 20 | 0 |
-| phase_margin_mismatch | tt | 300 | 63.54 | 67.39 | >= 55 | 0 |
-| phase_margin_mismatch | ss_hot | 300 | 64 | 67.22 | >= 55 | 0 |
-| phase_margin_mismatch | ff_cold | 300 | 63.55 | 67.99 | >= 55 | 0 |
-| supply_current_mismatch | tt | 300 | 162.9 | 172.8 | <= 250 | 0 |
-| supply_current_mismatch | ss_hot | 300 | 165.6 | 174.2 | <= 250 | 0 |
-| supply_current_mismatch | ff_cold | 300 | 159.7 | 170.9 | <= 250 | 0 |
-| offset_sigma | tt | sigma of 300 | 1.597 | 1.597 | <= 3 | 0 |
-| offset_sigma | ss_hot | sigma of 300 | 1.611 | 1.611 | <= 3 | 0 |
-| offset_sigma | ff_cold | sigma of 300 | 1.592 | 1.592 | <= 3 | 0 |
+| dc_gain_mismatch | tt | 300 | 46.34 | 47.28 | >= 38 | 0 |
+| dc_gain_mismatch | ss_hot | 300 | 45.84 | 46.64 | >= 38 | 0 |
+| dc_gain_mismatch | ff_cold | 300 | 45.94 | 47 | >= 38 | 0 |
+| gbw_mismatch | tt | 300 | 28.79 | 33.27 | >= 20 | 0 |
+| gbw_mismatch | ss_hot | 300 | 24.84 | 27.93 | >= 20 | 0 |
+| gbw_mismatch | ff_cold | 300 | 30.8 | 36.87 | >= 20 | 0 |
+| phase_margin_mismatch | tt | 300 | 57.72 | 62.85 | >= 55 | 0 |
+| phase_margin_mismatch | ss_hot | 300 | 58.74 | 62.89 | >= 55 | 0 |
+| phase_margin_mismatch | ff_cold | 300 | 58.38 | 64.44 | >= 55 | 0 |
+| supply_current_mismatch | tt | 300 | 115.2 | 123.2 | <= 250 | 0 |
+| supply_current_mismatch | ss_hot | 300 | 118.9 | 125.9 | <= 250 | 0 |
+| supply_current_mismatch | ff_cold | 300 | 111.1 | 120.4 | <= 250 | 0 |
+| offset_sigma | tt | sigma of 300 | 1.49 | 1.49 | <= 3 | 0 |
+| offset_sigma | ss_hot | sigma of 300 | 1.526 | 1.526 | <= 3 | 0 |
+| offset_sigma | ff_cold | sigma of 300 | 1.509 | 1.509 | <= 3 | 0 |
 
 Misses: none.
