@@ -35,7 +35,7 @@ ROWS = {
             ("P0b", "P0", "db", "ob", "vdd"),
         ],
         "rail": "vdd",
-        "ends": ["out", "ob", "da", "db"],
+        "ends": ["out", "ob", "db", "da"],
         "ports": "da db out ob vdd",
     },
     "vc_row": {
@@ -59,7 +59,7 @@ ROWS = {
             ("N2b", "N2", "ibias", "xb", "vss"),
         ],
         "rail": "vss",
-        "ends": ["ibias", "pbias", "xa", "xb"],
+        "ends": ["ibias", "pbias", "xb", "xa"],
         "ports": "xa xb ibias pbias vss",
     },
     "n3_row": {

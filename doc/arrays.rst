@@ -65,30 +65,33 @@ From ``temvc tile --kit sg13g2`` on designs/sg13g2/sizing.toml (D is an end dumm
 
    p2_row    D P2 P2 PB PB P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 PB PB P2 P2 D
    p3_row    D P3a P3b P3b P3a P3a P3b P3b P3a P3a ... P3b P3b P3a D   (15 P3a and 15 P3b a half)
-   p1p0_row  D P1a P0a P0a P1b P1b P0b P0b P0a P0a P0b P0b P1a P1a P0a P0a P0b P0b P0a P0a P0b
-             P0b P1b P1b | mirrored
+   p1p0_row  D P1b P1a P1a P0a P0a P0b P0b P0a P0a P0b P0b P1b P1b P0a P0a P0b P0b P0a P0a P0b
+             P0b P1a P1a | mirrored
    vc_row    D N0a N1a N1b N0b N0b N1b N1a N0a N0a N1a N1b N0b | mirrored
-   n2_row    D N2a NB NB NP NP N2b N2b N2a N2a N2b N2b ... N2a N2a N2b N2b | mirrored
+   n2_row    D N2b N2a N2a NB NB NP NP N2b N2b N2a N2a ... N2b N2b N2a N2a | mirrored
    n3_row    D N3a N3b N3b N3a N3a N3b N3b N3a N3a N3b | mirrored
 
-================  ========================  =======  ======================================
-row               fingers a half            end net  why
-================  ========================  =======  ======================================
-p2_row            P2 9, PB 2                vdd      t and vdd odd; the rail comes first
-p3_row            P3a 15, P3b 15            xa       xa and xb odd
-p1p0_row          P1a 3, P0a 8, P1b 3, P0b 8 da      da and db odd
-vc_row            3 each                    da       da and db odd
-n2_row            N2a 7, NB 2, NP 2, N2b 7  xa       xa and xb odd
-n3_row            N3a 5, N3b 5              out      out and ob odd; out comes first
-================  ========================  =======  ======================================
+================  ============================  =======  ======================================
+row               fingers a half                end net  why
+================  ============================  =======  ======================================
+p2_row            P2 9, PB 2                    vdd      t and vdd odd; the rail comes first
+p3_row            P3a 15, P3b 15                xa       xa and xb odd
+p1p0_row          P1a 3, P0a 8, P1b 3, P0b 8    db       da and db odd; opposite vc_row
+vc_row            3 each                        da       da and db odd
+n2_row            N2a 7, NB 2, NP 2, N2b 7      xb       xa and xb odd; opposite p3_row
+n3_row            N3a 5, N3b 5                  out      out and ob odd; out comes first
+================  ============================  =======  ======================================
 
 Each end dummy is one unit finger whose diffusions take the end net and whose gate goes to the
 off rail. A row that ends on its rail leaves both dummies wholly on the rail, where signoff and
 the kit's deck drop them; p2_row does so, and so does every mirror row whose half counts are all
 even. A row whose odd nets are a matched pair must end on one side of it, because the whole row
-doubles every count: with the committed counts vc_row and p1p0_row put both their dummies on da,
-and p3_row and n2_row on xa. Each dummy adds one end diffusion (0.34 um by the finger width) and
-a gate overlap to that side only. No walk avoids this at those counts; even half counts for P1,
+doubles every count. Rows that meet the same pair therefore prefer opposite sides: with the
+committed counts vc_row puts both its dummies on da and p1p0_row both of its on db, p3_row on xa
+and n2_row on xb. Each dummy adds one end diffusion (0.34 um by the finger width) and a gate
+overlap to its net, so the sides still differ by the difference of the two rows' dummies (an NMOS
+finger of 6.53 um against a PMOS one of 1.93 um on da and db, a PMOS finger of 10 um against an
+NMOS one of 3.945 um on xa and xb). No walk avoids this at those counts; even half counts for P1,
 P3, N2 and N0 with N1 would, at the cost of the decode's freedom. The row schematics list every
 dummy that is not wholly on one net (designs/rows_spice.py, which states the end net a second
 time from the same rule), and the amplifier's subcircuit must carry them too once it is written

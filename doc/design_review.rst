@@ -420,9 +420,9 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
        the rows comes with the top cell.
      - arrays tests closed_mirror_rows_end_on_their_rail and single_odd_device_walks_an_open_trail;
        tests/checks/test_rows_spice.py; signoff lvs and the kit's deck on all six rows
-     - rows closed; the committed counts put both dummies on da in vc_row and p1p0_row and on xa
-       in p3_row and n2_row (doc/arrays.rst); the subcircuit waits for the top cell
-       (temvc:tiler:top_cell)
+     - rows closed; at the committed counts vc_row ends on da, p1p0_row on db, p3_row on xa and
+       n2_row on xb (doc/arrays.rst, temvc:miss:dummies_one_side); the subcircuit waits for the
+       top cell (temvc:tiler:top_cell)
    * - V2
      - high
      - The k fault cut k from 2 to 1 with P1 at 6 fingers a side, so the P1/P0 half-row was 3, 3,
@@ -502,6 +502,75 @@ Found while drawing the mirror rows and sizing both kits again, each checked by 
      - every_decoded_genome_can_be_drawn (all six rows); tile_cli refusals of P1 at two fingers
        a side and of four odd nets
      - closed
+
+Review of the changes of the mirror-row step
+--------------------------------------------
+
+One reviewer read only the requirement of this step, the plan and its changes in doc/plan.rst
+(Counts of the mirror rows, The mirror pole above the GBW, A crossing corner, The front at the
+limits) and the locked limits, and hunted faults there. It reported five. Each was checked
+against the code and the runs of this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - X1
+     - high
+     - The plan states the parity rule of the mirror rows but not the 64-finger row: P1 at 5 a
+       half-row aiming at k = 2.67 wants P0 at 14, a row of 78 fingers; ties between two counts
+       have no rule.
+     - Already in the decode: P0 takes the nearest count that is even where P1 is odd and fits
+       the row, the lower on a tie (k then falls, and front.csv prints the k drawn); the search
+       file is refused when P1's greatest count leaves no room for P0 or any row can pass 64.
+     - src/size.rs nearest_count_keeps_parity_and_range (both cases and the tie);
+       every_decoded_genome_can_be_drawn (random genomes and both corners of the box, all six
+       rows and their length)
+     - closed
+   * - X2
+     - high
+     - Holding the crossing at the limit less the model's error could leave the miss if the
+       error were optimistic, or had grown on the new sizing.
+     - model_low_vdd is refused below 0, so the error can only be the model reading under the
+       bench; the crossings study was run again on the chosen sizing: the model reads 0.605 VDD
+       and the bench 0.6114 at 1.08 V, an error of 0.006, under the 0.02 held. The range is a
+       fraction of each run's own supply in both. Slow and -40 C meets every row there
+       (0.729 VDD, 42.53 dB, 65.26 deg at 1.08 V).
+     - crossing_holds_that_must_fail (model_low_vdd out of range); make crossings KIT=sg13g2
+       (doc/crossings_sg13g2.md)
+     - closed; make crossings must follow each make size (doc/optimiser.rst)
+   * - X3
+     - high
+     - The GBW assumes da, db and the VC nodes xa and xb fast too, but only ob is held: with da at
+       1.5 times the GBW the model's GBW reads about 12 % high, and with xa there about 15 %.
+     - Not mended in this step. On the committed sizings the model's GBW reads 8.5 to 11.5 %
+       under the schematic on SG13G2 and within 1.5 % on SKY130 (doc/size_KIT.md).
+     - doc/size_KIT.md at every make size
+     - open (temvc:miss:model_pole_guard)
+   * - X4
+     - medium
+     - front_limits.csv could hold points that fail a saturation margin, the mirror pole or a
+       crossing, and reads as if simulated.
+     - It holds every saturation margin, the crossings and the mirror pole, drops only the row
+       margins, and its header says that these are the model's figures with no margin.
+     - the shortfall against the limits shares every term but the margins with the search's
+       violation (src/size.rs shortfall)
+     - closed
+   * - X5
+     - medium
+     - Four-finger bias devices were feared to coarsen the N2 and P2 currents.
+     - Checked: N2a carries 5 uA for each N2 finger of a half-row and P2 5 uA for each of its
+       own, the same steps as with two-finger bias devices and whole counts a side. The reviewer
+       also found that the search's P2 mirror error counts PB and P2 but not the NB to NP stage
+       that feeds PB, which predates this step.
+     - none for the steps; the NB to NP stage is listed
+     - steps closed; open (temvc:miss:mirror_error_np)
 
 Timing of CI
 ------------

@@ -84,8 +84,8 @@ offset_sigma      <= 3 mV                 2.5 mV at the nominal case of every co
 output_range      >= 0.6 VDD              0.62 VDD, at the nominal case of every corner;
                                           on SG13G2 also 0.58 VDD at ff and 125 C, at 1.2
                                           and 1.08 V (Crossings)
-saturation        every device, VDS - Vdsat >= 30 mV in every case, crossings included
-mirror pole       pole at ob >= 3 GBW in every case
+saturation        VDS - Vdsat >= 30 mV    every device in every case, crossings included
+mirror pole       pole at ob >= 3 GBW     every case
 ================  ======================  ==============================================
 
 Each shortfall is divided by its target and the sum is the violation. A case that the model
@@ -119,7 +119,8 @@ range held at the crossing      result
 ==============================  =========================================================
 
 On the committed sizing the model gives 0.605 VDD at 1.08 V and the study 0.6114 VDD
-(doc/crossings_sg13g2.md).
+(doc/crossings_sg13g2.md), so the model reads 0.006 under the bench there, within the 0.02 held.
+The study is run again after every ``make size`` to measure that error anew.
 
 Results
 -------
@@ -130,30 +131,30 @@ margins (least violation 0.0691 and 0.0412 with vcm from 0.42 to 0.66 V) and see
 3 is committed. On SKY130 the phase margin is held 6 deg inside the row, because the model reads
 it 2 to 5 deg high there (doc/size_sky130.md).
 
-============================  =====================  =====================
-worst case, chosen point      SG13G2                 SKY130
-============================  =====================  =====================
-dc_gain (dB)                  39.05, ss_hot -50 mV   45.01, ss_hot +50 mV
-gbw (MHz)                     23.27, ss_hot -50 mV   24.87, ss_hot -50 mV
-phase_margin (deg)            58.71, ff_cold -50 mV  62.58, sf +50 mV
-supply_current (uA)           119.9, fs +50 mV       127.3, ss_hot +50 mV
-offset_sigma (mV)             0.91, ss_hot           1.97, ss_hot
-output_range (VDD)            0.626, ss_hot          0.630, ss_hot
-crossing output range (VDD)   0.605, ff 125 C 1.08 V not held
-least mirror pole / GBW       9.13                   21.33
-least saturation margin (mV)  32.4, NB at ff 125 C   115.5, N0 at sf
-============================  =====================  =====================
+============================  ======================  ====================
+worst case, chosen point      SG13G2                  SKY130
+============================  ======================  ====================
+dc_gain (dB)                  39.05, ss_hot -50 mV    45.01, ss_hot +50 mV
+gbw (MHz)                     23.27, ss_hot -50 mV    24.87, ss_hot -50 mV
+phase_margin (deg)            58.71, ff_cold -50 mV   62.58, sf +50 mV
+supply_current (uA)           119.9, fs +50 mV        127.3, ss_hot +50 mV
+offset_sigma (mV)             0.91, ss_hot            1.97, ss_hot
+output_range (VDD)            0.626, ss_hot           0.630, ss_hot
+crossing output range (VDD)   0.605, ff 125 C 1.08 V  not held
+least mirror pole / GBW       9.13                    21.33
+least saturation margin (mV)  32.4, NB at ff 125 C    115.5, N0 at sf
+============================  ======================  ====================
 
-================================  ======================  ======================
-front                             SG13G2                  SKY130
-================================  ======================  ======================
-last population (front.csv)       96 feasible points,     64 feasible points,
-                                  gain 39.30 to 39.62 dB, gain 45.54 to 47.00 dB,
-                                  FOM 877.3 to 885.1      FOM 559.6 to 588.7
-at the limits (front_limits.csv)  5 points, gain 38.79    8 points, gain 45.74
-                                  to 40.37 dB, FOM 883.2  to 48.63 dB, FOM 565.4
-                                  to 1040.5               to 619.0
-================================  ======================  ======================
+================================  ======  ======  ==============  ==============
+front                             kit     points  gain (dB)       FOM
+================================  ======  ======  ==============  ==============
+last population (front.csv)       SG13G2  96      39.30 to 39.62  877.3 to 885.1
+last population (front.csv)       SKY130  64      45.54 to 47.00  559.6 to 588.7
+at the limits (front_limits.csv)  SG13G2  5       38.79 to 40.37  883.2 to 1040.5
+at the limits (front_limits.csv)  SKY130  8       45.74 to 48.63  565.4 to 619.0
+================================  ======  ======  ==============  ==============
+
+Every point of the last population meets every margin on both kits.
 
 FOM is the worst-corner figure in MHz pF/mW. The sizings before this step had a worst-corner
 FOM of 691 (SG13G2) and 476 (SKY130) in the model.

@@ -27,7 +27,8 @@ pub struct ArrayDef {
     /// Net of the guard ring, the body and the end dummies' gates.
     pub rail: &'static str,
     /// Nets that the row may end on, most wanted first, after the rail. The end dummies load
-    /// the end net, so a side of a matched pair comes last.
+    /// the end net, so a side of a matched pair comes last, and rows that share a pair end on
+    /// opposite sides of it: vc_row on da and p1p0_row on db, p3_row on xa and n2_row on xb.
     pub ends: &'static [&'static str],
 }
 
@@ -61,7 +62,7 @@ pub const ARRAYS: &[ArrayDef] = &[
             link("P0b", "P0", "db", "ob", "vdd"),
         ],
         rail: "vdd",
-        ends: &["out", "ob", "da", "db"],
+        ends: &["out", "ob", "db", "da"],
     },
     ArrayDef {
         cell: "vc_row",
@@ -85,7 +86,7 @@ pub const ARRAYS: &[ArrayDef] = &[
             link("N2b", "N2", "ibias", "xb", "vss"),
         ],
         rail: "vss",
-        ends: &["ibias", "pbias", "xa", "xb"],
+        ends: &["ibias", "pbias", "xb", "xa"],
     },
     ArrayDef {
         cell: "n3_row",
@@ -450,10 +451,10 @@ mod tests {
         let fingers = order("p1p0_row", &[("P1", 6), ("P0", 12)]).unwrap();
         assert_eq!(
             devices(&fingers)[1..19],
-            ["P1a", "P0a", "P0a", "P1b", "P1b", "P0b", "P0b", "P1a", "P1a", "P0a", "P0a", "P0b", "P0b", "P0a", "P0a", "P0b", "P0b", "P1b"]
+            ["P1b", "P1a", "P1a", "P0a", "P0a", "P0b", "P0b", "P0a", "P0a", "P1b", "P1b", "P0b", "P0b", "P0a", "P0a", "P0b", "P0b", "P1a"]
         );
-        // da and db odd: the row ends on da, the a side
-        assert_eq!(fingers[0].left, "da");
+        // da and db odd: the row ends on db, so its dummies sit opposite the input row's on da
+        assert_eq!(fingers[0].left, "db");
         // k = 1 with three fingers a half: da, db, out and ob all odd
         let error = format!("{:#}", order("p1p0_row", &[("P1", 6), ("P0", 6)]).unwrap_err());
         assert!(error.contains("p1p0_row") && error.contains("the nets da, out, db, ob"), "{error}");
@@ -478,9 +479,9 @@ mod tests {
 
     #[test]
     fn diode_net_without_an_inner_column_is_refused() {
-        // one P1a finger a half sits at the row's end, between the dummy and P0a
+        // one P1b finger a half sits at the row's end, between the dummy and P0b
         let error = format!("{:#}", order("p1p0_row", &[("P1", 2), ("P0", 4)]).unwrap_err());
-        assert!(error.contains("da is a gate and a diffusion net") && error.contains("P1 needs at least two"), "{error}");
+        assert!(error.contains("db is a gate and a diffusion net") && error.contains("P1 needs at least two"), "{error}");
         let fingers = order("p1p0_row", &[("P1", 4), ("P0", 4)]).unwrap();
         let joined: Vec<&str> = diode_columns(&fingers).into_iter().map(|column| fingers[column].left).collect();
         assert!(joined.contains(&"da") && joined.contains(&"db"), "{joined:?}");

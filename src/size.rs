@@ -942,7 +942,7 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
             (sizing, outcome, member)
         })
         .collect();
-    let limits_csv = front_csv(&problem, &limit_rows, "front of every evaluated point that meets each binding row at its limit");
+    let limits_csv = front_csv(&problem, &limit_rows, "model figures of every evaluated point that meets each binding row at its own limit, with no margin, and every saturation margin, crossing and the mirror pole held");
     let svg = front_svg(&problem, &population, chosen_index, &at_limits)?;
     let text = sizing_text(&problem.kit, search_path, &problem.search, &chosen, &lines);
     crate::sizing::parse_text(&text, &problem.kit).context("the chosen sizing does not read back")?;
@@ -1182,6 +1182,10 @@ mod tests {
         assert_eq!(nearest_count(0.2, 1, 15, false), 2, "1 is odd and the least");
         assert_eq!(nearest_count(30.0, 1, 13, false), 12, "13 is odd and the greatest");
         assert_eq!(nearest_count(30.0, 1, 13, true), 13);
+        // P1 at 3 a half-row aiming at k = 3: 9 is odd, and 8 and 10 are equally near
+        assert_eq!(nearest_count(9.0, 1, 12, false), 8, "a tie goes to the lower count");
+        // P1 at 5 a half-row aiming at k = 2.67: 13.3 rounds to 13, odd; 14 passes the row's 10
+        assert_eq!(nearest_count(13.35, 1, 10, false), 10);
     }
 
     #[test]

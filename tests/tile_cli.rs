@@ -79,7 +79,7 @@ fn undrawable_input_row_writes_no_cell() {
 fn diode_net_without_an_inner_column_writes_no_cell() {
     let out = scratch("p1_two_fingers");
     let output = tile("sg13g2", Some(Path::new("tests/cases/sizing/p1_two_fingers.toml")), &out);
-    fails_clearly(&output, &out, &["p1p0_row", "da is a gate and a diffusion net", "P1 needs at least two fingers"]);
+    fails_clearly(&output, &out, &["p1p0_row", "db is a gate and a diffusion net", "P1 needs at least two fingers"]);
 }
 
 #[test]

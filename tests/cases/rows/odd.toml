@@ -1,4 +1,4 @@
-# Row variant (make row-variants): P2, P1, N2 and N3 at an odd count a half-row (open trails, p1p0_row ending on da), P0 even (k = 2).
+# Row variant (make row-variants): P2, P1, N2 and N3 at an odd count a half-row (open trails, p1p0_row ending on db), P0 even (k = 2).
 kit = "sg13g2"
 
 [device.N0]

@@ -1,4 +1,4 @@
-# Sizing for the CLI tests: P1 at 2 fingers a side, so the diode net da has no column between two of its own fingers.
+# Sizing for the CLI tests: P1 at 2 fingers a side, so the diode net at the row end (db) has no column between two of its own fingers.
 kit = "sg13g2"
 
 [device.N0]
