@@ -34,7 +34,7 @@ class EndNetTest(unittest.TestCase):
     def test_open_trail_ends_on_the_preferred_odd_net(self):
         self.assertEqual(end_net("p1p0_row", [3, 6, 3, 6]), "db")
         self.assertEqual(end_net("p1p0_row", [2, 3, 2, 3]), "out")
-        self.assertEqual(end_net("n2_row", [3, 2, 2, 3]), "xa")
+        self.assertEqual(end_net("n2_row", [3, 2, 2, 3]), "xb")
         self.assertEqual(end_net("n3_row", [1, 1]), "out")
         self.assertEqual(end_net("vc_row", [1, 1, 1, 1]), "da")
         self.assertEqual(end_net("vc_row", [4, 3, 3, 4]), "xa")
