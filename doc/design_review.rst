@@ -576,24 +576,26 @@ Timing of CI
 ------------
 
 One run of ``.ci/run`` on a clean clone of main with an empty HOME, on two cores
-(taskset -c 0,1), 2026-12-25, at commit e7774b4 (the crossings study): 12 min 24 s in all. An
-earlier run the same day, before the finger pass and the reporter, took 9 min 48 s, so the
-machine's own speed moves these figures by up to a fifth.
+(taskset -c 0,1), 2026-12-25, at commit 9f6e5f9 (the mirror rows and the new sizings): 24 min 8 s
+in all. The rest of the machine ran a cargo test for part of it. The run before this step, at
+commit e7774b4, took 12 min 24 s.
 
-============================================  =====  =====================================
-part                                          time   budget on 2 cores
-============================================  =====  =====================================
-install (packages present, crates cached)     0 s    6 min with the Rust build
-Rust build and gm/ID tables, both kits        161 s  6 min for the tables
-all tests (make test)                         105 s  3 min
-optimiser and netlister, both kits            197 s  2 min with layouts and views
-SG13G2 layouts, ring check, kit's LVS deck    8 s    counted with the optimiser
-(devices and fingers)
-signoff run and report, SG13G2                115 s  10 min (spec 68 s, faults 46 s)
-signoff run and report, SKY130                110 s  25 min (spec 105 s, faults 4 s)
-row variants (three drc and lvs runs)         48 s   counted with the SG13G2 signoff
-============================================  =====  =====================================
+==========================================  =====  ======  ================================
+part                                        time   before  budget on 2 cores
+==========================================  =====  ======  ================================
+install (packages present, crates cached)   1 s    0 s     6 min with the Rust build
+Rust build and gm/ID tables, both kits      266 s  161 s   6 min for the tables
+all tests (make test)                       187 s  105 s   3 min
+optimiser and netlister, both kits          431 s  197 s   2 min with layouts and views
+SG13G2 layouts, ring check, kit's LVS deck  32 s   8 s     counted with the optimiser
+signoff run and report, SG13G2              182 s  115 s   10 min (spec 112 s, faults 69 s)
+signoff run and report, SKY130              157 s  110 s   25 min (spec 151 s, faults 5 s)
+row variants                                192 s  48 s    counted with the SG13G2 signoff
+==========================================  =====  ======  ================================
 
-The optimiser and netlister take 205 s with the layouts, over the 2 minutes that the plan gives
-them with the views: the output sweeps of the model and the larger search (96 x 120) cost it.
-The whole run stays far inside the 60 minutes.
+The step added about 12 minutes. The searches take most of it: each candidate now also solves
+the two SG13G2 crossings with their output sweeps, the SKY130 box is wider, and the two cores
+were shared for part of the run. The tables gained the two ff_hot sweeps of SG13G2, the tests
+the walk, the fault patches and the kit's deck on six rows, and the row variants went from three
+cases of two rows to four of six. The optimiser's share is now well over its 2 minutes; the whole
+run stays inside the 60 minutes.
