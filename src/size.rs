@@ -921,25 +921,18 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
     front.sort_by(|a, b| {
         a.2.evaluation.objectives[1].total_cmp(&b.2.evaluation.objectives[1]).then(a.2.evaluation.objectives[0].total_cmp(&b.2.evaluation.objectives[0]))
     });
+    let front: Vec<(Sizing, Outcome)> = front.into_iter().map(|(sizing, outcome, _)| (sizing, outcome)).collect();
     let csv = front_csv(&problem, &front, "first front of the final population");
 
     // the trade of gain against FOM among the points that meet every row at its limit, which
     // the final population no longer shows when no point meets the margins
     let at_limits = limit_front(&problem.at_limits.lock().expect("search finished").clone());
-    let limit_members: Vec<Individual> = at_limits
+    let limit_rows: Vec<(Sizing, Outcome)> = at_limits
         .iter()
-        .map(|(genome, gain, fom)| {
+        .map(|(genome, _, _)| {
             let sizing = decode(genome, &problem.search, &problem.kit);
-            let evaluation = Evaluation { objectives: vec![-gain, -fom], violation: problem.outcome(&sizing).violation };
-            Individual { genome: genome.clone(), evaluation, rank: 0, crowding: 0.0 }
-        })
-        .collect();
-    let limit_rows: Vec<(Sizing, Outcome, &Individual)> = limit_members
-        .iter()
-        .map(|member| {
-            let sizing = decode(&member.genome, &problem.search, &problem.kit);
             let outcome = problem.outcome(&sizing);
-            (sizing, outcome, member)
+            (sizing, outcome)
         })
         .collect();
     let limits_csv = front_csv(&problem, &limit_rows, "model figures of every evaluated point that meets each binding row at its own limit, with no margin, and every saturation margin, crossing and the mirror pole held");
@@ -982,7 +975,7 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
     Ok(())
 }
 
-fn front_csv(problem: &SizeProblem, front: &[(Sizing, Outcome, &Individual)], what: &str) -> String {
+fn front_csv(problem: &SizeProblem, front: &[(Sizing, Outcome)], what: &str) -> String {
     let mut text = String::new();
     let search = &problem.search;
     let _ = writeln!(
@@ -1002,12 +995,12 @@ fn front_csv(problem: &SizeProblem, front: &[(Sizing, Outcome, &Individual)], wh
         header.push(format!("{}_worst_case", row.name));
     }
     let _ = writeln!(text, "{}", header.join(","));
-    for (index, (sizing, outcome, member)) in front.iter().enumerate() {
+    for (index, (sizing, outcome)) in front.iter().enumerate() {
         let amplifier = sizing.amplifier.as_ref().expect("decoded");
         let mut fields = vec![
             index.to_string(),
-            (member.evaluation.violation == 0.0).to_string(),
-            format!("{:.6}", member.evaluation.violation),
+            (outcome.violation == 0.0).to_string(),
+            format!("{:.6}", outcome.violation),
             format!("{:.4}", outcome.worst_gain_db),
             format!("{:.4}", outcome.worst_fom),
             format!("{}", amplifier.vcm),
