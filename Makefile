@@ -15,7 +15,7 @@ ARRAYS := p2_row p3_row p1p0_row vc_row n2_row n3_row
 
 .SECONDEXPANSION:
 
-.PHONY: all build tables table-files charts search size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout row-variants signoff test clean
+.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout row-variants signoff test clean
 
 all: tables charts
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -54,6 +54,11 @@ size: search
 	cp build/netlist/$(KIT)/ota.spice designs/$(KIT)/ota.spice
 	cp build/netlist/$(KIT)/benches/*.spice benches/$(KIT)/
 	$(PYTHON) scripts/confirm_size.py $(KIT) doc/size_$(KIT).md
+
+# ms a candidate of the search on one thread, both kits, from tests/cases/size/bench_KIT.toml;
+# a benchmark, not a test
+bench-size: tables
+	@for kit in $(KITS); do $(TEMVC) bench-size --kit $$kit --search tests/cases/size/bench_$$kit.toml || exit 1; done
 
 # subcircuit and benches from the committed sizing, into build/ where signoff reads them
 netlist: build

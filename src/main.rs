@@ -124,6 +124,22 @@ enum Command {
         #[arg(long)]
         threads: Option<usize>,
     },
+    /// Time the search of a search file on one thread: ms a candidate and candidates a second
+    BenchSize {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        search: PathBuf,
+        /// Default: signoff/ota_KIT.limits.toml
+        #[arg(long)]
+        limits: Option<PathBuf>,
+        /// Default: build/tables/KIT
+        #[arg(long)]
+        tables: Option<PathBuf>,
+        /// Runs of the whole search; the median is printed
+        #[arg(long, default_value_t = 3)]
+        repeats: usize,
+    },
     /// Write the amplifier's subcircuit and its benches from a sizing
     Netlist {
         #[arg(long)]
@@ -394,6 +410,11 @@ fn main() {
             let out = out.clone().unwrap_or_else(|| PathBuf::from(format!("build/size/{kit}")));
             let threads = threads.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |count| count.get()));
             size::run(&cli.kits, kit, &search, &limits, &tables, &out, threads)
+        }
+        Command::BenchSize { kit, search, limits, tables, repeats } => {
+            let limits = limits.clone().unwrap_or_else(|| PathBuf::from(format!("signoff/ota_{kit}.limits.toml")));
+            let tables = tables.clone().unwrap_or_else(|| PathBuf::from(format!("build/tables/{kit}")));
+            size::bench(&cli.kits, kit, search, &limits, &tables, *repeats)
         }
         Command::Netlist { kit, sizing, out, benches } => {
             let sizing = sizing.clone().unwrap_or_else(|| PathBuf::from(format!("designs/{kit}/sizing.toml")));

@@ -854,34 +854,41 @@ pub fn summary(problem: &SizeProblem, outcome: &Outcome) -> (Vec<String>, Vec<St
     (lines, misses)
 }
 
+impl SizeProblem {
+    /// The search file, the binding rows and every table that the evaluations read.
+    pub fn load(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, tables_dir: &Path) -> Result<SizeProblem> {
+        let kit = crate::kit::open(kits, kit_name)?;
+        let search = load_search(search_path, &kit)?;
+        let rows = SizeProblem::binding_rows(&report::spec_rows(limits)?, limits)?;
+        let mut corners = Vec::new();
+        let models: Vec<&str> = search.models.values().map(String::as_str).collect();
+        for corner in sweep::corners(limits)? {
+            corners.push(CornerTables::load(tables_dir, &corner, &models)?);
+        }
+        let mut crossings = Vec::new();
+        for hold in &search.crossing {
+            let table_corner = sweep::table_corners(limits, &kit)?
+                .into_iter()
+                .find(|corner| corner.name == hold.corner)
+                .expect("crossing checked against the kit");
+            for &vdd in &hold.vdd {
+                // the tables are swept at the kit's supply and read here at a lower one
+                let mut tables = CornerTables::load(tables_dir, &table_corner, &models)?;
+                tables.corner.vdd = vdd;
+                tables.corner.name = format!("{} {}V", hold.corner, vdd);
+                crossings.push(CrossingTables { tables, model_low_vdd: hold.model_low_vdd });
+            }
+        }
+        let pelgrom_path = tables_dir.join("pelgrom.tsv");
+        let pelgrom = crate::pelgrom::load(&pelgrom_path).context("run make tables first")?;
+        Ok(SizeProblem { kit, search, rows, corners, crossings, pelgrom, at_limits: Mutex::new(Vec::new()) })
+    }
+}
+
 /// temvc size: the search, its front and the chosen sizing. Everything that can be refused is
 /// checked before the search starts, so a refusal writes nothing.
 pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, tables_dir: &Path, out: &Path, threads: usize) -> Result<()> {
-    let kit = crate::kit::open(kits, kit_name)?;
-    let search = load_search(search_path, &kit)?;
-    let rows = SizeProblem::binding_rows(&report::spec_rows(limits)?, limits)?;
-    let mut corners = Vec::new();
-    let models: Vec<&str> = search.models.values().map(String::as_str).collect();
-    for corner in sweep::corners(limits)? {
-        corners.push(CornerTables::load(tables_dir, &corner, &models)?);
-    }
-    let mut crossings = Vec::new();
-    for hold in &search.crossing {
-        let table_corner = sweep::table_corners(limits, &kit)?
-            .into_iter()
-            .find(|corner| corner.name == hold.corner)
-            .expect("crossing checked against the kit");
-        for &vdd in &hold.vdd {
-            // the tables are swept at the kit's supply and read here at a lower one
-            let mut tables = CornerTables::load(tables_dir, &table_corner, &models)?;
-            tables.corner.vdd = vdd;
-            tables.corner.name = format!("{} {}V", hold.corner, vdd);
-            crossings.push(CrossingTables { tables, model_low_vdd: hold.model_low_vdd });
-        }
-    }
-    let pelgrom_path = tables_dir.join("pelgrom.tsv");
-    let pelgrom = crate::pelgrom::load(&pelgrom_path).context("run make tables first")?;
-    let problem = SizeProblem { kit, search, rows, corners, crossings, pelgrom, at_limits: Mutex::new(Vec::new()) };
+    let problem = SizeProblem::load(kits, kit_name, search_path, limits, tables_dir)?;
 
     println!(
         "temvc size: kit {}, {} variables, population {}, generations {}, seed {}, {} corners",
@@ -972,6 +979,43 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
     for name in ["front.csv", "front_limits.csv", "front.svg", "sizing.toml"] {
         println!("{}", out.join(name).display());
     }
+    Ok(())
+}
+
+/// temvc bench-size: the search of a search file on one thread, timed over its evaluations
+/// alone (the tables are loaded before the clock starts). Prints ms a candidate and candidates
+/// a second; a benchmark, not a test.
+pub fn bench(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, tables_dir: &Path, repeats: usize) -> Result<()> {
+    let problem = SizeProblem::load(kits, kit_name, search_path, limits, tables_dir)?;
+    let search = &problem.search;
+    let candidates = search.population * (search.generations + 1);
+    let mut times = Vec::new();
+    let mut chosen = Vec::new();
+    for _ in 0..repeats.max(1) {
+        let start = std::time::Instant::now();
+        let population = nsga::run(&problem, &settings(search, 1), &mut |_, _| {})?;
+        times.push(start.elapsed().as_secs_f64());
+        chosen.push(population[choose(&population)].evaluation.clone());
+    }
+    times.sort_by(f64::total_cmp);
+    let median = times[times.len() / 2];
+    let per_candidate_ms = median * 1e3 / candidates as f64;
+    println!(
+        "{kit_name}: {} ({candidates} candidates, population {}, generations {}, seed {}), median of {} runs on one thread",
+        search_path.display(),
+        search.population,
+        search.generations,
+        search.seed,
+        times.len()
+    );
+    println!("{kit_name}: {per_candidate_ms:.3} ms a candidate, {:.0} candidates a second", 1e3 / per_candidate_ms);
+    let evaluation = &chosen[0];
+    println!(
+        "{kit_name}: chosen point: worst-corner gain {:.4} dB, FOM {:.3}, violation {:.6}",
+        -evaluation.objectives[0],
+        -evaluation.objectives[1],
+        evaluation.violation
+    );
     Ok(())
 }
 
