@@ -49,6 +49,7 @@ search: tables
 
 size: search
 	cp build/size/$(KIT)/sizing.toml designs/$(KIT)/sizing.toml
+	cp build/size/$(KIT)/population.csv tests/cases/size/population_$(KIT).csv
 	$(MAKE) --no-print-directory KIT=$(KIT) netlist
 	mkdir -p benches/$(KIT)
 	cp build/netlist/$(KIT)/ota.spice designs/$(KIT)/ota.spice

@@ -5,7 +5,7 @@ use crate::kit::Kit;
 use crate::pelgrom::Coefficients;
 use crate::sizing::{Amplifier, DeviceSize, Sizing};
 use crate::sweep::{table_name, Corner};
-use crate::table::{Bias, Row, Table};
+use crate::table::{Axis, Current, Row, Span, Table, GDS};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
@@ -21,8 +21,19 @@ pub const CLOAD: f64 = 5e-12;
 /// Noise band of the input_noise row
 const NOISE_BAND_HZ: (f64, f64) = (0.5, 500.0);
 
-/// Most searches stop on their 1 nV bracket long before this.
+/// Evaluations of one root search before it is given up as unsolved; most stop within ten.
 const SEARCH_STEPS: usize = 100;
+
+/// A Newton step under this ends a root search, V.
+const STEP_TOLERANCE: f64 = 1e-9;
+
+/// A bracket under this ends a root search at its middle, V.
+const BRACKET_TOLERANCE: f64 = 1e-9;
+
+/// Bracket of the reference solve, V. The first sizings stopped at 1 nV, which leaves up to 1.2e-6
+/// of a GBW and 4e-6 deg of a phase margin where those are small differences; 0.1 pV leaves the
+/// comparison with the Newton solve to the Newton solve's own error.
+const REFERENCE_BRACKET: f64 = 1e-13;
 
 /// Tables of every model that the sizing uses, at one corner.
 pub struct CornerTables {
@@ -58,20 +69,31 @@ impl Point {
     }
 }
 
-/// A device ready to be evaluated: its table and the ratio of its width to the table's.
+/// A device ready to be evaluated: its table, the ratio of its width to the table's, and its
+/// length located on the table once.
 struct Device<'a> {
     name: &'static str,
     table: &'a Table,
-    l_um: f64,
     scale: f64,
+    l_span: Span,
+    /// VSB located at 0, where every device but N0 and N1 sits
+    vsb_zero: Option<Span>,
 }
 
 impl Device<'_> {
+    fn spans(&self, vgs: f64, vds: f64, vsb: f64) -> Result<[Span; 4]> {
+        let locate = || -> Result<[Span; 4]> {
+            let vsb_span = match self.vsb_zero {
+                Some(span) if vsb == 0.0 => span,
+                _ => self.table.span(Axis::Vsb, vsb)?,
+            };
+            Ok([self.l_span, vsb_span, self.table.span(Axis::Vds, vds)?, self.table.span(Axis::Vgs, vgs)?])
+        };
+        locate().with_context(|| format!("{} at vgs {vgs:.4}, vds {vds:.4}, vsb {vsb:.4} V", self.name))
+    }
+
     fn at(&self, vgs: f64, vds: f64, vsb: f64) -> Result<Point> {
-        let row = self
-            .table
-            .at(Bias { l_um: self.l_um, vsb, vds, vgs })
-            .with_context(|| format!("{} at vgs {vgs:.4}, vds {vds:.4}, vsb {vsb:.4} V", self.name))?;
+        let row = self.table.row(&self.spans(vgs, vds, vsb)?);
         let scale = self.scale;
         let scaled = Row {
             id: row.id * scale,
@@ -89,55 +111,236 @@ impl Device<'_> {
         Ok(Point { vds, row: scaled })
     }
 
-    fn id(&self, vgs: f64, vds: f64, vsb: f64) -> Result<f64> {
-        let id = self
-            .table
-            .id_at(Bias { l_um: self.l_um, vsb, vds, vgs })
-            .with_context(|| format!("{} at vgs {vgs:.4}, vds {vds:.4}, vsb {vsb:.4} V", self.name))?;
-        Ok(id * self.scale)
+    /// The drain current and its slopes, scaled to the drawn width.
+    fn current(&self, vgs: f64, vds: f64, vsb: f64) -> Result<Current> {
+        let current = self.table.current(&self.spans(vgs, vds, vsb)?);
+        let scale = self.scale;
+        Ok(Current { id: current.id * scale, d_vsb: current.d_vsb * scale, d_vds: current.d_vds * scale, d_vgs: current.d_vgs * scale })
     }
 
-    /// Least VDS and greatest VGS, VDS and VSB that the table covers.
+    fn id(&self, vgs: f64, vds: f64, vsb: f64) -> Result<f64> {
+        Ok(self.current(vgs, vds, vsb)?.id)
+    }
+
+    fn gds(&self, vgs: f64, vds: f64, vsb: f64) -> Result<f64> {
+        Ok(self.table.value(&self.spans(vgs, vds, vsb)?, GDS) * self.scale)
+    }
+
+    /// Least VDS and greatest VSB that the table covers.
     fn vds_min(&self) -> f64 {
-        self.table.axis(crate::table::Axis::Vds)[0]
+        self.table.axis(Axis::Vds)[0]
     }
 
     fn vsb_max(&self) -> f64 {
-        *self.table.axis(crate::table::Axis::Vsb).last().unwrap()
+        *self.table.axis(Axis::Vsb).last().unwrap()
     }
 }
 
-/// Root of an increasing function on [low, high], None when the ends do not bracket one.
-/// Regula falsi with the Illinois step converges in about ten calls on these smooth
-/// currents, where bisection takes forty; it stops when the bracket is under 1 nV.
-fn bisect(low: f64, high: f64, function: &mut dyn FnMut(f64) -> Result<f64>) -> Result<Option<f64>> {
+/// How the nodes of the operating point are found.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Method {
+    /// Newton steps on the slopes of the interpolated currents, inside the bracket that the
+    /// values found so far give, from the last solution where there is one
+    Newton,
+    /// Regula falsi with the Illinois step between the range's ends alone, the solver of the
+    /// first sizings, run to a tighter bracket; kept to hold the Newton solve to it
+    Bracket,
+}
+
+/// Where a root of an increasing function on [low, high] lies.
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Root {
+    At(f64),
+    /// The function is above zero at low, so any root lies below the range
+    Below,
+    /// The function is below zero at high
+    Above,
+}
+
+/// A node voltage, V, and its slope against the variable of the outer search.
+#[derive(Debug, Clone, Copy)]
+struct Node {
+    value: f64,
+    slope: f64,
+}
+
+/// Root of an increasing function on [low, high], which returns its value and slope (in V, or
+/// a fraction for the output range's split).
+/// Newton stays inside the bracket of the values found so far and gives way to the Illinois
+/// step when a step would leave it or has not halved the residual. A root is taken when a
+/// Newton step is under STEP_TOLERANCE or the bracket under BRACKET_TOLERANCE. A search that
+/// takes more than SEARCH_STEPS evaluations is an error, never a root.
+fn find(
+    method: Method,
+    low: f64,
+    high: f64,
+    start: Option<f64>,
+    function: &mut dyn FnMut(f64) -> Result<(f64, f64)>,
+) -> Result<Root> {
+    find_within(method, low, high, start, SEARCH_STEPS, function)
+}
+
+fn find_within(
+    method: Method,
+    low: f64,
+    high: f64,
+    start: Option<f64>,
+    cap: usize,
+    function: &mut dyn FnMut(f64) -> Result<(f64, f64)>,
+) -> Result<Root> {
+    if method == Method::Bracket {
+        return find_bracketed(low, high, function);
+    }
     if !(low < high) {
-        return Ok(None);
+        bail!("the range {low:.4} to {high:.4} is empty");
+    }
+    let mut evaluations = 0;
+    let mut evaluate = |x: f64| -> Result<(f64, f64)> {
+        evaluations += 1;
+        if evaluations > cap {
+            bail!("no root found in {cap} steps between {low:.6} and {high:.6}; unsolved");
+        }
+        function(x)
+    };
+
+    // the ends, each with its value once it has been needed
+    let mut lower: (f64, Option<f64>) = (low, None);
+    let mut upper: (f64, Option<f64>) = (high, None);
+    let mut x = match start {
+        Some(start) if start > low && start < high => start,
+        _ => {
+            let at_low = evaluate(low)?.0;
+            if at_low > 0.0 {
+                return Ok(Root::Below);
+            }
+            if at_low == 0.0 {
+                return Ok(Root::At(low));
+            }
+            let at_high = evaluate(high)?.0;
+            if at_high < 0.0 {
+                return Ok(Root::Above);
+            }
+            if at_high == 0.0 {
+                return Ok(Root::At(high));
+            }
+            lower.1 = Some(at_low);
+            upper.1 = Some(at_high);
+            falsi(lower, upper)
+        }
+    };
+
+    // the last two steps' lengths; a Newton step must be under half the older one
+    let mut steps = [high - low; 2];
+    let mut residual = f64::INFINITY;
+    let mut kept = 0;
+    loop {
+        let (value, slope) = evaluate(x)?;
+        if value == 0.0 {
+            return Ok(Root::At(x));
+        }
+        // Illinois: an end kept twice in a row has its value halved
+        if value < 0.0 {
+            lower = (x, Some(value));
+            if kept == -1 {
+                upper.1 = upper.1.map(|at| 0.5 * at);
+            }
+            kept = -1;
+        } else {
+            upper = (x, Some(value));
+            if kept == 1 {
+                lower.1 = lower.1.map(|at| 0.5 * at);
+            }
+            kept = 1;
+        }
+        let halved = value.abs() <= 0.5 * residual;
+        residual = value.abs();
+
+        let newton = x - value / slope;
+        let step = newton - x;
+        if slope > 0.0 && halved && newton > lower.0 && newton < upper.0 && step.abs() <= 0.5 * steps[0].abs() {
+            if step.abs() < STEP_TOLERANCE {
+                return Ok(Root::At(newton));
+            }
+            steps = [steps[1], step];
+            x = newton;
+            continue;
+        }
+        if upper.0 - lower.0 < BRACKET_TOLERANCE {
+            return Ok(Root::At(0.5 * (lower.0 + upper.0)));
+        }
+
+        // the Illinois step needs both ends' values; an end still unknown is a range end
+        if lower.1.is_none() {
+            let at_low = evaluate(low)?.0;
+            if at_low > 0.0 {
+                return Ok(Root::Below);
+            }
+            if at_low == 0.0 {
+                return Ok(Root::At(low));
+            }
+            lower.1 = Some(at_low);
+        }
+        if upper.1.is_none() {
+            let at_high = evaluate(high)?.0;
+            if at_high < 0.0 {
+                return Ok(Root::Above);
+            }
+            if at_high == 0.0 {
+                return Ok(Root::At(high));
+            }
+            upper.1 = Some(at_high);
+        }
+        let next = falsi(lower, upper);
+        steps = [steps[1], next - x];
+        x = next;
+    }
+}
+
+/// The regula falsi point between two ends of opposite sign, or their middle where rounding
+/// puts it on an end.
+fn falsi(lower: (f64, Option<f64>), upper: (f64, Option<f64>)) -> f64 {
+    let ((low, at_low), (high, at_high)) = ((lower.0, lower.1.unwrap_or(f64::NAN)), (upper.0, upper.1.unwrap_or(f64::NAN)));
+    let middle = (low * at_high - high * at_low) / (at_high - at_low);
+    if middle > low && middle < high {
+        middle
+    } else {
+        0.5 * (low + high)
+    }
+}
+
+/// The bracketing search of the first sizings: both ends, then regula falsi with the Illinois
+/// step until the bracket is under REFERENCE_BRACKET or SEARCH_STEPS steps have been taken.
+fn find_bracketed(low: f64, high: f64, function: &mut dyn FnMut(f64) -> Result<(f64, f64)>) -> Result<Root> {
+    if !(low < high) {
+        bail!("the range {low:.4} to {high:.4} is empty");
     }
     let (mut low, mut high) = (low, high);
-    let mut at_low = function(low)?;
-    let mut at_high = function(high)?;
-    if at_low > 0.0 || at_high < 0.0 {
-        return Ok(None);
+    let mut at_low = function(low)?.0;
+    if at_low > 0.0 {
+        return Ok(Root::Below);
+    }
+    let mut at_high = function(high)?.0;
+    if at_high < 0.0 {
+        return Ok(Root::Above);
     }
     if at_low == 0.0 {
-        return Ok(Some(low));
+        return Ok(Root::At(low));
     }
     if at_high == 0.0 {
-        return Ok(Some(high));
+        return Ok(Root::At(high));
     }
     let mut side = 0;
     for _ in 0..SEARCH_STEPS {
-        if high - low < 1e-9 {
+        if high - low < REFERENCE_BRACKET {
             break;
         }
         let mut middle = (low * at_high - high * at_low) / (at_high - at_low);
         if !(middle > low && middle < high) {
             middle = 0.5 * (low + high);
         }
-        let value = function(middle)?;
+        let value = function(middle)?.0;
         if value == 0.0 {
-            return Ok(Some(middle));
+            return Ok(Root::At(middle));
         }
         if value < 0.0 {
             low = middle;
@@ -155,7 +358,18 @@ fn bisect(low: f64, high: f64, function: &mut dyn FnMut(f64) -> Result<f64>) -> 
             side = 1;
         }
     }
-    Ok(Some(0.5 * (low + high)))
+    Ok(Root::At(0.5 * (low + high)))
+}
+
+/// Root of an increasing function on [low, high], None when there is none there.
+fn bisect(method: Method, low: f64, high: f64, start: Option<f64>, function: &mut dyn FnMut(f64) -> Result<(f64, f64)>) -> Result<Option<f64>> {
+    if !(low < high) {
+        return Ok(None);
+    }
+    Ok(match find(method, low, high, start, function)? {
+        Root::At(value) => Some(value),
+        Root::Below | Root::Above => None,
+    })
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -176,18 +390,12 @@ struct Settled {
 /// lies. The outer search for xa uses this for its inner nodes, so that a trial xa near the
 /// end of its range still gives a balance with the right sign; a final point that is clamped
 /// is refused by the caller.
-fn settle(low: f64, high: f64, function: &mut dyn FnMut(f64) -> Result<f64>) -> Result<Settled> {
-    if !(low < high) {
-        bail!("the range {low:.4} to {high:.4} V is empty");
-    }
-    if function(low)? > 0.0 {
-        return Ok(Settled { value: low, clamped: Some(Edge::Low) });
-    }
-    if function(high)? < 0.0 {
-        return Ok(Settled { value: high, clamped: Some(Edge::High) });
-    }
-    let value = bisect(low, high, function)?.expect("the ends bracket a root");
-    Ok(Settled { value, clamped: None })
+fn settle(method: Method, low: f64, high: f64, start: Option<f64>, function: &mut dyn FnMut(f64) -> Result<(f64, f64)>) -> Result<Settled> {
+    Ok(match find(method, low, high, start, function)? {
+        Root::At(value) => Settled { value, clamped: None },
+        Root::Below => Settled { value: low, clamped: Some(Edge::Low) },
+        Root::Above => Settled { value: high, clamped: Some(Edge::High) },
+    })
 }
 
 /// Node voltages of side a (side b is the same), in V.
@@ -264,10 +472,11 @@ pub struct Case {
 pub struct Detail {
     pub vc_only: bool,
     pub output_range: bool,
+    pub flicker_corner: bool,
 }
 
 impl Detail {
-    pub const FULL: Detail = Detail { vc_only: true, output_range: true };
+    pub const FULL: Detail = Detail { vc_only: true, output_range: true, flicker_corner: true };
 }
 
 #[derive(Debug, Clone)]
@@ -275,6 +484,7 @@ pub struct Model {
     amplifier: Amplifier,
     groups: BTreeMap<&'static str, DeviceSize>,
     case: Case,
+    method: Method,
 }
 
 impl Model {
@@ -296,7 +506,7 @@ impl Model {
                 bail!("{name}: {} has the wrong polarity for this group", size.model);
             }
         }
-        Ok(Model { amplifier, groups, case: Case::default() })
+        Ok(Model { amplifier, groups, case: Case::default(), method: Method::Newton })
     }
 
     /// Mirror ratio of P0 to P1.
@@ -307,6 +517,11 @@ impl Model {
     /// The same sizing in one of the optimiser's cases.
     pub fn with_case(&self, case: Case) -> Model {
         Model { case, ..self.clone() }
+    }
+
+    /// The same sizing solved by another method.
+    pub fn with_method(&self, method: Method) -> Model {
+        Model { method, ..self.clone() }
     }
 
     pub fn group(&self, name: &str) -> &DeviceSize {
@@ -330,24 +545,21 @@ impl Model {
             _ => 0.0,
         };
         let scale = size.w_um * f64::from(size.fingers) / (header.w_um * f64::from(header.fingers)) * (1.0 + error);
-        Ok(Device { name, table, l_um: size.l_um, scale })
-    }
-
-    /// Solves the DC operating point at one corner with out at vcm, where the servo of the
-    /// ac bench and the unity-gain loop hold it.
-    pub fn operating_point(&self, tables: &CornerTables) -> Result<OperatingPoint> {
-        self.solve(tables, true)
+        let l_span = table.span(Axis::L, size.l_um).with_context(|| format!("{name} at l_um {}", size.l_um))?;
+        let vsb_zero = table.span(Axis::Vsb, 0.0).ok();
+        Ok(Device { name, table, scale, l_span, vsb_zero })
     }
 
     /// The VC alone: the amplifier with the N0 pair removed.
     pub fn vc_only(&self, tables: &CornerTables) -> Result<VcOnly> {
-        let op = self.solve(tables, false)?;
+        let op = self.solve(tables, false, None)?;
         let d = |name: &str| op.devices[name].row;
         let (n1, p3, n2) = (d("N1"), d("P3"), d("N2"));
         Ok(VcOnly { eq1_avc: eq1(&n1, &p3, &n2), op })
     }
 
-    fn solve(&self, tables: &CornerTables, with_input_pair: bool) -> Result<OperatingPoint> {
+    fn solve(&self, tables: &CornerTables, with_input_pair: bool, start: Option<&Nodes>) -> Result<OperatingPoint> {
+        let method = self.method;
         let vdd = tables.corner.vdd;
         let vcm = self.amplifier.vcm + self.case.dvcm;
         let ibias = self.amplifier.ibias_ua * 1e-6;
@@ -359,42 +571,84 @@ impl Model {
         let edge = n0.vds_min().max(p3.vds_min()) + 1e-6;
 
         // bias branch
-        let nbias = bisect(edge, vdd, &mut |v| Ok(nb.id(v, v, 0.0)? - ibias))?
-            .with_context(|| format!("corner {corner}: NB cannot carry ibias {} uA inside 0 to {vdd} V", self.amplifier.ibias_ua))?;
-        let pbias = bisect(edge, vdd - edge, &mut |v| Ok(np.id(nbias, v, 0.0)? - pb.id(vdd - v, vdd - v, 0.0)?))?
-            .with_context(|| format!("corner {corner}: no pbias where NP and PB carry the same current"))?;
+        let nbias = bisect(method, edge, vdd, start.map(|nodes| nodes.nbias), &mut |v| {
+            let nb = nb.current(v, v, 0.0)?;
+            Ok((nb.id - ibias, nb.d_vgs + nb.d_vds))
+        })?
+        .with_context(|| format!("corner {corner}: NB cannot carry ibias {} uA inside 0 to {vdd} V", self.amplifier.ibias_ua))?;
+        let pbias = bisect(method, edge, vdd - edge, start.map(|nodes| nodes.pbias), &mut |v| {
+            let (np, pb) = (np.current(nbias, v, 0.0)?, pb.current(vdd - v, vdd - v, 0.0)?);
+            Ok((np.id - pb.id, np.d_vds + pb.d_vgs + pb.d_vds))
+        })?
+        .with_context(|| format!("corner {corner}: no pbias where NP and PB carry the same current"))?;
         let vsg_p2 = vdd - pbias;
 
+        // Each inner node starts from its last solution, moved along its slope in xa.
+        let guess = |last: Option<(f64, Node)>, xa: f64| last.map(|(at, node)| node.value + node.slope * (xa - at));
+        let clamped_slope = |settled: &Settled, low_follows_xa: bool| match settled.clamped {
+            Some(Edge::Low) if low_follows_xa => 1.0,
+            _ => 0.0,
+        };
+
         // tail node t for a given xa: P2 sources what the two P3 carry
-        let tail = |xa: f64| -> Result<Settled> {
+        let mut last_tail = start.map(|nodes| (nodes.xa, Node { value: nodes.t, slope: 0.0 }));
+        let mut tail = |xa: f64| -> Result<(Settled, f64)> {
             let low = vcm.max(xa + edge);
-            settle(low, vdd - edge, &mut |t| Ok(2.0 * p3.id(t - vcm, t - xa, 0.0)? - p2.id(vsg_p2, vdd - t, 0.0)?))
-                .with_context(|| format!("corner {corner}: tail voltage with xa at {xa:.3} V"))
+            let (mut along_xa, mut along_t) = (0.0, 1.0);
+            let settled = settle(method, low, vdd - edge, guess(last_tail, xa), &mut |t| {
+                let (p3, p2) = (p3.current(t - vcm, t - xa, 0.0)?, p2.current(vsg_p2, vdd - t, 0.0)?);
+                along_xa = -2.0 * p3.d_vds;
+                along_t = 2.0 * (p3.d_vgs + p3.d_vds) + p2.d_vds;
+                Ok((2.0 * p3.id - p2.id, along_t))
+            })
+            .with_context(|| format!("corner {corner}: tail voltage with xa at {xa:.3} V"))?;
+            let slope = if settled.clamped.is_some() { clamped_slope(&settled, xa + edge > vcm) } else { -along_xa / along_t };
+            if settled.clamped.is_none() {
+                last_tail = Some((xa, Node { value: settled.value, slope }));
+            }
+            Ok((settled, slope))
         };
         // diode node da for a given xa: P1 carries the N0 current
-        let diode = |xa: f64| -> Result<Settled> {
-            settle(xa + edge, vdd - edge, &mut |da| Ok(n0.id(vcm - xa, da - xa, xa)? - p1.id(vdd - da, vdd - da, 0.0)?))
-                .with_context(|| format!("corner {corner}: diode voltage with xa at {xa:.3} V"))
+        let mut last_diode = start.map(|nodes| (nodes.xa, Node { value: nodes.da, slope: 0.0 }));
+        let mut diode = |xa: f64| -> Result<(Settled, f64)> {
+            let (mut along_xa, mut along_da) = (0.0, 1.0);
+            let settled = settle(method, xa + edge, vdd - edge, guess(last_diode, xa), &mut |da| {
+                let (n0, p1) = (n0.current(vcm - xa, da - xa, xa)?, p1.current(vdd - da, vdd - da, 0.0)?);
+                along_xa = -n0.d_vgs - n0.d_vds + n0.d_vsb;
+                along_da = n0.d_vds + p1.d_vgs + p1.d_vds;
+                Ok((n0.id - p1.id, along_da))
+            })
+            .with_context(|| format!("corner {corner}: diode voltage with xa at {xa:.3} V"))?;
+            let slope = if settled.clamped.is_some() { clamped_slope(&settled, true) } else { -along_xa / along_da };
+            if settled.clamped.is_none() {
+                last_diode = Some((xa, Node { value: settled.value, slope }));
+            }
+            Ok((settled, slope))
         };
 
         // xa: N2 sinks what P3, N1 and N0 bring in
         let xa_high = vcm.min(n0.vsb_max()).min(n1.vsb_max()).min(vdd - 3.0 * edge);
-        let balance = |xa: f64| -> Result<f64> {
-            let t = tail(xa)?.value;
-            let mut inflow = p3.id(t - vcm, t - xa, 0.0)? + n1.id(vcm - xa, vdd - xa, xa)?;
+        let xa = bisect(method, n2.vds_min() + 1e-6, xa_high, start.map(|nodes| nodes.xa), &mut |xa| {
+            let (t, t_slope) = tail(xa)?;
+            let t = t.value;
+            let (p3, n1, n2) = (p3.current(t - vcm, t - xa, 0.0)?, n1.current(vcm - xa, vdd - xa, xa)?, n2.current(nbias, xa, 0.0)?);
+            let mut inflow = p3.id + n1.id;
+            let mut inflow_slope = p3.d_vgs * t_slope + p3.d_vds * (t_slope - 1.0) - n1.d_vgs - n1.d_vds + n1.d_vsb;
             if with_input_pair {
-                let da = diode(xa)?.value;
-                inflow += n0.id(vcm - xa, da - xa, xa)?;
+                let (da, da_slope) = diode(xa)?;
+                let n0 = n0.current(vcm - xa, da.value - xa, xa)?;
+                inflow += n0.id;
+                inflow_slope += -n0.d_vgs + n0.d_vds * (da_slope - 1.0) + n0.d_vsb;
             }
-            Ok(n2.id(nbias, xa, 0.0)? - inflow)
-        };
-        let xa = bisect(n2.vds_min() + 1e-6, xa_high, &mut |xa| balance(xa))?.with_context(|| {
+            Ok((n2.id - inflow, n2.d_vds - inflow_slope))
+        })?
+        .with_context(|| {
             format!(
                 "corner {corner}: no operating point with xa inside {} to {xa_high:.3} V; N2 cannot sink what P3, N1 and N0 bring in",
                 n2.vds_min()
             )
         })?;
-        let t = tail(xa)?;
+        let t = tail(xa)?.0;
         if let Some(edge) = t.clamped {
             bail!(
                 "corner {corner}: no operating point; P2 and P3 meet only with {} at the table's least VDS (t = {:.3} V, xa = {xa:.3} V)",
@@ -415,7 +669,7 @@ impl Model {
             let nodes = Nodes { nbias, pbias, t, xa, ..Nodes::default() };
             return Ok(OperatingPoint { nodes, devices });
         }
-        let da = diode(xa)?;
+        let da = diode(xa)?.0;
         if let Some(edge) = da.clamped {
             bail!(
                 "corner {corner}: no operating point; P1 and N0 meet only with {} at the table's least VDS (da = {:.3} V, xa = {xa:.3} V)",
@@ -427,8 +681,11 @@ impl Model {
 
         // mirror node ob and the output at vcm
         let vsg_p0 = vdd - da;
-        let ob = bisect(edge, vdd - edge, &mut |ob| Ok(n3.id(ob, ob, 0.0)? - p0.id(vsg_p0, vdd - ob, 0.0)?))?
-            .with_context(|| format!("corner {corner}: no mirror voltage ob where N3b carries the P0b current"))?;
+        let ob = bisect(method, edge, vdd - edge, start.map(|nodes| nodes.ob), &mut |ob| {
+            let (n3, p0) = (n3.current(ob, ob, 0.0)?, p0.current(vsg_p0, vdd - ob, 0.0)?);
+            Ok((n3.id - p0.id, n3.d_vgs + n3.d_vds + p0.d_vds))
+        })?
+        .with_context(|| format!("corner {corner}: no mirror voltage ob where N3b carries the P0b current"))?;
         let out = vcm;
         devices.insert("N0", n0.at(vcm - xa, da - xa, xa)?);
         devices.insert("P1", p1.at(vsg_p0, vsg_p0, 0.0)?);
@@ -444,9 +701,16 @@ impl Model {
         self.evaluate(tables, pelgrom, Detail::FULL)
     }
 
-    /// Figures with only the detail asked for; an output range that is not worked out is NaN.
+    /// Figures with only the detail asked for; an output range or flicker corner that is not
+    /// worked out is NaN.
     pub fn evaluate(&self, tables: &CornerTables, pelgrom: &[Coefficients], detail: Detail) -> Result<Figures> {
-        let op = self.operating_point(tables)?;
+        self.evaluate_from(tables, pelgrom, detail, None)
+    }
+
+    /// As `evaluate`, with the solve started from the nodes of another case of the same sizing
+    /// and corner.
+    pub fn evaluate_from(&self, tables: &CornerTables, pelgrom: &[Coefficients], detail: Detail, start: Option<&Nodes>) -> Result<Figures> {
+        let op = self.solve(tables, true, start)?;
         let vdd = tables.corner.vdd;
         let k = self.k();
         let d = |name: &str| op.devices[name].row;
@@ -495,18 +759,25 @@ impl Model {
         let vn_uvrms = referred(&band_power).sqrt() * 1e6;
 
         // where the input-referred flicker density meets the thermal one
-        let thermal = referred(&|row: &Row| row.sth);
-        let flicker = |frequency: f64| referred(&|row: &Row| row.sfl / frequency.powf(row.fexp));
-        let (mut low, mut high) = (1e-3f64, 1e9f64);
-        for _ in 0..200 {
-            let middle = (low * high).sqrt();
-            if flicker(middle) > thermal {
-                low = middle;
-            } else {
-                high = middle;
+        let flicker_corner_hz = if detail.flicker_corner {
+            let thermal = referred(&|row: &Row| row.sth);
+            let flicker = |frequency: f64| referred(&|row: &Row| row.sfl / frequency.powf(row.fexp));
+            let (mut low, mut high) = (1e-3f64, 1e9f64);
+            for _ in 0..200 {
+                let middle = (low * high).sqrt();
+                if middle <= low || middle >= high {
+                    break;
+                }
+                if flicker(middle) > thermal {
+                    low = middle;
+                } else {
+                    high = middle;
+                }
             }
-        }
-        let flicker_corner_hz = (low * high).sqrt();
+            (low * high).sqrt()
+        } else {
+            f64::NAN
+        };
 
         let lower_half_v = op.nodes.xa - n2.vdsat;
         let upper_half_v = vdd - op.nodes.t - p2.vdsat;
@@ -546,6 +817,7 @@ impl Model {
     /// operating point instead read up to 0.09 VDD high and missed how the range moves with the
     /// mirrors' size.
     fn output_range(&self, tables: &CornerTables, op: &OperatingPoint) -> Result<f64> {
+        let method = self.method;
         let vdd = tables.corner.vdd;
         let p0 = self.device(tables, "P0")?;
         let p1 = self.device(tables, "P1")?;
@@ -560,54 +832,84 @@ impl Model {
             let vsg = edge + (vdd - 2.0 * edge) * index as f64 / points as f64;
             curve.push((vsg, p1.id(vsg, vsg, 0.0)?.ln()));
         }
-        let diode = |id: f64| -> Option<f64> {
+        // the first point at or above a current is the first where the running greatest reaches it
+        let mut reached = Vec::with_capacity(curve.len());
+        for &(_, log_id) in &curve {
+            reached.push(reached.last().map_or(log_id, |&held: &f64| held.max(log_id)));
+        }
+        // VSG and its slope in the current
+        let diode = |id: f64| -> Option<(f64, f64)> {
             let target = id.ln();
-            let above = curve.iter().position(|(_, log_id)| *log_id >= target)?;
-            if above == 0 {
+            let above = reached.partition_point(|log_id| *log_id < target);
+            if above == 0 || above == curve.len() {
                 return None;
             }
             let ((v0, i0), (v1, i1)) = (curve[above - 1], curve[above]);
-            Some(v0 + (v1 - v0) * (target - i0) / (i1 - i0))
+            let per_log = (v1 - v0) / (i1 - i0);
+            Some((v0 + per_log * (target - i0), per_log / id))
         };
 
-        // ob for each split on a grid, since it does not depend on the output
-        let limit = 0.9 * current;
+        // ob for each split of the pair's current on a grid, since it does not depend on the
+        // output. A split is a fraction of the current, so that the root searches' tolerances,
+        // which are set for volts, keep their meaning.
+        let limit = 0.9;
         let splits = 40;
-        let mut mirror = Vec::with_capacity(splits + 1);
+        let mut mirror: Vec<(f64, f64)> = Vec::with_capacity(splits + 1);
+        let (mut earlier_ob, mut last_ob) = (None, None);
         for index in 0..=splits {
-            let delta = -limit + 2.0 * limit * index as f64 / splits as f64;
-            let Some(vsg_b) = diode(current - delta) else { continue };
-            let ob = settle(edge, vdd - edge, &mut |ob| Ok(n3.id(ob, ob, 0.0)? - p0.id(vsg_b, vdd - ob, 0.0)?))?;
+            let split = -limit + 2.0 * limit * index as f64 / splits as f64;
+            let Some((vsg_b, _)) = diode(current * (1.0 - split)) else { continue };
+            let guess = match (earlier_ob, last_ob) {
+                (Some(earlier), Some(last)) => Some(2.0 * last - earlier),
+                _ => last_ob,
+            };
+            let ob = settle(method, edge, vdd - edge, guess, &mut |ob| {
+                let (n3, p0) = (n3.current(ob, ob, 0.0)?, p0.current(vsg_b, vdd - ob, 0.0)?);
+                Ok((n3.id - p0.id, n3.d_vgs + n3.d_vds + p0.d_vds))
+            })?;
             if ob.clamped.is_none() {
-                mirror.push((delta, ob.value));
+                mirror.push((split, ob.value));
+                earlier_ob = last_ob;
+                last_ob = Some(ob.value);
             }
         }
         if mirror.len() < 2 {
             bail!("corner {}: no mirror voltage ob over the pair's current split", tables.corner.name);
         }
-        let ob_at = |delta: f64| -> f64 {
-            let above = mirror.iter().position(|(split, _)| *split >= delta).unwrap_or(mirror.len() - 1).max(1);
-            let ((d0, o0), (d1, o1)) = (mirror[above - 1], mirror[above]);
-            o0 + (o1 - o0) * (delta - d0) / (d1 - d0)
+        // ob and its slope in the split
+        let ob_at = |split: f64| -> (f64, f64) {
+            let above = mirror.partition_point(|(grid, _)| *grid < split).min(mirror.len() - 1).max(1);
+            let ((s0, o0), (s1, o1)) = (mirror[above - 1], mirror[above]);
+            let slope = (o1 - o0) / (s1 - s0);
+            (o0 + (o1 - o0) * (split - s0) / (s1 - s0), slope)
         };
         let (low_split, high_split) = (mirror[0].0, mirror[mirror.len() - 1].0);
 
         let steps = 60;
         let mut gains = Vec::with_capacity(steps + 1);
+        let (mut earlier_split, mut last_split) = (None, None);
         for step in 0..=steps {
             let out = edge + (vdd - 2.0 * edge) * step as f64 / steps as f64;
-            let mut balance = |delta: f64| -> Result<f64> {
-                let vsg_a = diode(current + delta).unwrap_or(vdd - edge);
-                Ok(p0.id(vsg_a, vdd - out, 0.0)? - n3.id(ob_at(delta), out, 0.0)?)
+            let mut balance = |split: f64| -> Result<(f64, f64)> {
+                let (vsg_a, vsg_slope) = diode(current * (1.0 + split)).unwrap_or((vdd - edge, 0.0));
+                let (ob, ob_slope) = ob_at(split);
+                let (p0, n3) = (p0.current(vsg_a, vdd - out, 0.0)?, n3.current(ob, out, 0.0)?);
+                Ok((p0.id - n3.id, p0.d_vgs * vsg_slope * current - n3.d_vgs * ob_slope))
             };
-            let split = settle(low_split, high_split, &mut balance)?;
-            let vsg_a = diode(current + split.value);
-            let (Some(vsg_a), None) = (vsg_a, split.clamped) else {
+            let guess = match (earlier_split, last_split) {
+                (Some(earlier), Some(last)) => Some(2.0 * last - earlier),
+                _ => last_split,
+            };
+            let split = settle(method, low_split, high_split, guess, &mut balance)?;
+            let vsg_a = diode(current * (1.0 + split.value));
+            let (Some((vsg_a, _)), None) = (vsg_a, split.clamped) else {
                 // no split holds the output here
                 gains.push((out, 0.0));
                 continue;
             };
-            let g_out = p0.at(vsg_a, vdd - out, 0.0)?.row.gds + n3.at(ob_at(split.value), out, 0.0)?.row.gds;
+            earlier_split = last_split;
+            last_split = Some(split.value);
+            let g_out = p0.gds(vsg_a, vdd - out, 0.0)? + n3.gds(ob_at(split.value).0, out, 0.0)?;
             gains.push((out, 1.0 / g_out));
         }
         Ok(within_3db(&gains) / vdd)
@@ -760,6 +1062,7 @@ impl Figures {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::table::Bias;
     use crate::{kit, sizing, sweep};
     use std::path::PathBuf;
 
@@ -835,6 +1138,90 @@ mod tests {
             let mirror = eq2(&n1, &below);
             println!("{kit}: eq. 2 gives {mirror:.3} at gm_P3 = gm_N1 / 1.5");
             assert!(mirror > 1.0 && listed, "{kit}: eq. 2 gives {mirror} in the mirror case; listed as a miss: {listed}");
+        }
+    }
+
+    /// An increasing step around 0.7 V, flat to 1e-26 of its height a few tenths away.
+    fn step(x: f64) -> Result<(f64, f64)> {
+        let width = 0.01;
+        let value = ((x - 0.7) / width).tanh();
+        Ok((value, (1.0 - value * value) / width))
+    }
+
+    #[test]
+    fn newton_from_a_flat_start_falls_back_and_converges() {
+        for start in [0.05, 0.2, 1.1, 1.15] {
+            // a Newton step from here lands far outside the range
+            let (value, slope) = step(start).unwrap();
+            assert!((start - value / slope).abs() > 10.0, "{start}");
+            let root = bisect(Method::Newton, 0.0, 1.2, Some(start), &mut step).unwrap().unwrap();
+            assert!((root - 0.7).abs() < 1e-9, "start {start}: {root}");
+        }
+        let cold = bisect(Method::Newton, 0.0, 1.2, None, &mut step).unwrap().unwrap();
+        assert!((cold - 0.7).abs() < 1e-9, "{cold}");
+    }
+
+    #[test]
+    fn newton_and_bracketing_search_find_one_root() {
+        let mut exponential = |x: f64| -> Result<(f64, f64)> { Ok(((x / 0.026).exp() * 1e-12 - 1e-6, (x / 0.026).exp() * 1e-12 / 0.026)) };
+        let exact = 0.026 * 1e6f64.ln();
+        for start in [None, Some(0.05), Some(0.9)] {
+            let newton = bisect(Method::Newton, 0.0, 1.0, start, &mut exponential).unwrap().unwrap();
+            assert!((newton - exact).abs() < 1e-12, "{start:?}: {newton} against {exact}");
+        }
+        let bracket = bisect(Method::Bracket, 0.0, 1.0, None, &mut exponential).unwrap().unwrap();
+        assert!((bracket - exact).abs() < 1e-12, "{bracket} against {exact}");
+    }
+
+    #[test]
+    fn a_root_outside_the_range_is_none_from_either_side() {
+        for method in [Method::Newton, Method::Bracket] {
+            for start in [None, Some(0.3)] {
+                assert_eq!(bisect(method, 0.0, 0.5, start, &mut step).unwrap(), None, "{method:?} {start:?}");
+                assert_eq!(bisect(method, 0.9, 1.2, start.map(|x| x + 0.9), &mut step).unwrap(), None, "{method:?} {start:?}");
+                let below = settle(method, 0.9, 1.2, start.map(|x| x + 0.9), &mut step).unwrap();
+                assert_eq!((below.value, below.clamped), (0.9, Some(Edge::Low)));
+                let above = settle(method, 0.0, 0.5, start, &mut step).unwrap();
+                assert_eq!((above.value, above.clamped), (0.5, Some(Edge::High)));
+            }
+        }
+        assert!(settle(Method::Newton, 0.5, 0.5, None, &mut step).unwrap_err().to_string().contains("is empty"));
+    }
+
+    #[test]
+    fn a_search_that_reaches_its_cap_is_unsolved() {
+        let mut count = 0;
+        let mut counted = |x: f64| {
+            count += 1;
+            step(x)
+        };
+        let error = find_within(Method::Newton, 0.0, 1.2, Some(0.05), 3, &mut counted).unwrap_err().to_string();
+        assert!(error.contains("no root found in 3 steps") && error.contains("unsolved"), "{error}");
+        assert_eq!(count, 3);
+        // the same search with room converges
+        assert!(matches!(find_within(Method::Newton, 0.0, 1.2, Some(0.05), SEARCH_STEPS, &mut step).unwrap(), Root::At(_)));
+    }
+
+    /// The slopes that the solve steps on, against central differences inside one cell of a
+    /// real table, and the scaling of a device.
+    #[test]
+    fn current_slopes_against_differences() {
+        for (kit, device) in [("sg13g2", "sg13_lv_nmos"), ("sky130", "sky130_fd_pr__pfet_01v8_lvt")] {
+            let table = tt_table(kit, device);
+            let bias = Bias { l_um: 0.5, vsb: 0.13, vds: 0.37, vgs: 0.553 };
+            let current = table.current(&table.spans(bias).unwrap());
+            let delta = 1e-7;
+            let id = |bias: Bias| table.id_at(bias).unwrap();
+            let differences = [
+                (current.d_vgs, (id(Bias { vgs: bias.vgs + delta, ..bias }) - id(Bias { vgs: bias.vgs - delta, ..bias })) / (2.0 * delta)),
+                (current.d_vds, (id(Bias { vds: bias.vds + delta, ..bias }) - id(Bias { vds: bias.vds - delta, ..bias })) / (2.0 * delta)),
+                (current.d_vsb, (id(Bias { vsb: bias.vsb + delta, ..bias }) - id(Bias { vsb: bias.vsb - delta, ..bias })) / (2.0 * delta)),
+            ];
+            for (slope, difference) in differences {
+                assert!((slope - difference).abs() <= 1e-5 * difference.abs(), "{kit}: {slope} against {difference}");
+            }
+            // d_vsb is negative (the threshold rises), d_vgs and d_vds positive
+            assert!(current.d_vgs > 0.0 && current.d_vds > 0.0 && current.d_vsb < 0.0, "{kit}: {current:?}");
         }
     }
 

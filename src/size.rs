@@ -3,7 +3,7 @@
 
 use crate::arrays::{self, ARRAYS};
 use crate::kit::Kit;
-use crate::model::{Case, CornerTables, Detail, Figures, Model, OperatingPoint, GROUPS};
+use crate::model::{Case, CornerTables, Detail, Figures, Method, Model, OperatingPoint, GROUPS};
 use crate::nsga::{self, Evaluation, Individual, Problem, Settings};
 use crate::sweep;
 use crate::pelgrom::Coefficients;
@@ -547,7 +547,11 @@ impl SizeProblem {
     }
 
     pub fn outcome(&self, sizing: &Sizing) -> Outcome {
-        match self.cases(sizing) {
+        self.outcome_by(sizing, Method::Newton)
+    }
+
+    fn outcome_by(&self, sizing: &Sizing, method: Method) -> Outcome {
+        match self.cases(sizing, method) {
             Ok(cases) => self.judge(cases),
             Err(error) => Outcome {
                 cases: Vec::new(),
@@ -560,13 +564,13 @@ impl SizeProblem {
         }
     }
 
-    fn cases(&self, sizing: &Sizing) -> Result<Vec<CaseFigures>> {
-        let model = Model::new(&self.kit, sizing)?;
+    fn cases(&self, sizing: &Sizing, method: Method) -> Result<Vec<CaseFigures>> {
+        let model = Model::new(&self.kit, sizing)?.with_method(method);
         let search = &self.search;
         let mut cases = Vec::new();
         for tables in &self.corners {
             let corner = &tables.corner.name;
-            let nominal = model.evaluate(tables, &self.pelgrom, Detail { vc_only: false, output_range: true })?;
+            let nominal = model.evaluate(tables, &self.pelgrom, Detail { vc_only: false, output_range: true, flicker_corner: false })?;
             cases.push(CaseFigures::from(format!("{corner} nominal"), &nominal));
 
             // mirror errors from this corner's gm/ID
@@ -583,7 +587,8 @@ impl SizeProblem {
                 for sign in [1.0, -1.0] {
                     let (n2_error, p2_error) = mirror_errors(search.mirror_sigmas, sign, n2, p3);
                     let case = Case { dvcm, n2_error, p2_error };
-                    let figures = model.with_case(case).evaluate(tables, &self.pelgrom, Detail { vc_only: false, output_range: false })?;
+                    let detail = Detail { vc_only: false, output_range: false, flicker_corner: false };
+                    let figures = model.with_case(case).evaluate_from(tables, &self.pelgrom, detail, Some(&nominal.op.nodes))?;
                     let label = format!("{corner} {:+.0}mV {}", dvcm * 1e3, if sign > 0.0 { "n2up" } else { "n2down" });
                     let mut case_figures = CaseFigures::from(label, &figures);
                     // offset is held at the nominal case
@@ -595,7 +600,7 @@ impl SizeProblem {
 
         // the output range and every saturation margin at the crossings
         for CrossingTables { tables, .. } in &self.crossings {
-            let figures = model.evaluate(tables, &self.pelgrom, Detail { vc_only: false, output_range: true })?;
+            let figures = model.evaluate(tables, &self.pelgrom, Detail { vc_only: false, output_range: true, flicker_corner: false })?;
             let mut case = CaseFigures::from(format!("{}{CROSSING}", tables.corner.name), &figures);
             (case.gain_db, case.gbw_mhz, case.pm_deg, case.idd_ua, case.vos_mv, case.fom) = (f64::NAN, f64::NAN, f64::NAN, f64::NAN, f64::NAN, f64::NAN);
             cases.push(case);
@@ -952,6 +957,7 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
     crate::layout::write_atomic(&out.join("front_limits.csv"), limits_csv.as_bytes())?;
     crate::layout::write_atomic(&out.join("front.svg"), svg.as_bytes())?;
     crate::layout::write_atomic(&out.join("sizing.toml"), text.as_bytes())?;
+    crate::layout::write_atomic(&out.join("population.csv"), population_csv(&problem, &population).as_bytes())?;
 
     println!("chosen point ({}):", if population[chosen_index].evaluation.violation == 0.0 { "feasible" } else { "least violation, none is feasible" });
     for line in &lines {
@@ -976,7 +982,7 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
         ),
         _ => println!("front of the points that meet every row at its limit: no such point was evaluated"),
     }
-    for name in ["front.csv", "front_limits.csv", "front.svg", "sizing.toml"] {
+    for name in ["front.csv", "front_limits.csv", "front.svg", "sizing.toml", "population.csv"] {
         println!("{}", out.join(name).display());
     }
     Ok(())
@@ -1017,6 +1023,22 @@ pub fn bench(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, tab
         evaluation.violation
     );
     Ok(())
+}
+
+/// The genomes of the final population, one a line, as the solver tests read them back.
+fn population_csv(problem: &SizeProblem, population: &[Individual]) -> String {
+    let search = &problem.search;
+    let mut text = format!(
+        "# temvc size: kit {}, seed {}, population {}, generations {}; genomes of the final population\n",
+        problem.kit.name, search.seed, search.population, search.generations
+    );
+    let names: Vec<&str> = VARIABLES.iter().map(|(name, _)| *name).collect();
+    let _ = writeln!(text, "{}", names.join(","));
+    for member in population {
+        let genes: Vec<String> = member.genome.iter().map(|gene| format!("{gene:e}")).collect();
+        let _ = writeln!(text, "{}", genes.join(","));
+    }
+    text
 }
 
 fn front_csv(problem: &SizeProblem, front: &[(Sizing, Outcome)], what: &str) -> String {
@@ -1423,5 +1445,119 @@ mod tests {
         assert_eq!(choose(&reversed), 1);
         let none = vec![member(0.3, 2000.0), member(0.1, 100.0), member(0.2, 3000.0)];
         assert_eq!(choose(&none), 1);
+    }
+}
+
+#[cfg(test)]
+mod solver_tests {
+    use super::*;
+    use rand::{Rng, SeedableRng};
+    use std::path::PathBuf;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn problem(kit: &str) -> SizeProblem {
+        let root = root();
+        SizeProblem::load(
+            &root.join("kits"),
+            kit,
+            &root.join(format!("designs/{kit}/search.toml")),
+            &root.join(format!("signoff/ota_{kit}.limits.toml")),
+            &root.join(format!("build/tables/{kit}")),
+        )
+        .unwrap_or_else(|error| panic!("{error:#}; run make tables first"))
+    }
+
+    /// The genomes of tests/cases/size/population_KIT.csv, which make size copies from the
+    /// committed search.
+    fn last_population(kit: &str) -> Vec<Vec<f64>> {
+        let path = root().join(format!("tests/cases/size/population_{kit}.csv"));
+        let text = std::fs::read_to_string(&path).unwrap();
+        let mut lines = text.lines().filter(|line| !line.starts_with('#'));
+        let names: Vec<&str> = lines.next().unwrap().split(',').collect();
+        assert_eq!(names, VARIABLES.iter().map(|(name, _)| *name).collect::<Vec<_>>(), "{}", path.display());
+        let genomes: Vec<Vec<f64>> = lines.map(|line| line.split(',').map(|field| field.parse().unwrap()).collect()).collect();
+        assert!(!genomes.is_empty() && genomes.iter().all(|genome| genome.len() == VARIABLES.len()), "{}", path.display());
+        genomes
+    }
+
+    /// The difference of two figures against the larger of the two and a floor.
+    fn gap(a: f64, b: f64, floor: f64) -> f64 {
+        if a == b || (a.is_nan() && b.is_nan()) {
+            0.0
+        } else {
+            (a - b).abs() / a.abs().max(b.abs()).max(floor)
+        }
+    }
+
+    /// Each genome solved by Newton and by the bracketing search: the same solved or unsolved
+    /// flag, and every figure of every case within 1e-6. A saturation margin and a phase margin
+    /// are differences that can sit at zero, so they are taken against at least the search's
+    /// saturation hold and 1 deg (review P5).
+    fn solvers_agree(kit: &str) {
+        let problem = problem(kit);
+        let bounds = bounds(&problem.search);
+        let mut random = rand_chacha::ChaCha8Rng::seed_from_u64(11);
+        let mut genomes: Vec<Vec<f64>> =
+            (0..3000).map(|_| bounds.iter().map(|(low, high)| random.random_range(*low..*high)).collect()).collect();
+        let population = last_population(kit);
+        genomes.extend(population.iter().cloned());
+
+        let mut solved = [0, 0];
+        let mut worst = (0.0, String::new());
+        for (index, genome) in genomes.iter().enumerate() {
+            let sizing = decode(genome, &problem.search, &problem.kit);
+            let newton = problem.outcome_by(&sizing, Method::Newton);
+            let bracket = problem.outcome_by(&sizing, Method::Bracket);
+            assert_eq!(
+                newton.failure.is_some(),
+                bracket.failure.is_some(),
+                "{kit}: genome {index}: Newton {:?}, bracketing search {:?}",
+                newton.failure,
+                bracket.failure
+            );
+            if newton.failure.is_some() {
+                continue;
+            }
+            solved[usize::from(index >= 3000)] += 1;
+            assert_eq!(newton.cases.len(), bracket.cases.len());
+            for (a, b) in newton.cases.iter().zip(&bracket.cases) {
+                assert_eq!(a.label, b.label);
+                assert_eq!(a.least_margin_device, b.least_margin_device, "{kit}: genome {index}, {}", a.label);
+                for (name, floor) in [
+                    ("gain_db", 0.0),
+                    ("gbw_mhz", 0.0),
+                    ("pm_deg", 1.0),
+                    ("idd_ua", 0.0),
+                    ("vos_mv", 0.0),
+                    ("out_range_vdd", 0.0),
+                    ("fom", 0.0),
+                    ("margin_v", problem.search.saturation_v),
+                ] {
+                    let (x, y) = (a.figure(name), b.figure(name));
+                    let difference = gap(x, y, floor);
+                    assert!(difference <= 1e-6, "{kit}: genome {index}, {} {name}: Newton {x}, bracketing search {y}", a.label);
+                    if difference > worst.0 {
+                        worst = (difference, format!("{} {name}", a.label));
+                    }
+                }
+                assert!(gap(a.ob_pole_ratio, b.ob_pole_ratio, 0.0) <= 1e-6, "{kit}: genome {index}, {}", a.label);
+            }
+        }
+        println!("{kit}: {} of 3000 random genomes and {} of {} in the last population solved; worst gap {:.2e} ({})", solved[0], solved[1], population.len(), worst.0, worst.1);
+        assert_eq!(solved[1], population.len(), "{kit}: every member of the last population solves");
+        assert!(solved[0] >= 300, "{kit}: only {} random genomes solved", solved[0]);
+    }
+
+    #[test]
+    fn newton_solve_against_the_bracketing_search_sg13g2() {
+        solvers_agree("sg13g2");
+    }
+
+    #[test]
+    fn newton_solve_against_the_bracketing_search_sky130() {
+        solvers_agree("sky130");
     }
 }

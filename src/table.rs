@@ -1,6 +1,6 @@
 //! gm/ID tables: reading, writing and interpolated lookup (format in doc/tables.rst).
 
-// Only the tests call the lookups until the model reads the tables.
+// The lookups by bias and by gm/ID serve the tests; the model uses the span lookups.
 #![allow(dead_code)]
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -11,6 +11,9 @@ use std::io::Write as _;
 use std::path::{Path, PathBuf};
 
 pub const COLUMNS: [&str; 13] = ["id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "sth", "sfl", "fexp"];
+
+/// Index of gds in COLUMNS
+pub const GDS: usize = 2;
 
 /// Columns interpolated in their logarithm where every point of the cell is positive, in the order of COLUMNS.
 const LOG_COLUMNS: [bool; 13] = [true, true, true, true, false, false, false, false, false, false, true, true, false];
@@ -71,16 +74,35 @@ pub struct Table {
     pub header: Header,
     /// L, VSB, VDS, VGS, in the order of Axis::ALL.
     axes: [Vec<f64>; 4],
+    /// Spacing of each axis whose points are evenly spaced, so that a lookup finds its place
+    /// by arithmetic
+    steps: [Option<f64>; 4],
     rows: Vec<Row>,
+    /// ln id of every row, taken once at load, since the operating-point solve reads nothing else
+    log_id: Vec<f64>,
+    /// ln of every positive value of the LOG_COLUMNS of every row, NaN elsewhere
+    logs: Vec<[f64; 13]>,
 }
 
 /// Where a coordinate falls on its axis: one grid index when it hits a point, else the
 /// two neighbours and the weight of the upper one.
-#[derive(Debug, Clone, Copy)]
-struct Span {
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Span {
     lower: usize,
     upper: usize,
     fraction: f64,
+}
+
+/// The interpolated drain current and its slopes along VSB, VDS and VGS (A/V), the slopes of
+/// the interpolation itself, so that a Newton step on a sum of such currents lands where the
+/// interpolated sum is zero. On a grid point of VDS or VGS a slope is the one of the cell above
+/// it (below it at the last point); on a grid point of VSB it is 0.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Current {
+    pub id: f64,
+    pub d_vsb: f64,
+    pub d_vds: f64,
+    pub d_vgs: f64,
 }
 
 /// Short form, so that an unwrap_err on a loaded table does not print every row.
@@ -270,7 +292,16 @@ impl Table {
             bail!("{file}: {} rows for a grid of {} = {points} points", rows.len(), shape.join(" x "));
         }
 
-        let table = Table { path, header, axes, rows };
+        let steps = axes.each_ref().map(|values| even_step(values));
+        let log_id = rows.iter().map(|row| row.id.ln()).collect();
+        let logs = rows
+            .iter()
+            .map(|row| {
+                let values = row.values();
+                std::array::from_fn(|column| if LOG_COLUMNS[column] && values[column] > 0.0 { values[column].ln() } else { f64::NAN })
+            })
+            .collect();
+        let table = Table { path, header, axes, steps, rows, log_id, logs };
         for (index, row) in table.rows.iter().enumerate() {
             if let Some(fault) = row.fault() {
                 bail!("{file}: {fault} at {}", table.bias_of(index));
@@ -421,28 +452,106 @@ impl Table {
         self.rows[self.flat(indices)]
     }
 
-    /// Interpolated lookup; refuses any coordinate outside its axis.
-    /// The drain current alone, interpolated as `at` does; the operating-point solver calls
-    /// this thousands of times a candidate.
+    /// The drain current alone, interpolated as `at` does.
     pub fn id_at(&self, bias: Bias) -> Result<f64> {
-        let coordinates = bias.coordinates();
-        let mut spans = [Span { lower: 0, upper: 0, fraction: 0.0 }; 4];
-        for axis in Axis::ALL {
-            spans[axis.index()] = self.locate(axis, coordinates[axis.index()])?;
-        }
-        // id is positive at every point, so it is always interpolated in its logarithm
-        let mut sum = 0.0;
-        self.each_corner(&spans, |weight, row| sum += weight * row.id.ln());
-        Ok(sum.exp())
+        Ok(self.current(&self.spans(bias)?).id)
     }
 
+    /// Interpolated lookup; refuses any coordinate outside its axis.
     pub fn at(&self, bias: Bias) -> Result<Row> {
+        Ok(self.interpolate(&self.spans(bias)?))
+    }
+
+    /// Where a coordinate falls on its axis; refuses one outside it. A device locates its fixed
+    /// axes once and passes the spans to `current`, `row` and `value`.
+    pub fn span(&self, axis: Axis, value: f64) -> Result<Span> {
+        self.locate(axis, value)
+    }
+
+    pub fn spans(&self, bias: Bias) -> Result<[Span; 4]> {
         let coordinates = bias.coordinates();
         let mut spans = [Span { lower: 0, upper: 0, fraction: 0.0 }; 4];
         for axis in Axis::ALL {
             spans[axis.index()] = self.locate(axis, coordinates[axis.index()])?;
         }
-        Ok(self.interpolate(&spans))
+        Ok(spans)
+    }
+
+    /// The row at located coordinates.
+    pub fn row(&self, spans: &[Span; 4]) -> Row {
+        self.interpolate(spans)
+    }
+
+    /// One column at located coordinates, interpolated as `row` interpolates it.
+    pub fn value(&self, spans: &[Span; 4], column: usize) -> f64 {
+        let lower = spans.map(|span| span.lower);
+        if spans.iter().all(|span| span.lower == span.upper) {
+            return self.rows[self.flat(lower)].values()[column];
+        }
+        let mut logarithmic = LOG_COLUMNS[column];
+        if logarithmic {
+            self.each_corner(spans, |_, index| logarithmic &= self.logs[index][column].is_finite());
+        }
+        let mut sum = 0.0;
+        if logarithmic {
+            self.each_corner(spans, |weight, index| sum += weight * self.logs[index][column]);
+            sum.exp()
+        } else {
+            self.each_corner(spans, |weight, index| sum += weight * self.rows[index].values()[column]);
+            sum
+        }
+    }
+
+    /// The drain current and its slopes at located coordinates. The current is interpolated in
+    /// its logarithm, which is positive at every point, as `at` does.
+    pub fn current(&self, spans: &[Span; 4]) -> Current {
+        // each axis as one point, or two with their weights and the weights' slopes
+        let mut points = [[(0usize, 0.0f64, 0.0f64); 2]; 4];
+        let mut counts = [1usize; 4];
+        for (position, span) in spans.iter().enumerate() {
+            let values = &self.axes[position];
+            // L is never solved for, and a VSB on a grid point is the rail, so neither needs
+            // a slope there
+            let cell = if span.lower != span.upper {
+                Some((span.lower, span.upper, span.fraction))
+            } else if position < 2 || values.len() == 1 {
+                None
+            } else if span.lower + 1 < values.len() {
+                Some((span.lower, span.lower + 1, 0.0))
+            } else {
+                Some((span.lower - 1, span.lower, 1.0))
+            };
+            match cell {
+                None => points[position][0] = (span.lower, 1.0, 0.0),
+                Some((lower, upper, fraction)) => {
+                    // L is interpolated in 1/L and is never solved for, so its slope is not kept
+                    let width = values[upper] - values[lower];
+                    let slope = if position == 0 { 0.0 } else { 1.0 / width };
+                    points[position] = [(lower, 1.0 - fraction, -slope), (upper, fraction, slope)];
+                    counts[position] = 2;
+                }
+            }
+        }
+
+        let [vsb_length, vds_length, vgs_length] = [self.axes[1].len(), self.axes[2].len(), self.axes[3].len()];
+        let mut sum = 0.0;
+        let mut slopes = [0.0; 3];
+        for &(l, l_weight, _) in &points[0][..counts[0]] {
+            for &(vsb, vsb_weight, vsb_slope) in &points[1][..counts[1]] {
+                for &(vds, vds_weight, vds_slope) in &points[2][..counts[2]] {
+                    let base = ((l * vsb_length + vsb) * vds_length + vds) * vgs_length;
+                    for &(vgs, vgs_weight, vgs_slope) in &points[3][..counts[3]] {
+                        let log_id = self.log_id[base + vgs];
+                        sum += l_weight * vsb_weight * vds_weight * vgs_weight * log_id;
+                        slopes[0] += l_weight * vsb_slope * vds_weight * vgs_weight * log_id;
+                        slopes[1] += l_weight * vsb_weight * vds_slope * vgs_weight * log_id;
+                        slopes[2] += l_weight * vsb_weight * vds_weight * vgs_slope * log_id;
+                    }
+                }
+            }
+        }
+        let id = sum.exp();
+        Current { id, d_vsb: id * slopes[0], d_vds: id * slopes[1], d_vgs: id * slopes[2] }
     }
 
     /// Finds VGS where gm/ID equals gm_id at the given L, VSB and VDS (on the branch where gm/ID falls with VGS, i.e. from weak towards strong inversion); returns that VGS and the interpolated row.
@@ -551,7 +660,20 @@ impl Table {
             );
         }
 
-        let upper = values.partition_point(|point| *point < value);
+        // the first point at or above the value
+        let upper = match self.steps[axis.index()] {
+            Some(step) => {
+                let mut guess = (((value - first) / step).ceil().max(0.0) as usize).min(values.len() - 1);
+                while guess > 0 && values[guess - 1] >= value {
+                    guess -= 1;
+                }
+                while values[guess] < value {
+                    guess += 1;
+                }
+                guess
+            }
+            None => values.partition_point(|point| *point < value),
+        };
         if values[upper] == value {
             return Ok(Span { lower: upper, upper, fraction: 0.0 });
         }
@@ -566,9 +688,9 @@ impl Table {
         Ok(Span { lower, upper, fraction: fraction.clamp(0.0, 1.0) })
     }
 
-    /// Calls `visit` with the weight and row of every grid point around a lookup: two a
+    /// Calls `visit` with the weight and row index of every grid point around a lookup: two a
     /// spanned axis, one where the lookup sits on a grid point.
-    fn each_corner(&self, spans: &[Span; 4], mut visit: impl FnMut(f64, &Row)) {
+    fn each_corner(&self, spans: &[Span; 4], mut visit: impl FnMut(f64, usize)) {
         let lower = spans.map(|span| span.lower);
         for corner in 0..16 {
             let mut indices = lower;
@@ -586,7 +708,7 @@ impl Table {
                 }
             }
             if !skip {
-                visit(weight, &self.rows[self.flat(indices)]);
+                visit(weight, self.flat(indices));
             }
         }
     }
@@ -597,14 +719,19 @@ impl Table {
             return self.rows[self.flat(lower)];
         }
 
-        let mut points: Vec<(f64, [f64; 13])> = Vec::with_capacity(16);
-        self.each_corner(spans, |weight, row| points.push((weight, row.values())));
+        let mut points = [(0.0, 0usize); 16];
+        let mut count = 0;
+        self.each_corner(spans, |weight, index| {
+            points[count] = (weight, index);
+            count += 1;
+        });
+        let points = &points[..count];
 
         let mut sums = [0.0; 13];
         for (column, sum) in sums.iter_mut().enumerate() {
-            let logarithmic = LOG_COLUMNS[column] && points.iter().all(|(_, values)| values[column] > 0.0);
-            for (weight, values) in &points {
-                *sum += weight * if logarithmic { values[column].ln() } else { values[column] };
+            let logarithmic = LOG_COLUMNS[column] && points.iter().all(|&(_, index)| self.logs[index][column].is_finite());
+            for &(weight, index) in points {
+                *sum += weight * if logarithmic { self.logs[index][column] } else { self.rows[index].values()[column] };
             }
             if logarithmic {
                 *sum = sum.exp();
@@ -612,6 +739,16 @@ impl Table {
         }
         Row::from_values(&sums)
     }
+}
+
+/// The spacing of an axis whose points lie on an even grid within a millionth of a step.
+fn even_step(values: &[f64]) -> Option<f64> {
+    if values.len() < 3 {
+        return None;
+    }
+    let step = (values[values.len() - 1] - values[0]) / (values.len() - 1) as f64;
+    let even = values.iter().enumerate().all(|(index, value)| (value - (values[0] + step * index as f64)).abs() <= 1e-6 * step);
+    even.then_some(step)
 }
 
 /// Row count of an end line, the part after '# end:' ("17424 rows").
@@ -1038,6 +1175,104 @@ mod tests {
         assert!((middle.gm - expected).abs() <= 1e-9 * expected.abs(), "{} against {expected}", middle.gm);
         let logarithmic = (0.75 * off.id.ln() + 0.25 * on.id.ln()).exp();
         assert!((middle.id - logarithmic).abs() <= 1e-9 * logarithmic, "{} against {logarithmic}", middle.id);
+    }
+
+    /// The lookup as the first sizings made it: each axis located by binary search and the
+    /// logarithm of every grid value around the point taken on every call.
+    fn reference_row(table: &Table, bias: Bias) -> Row {
+        let coordinates = bias.coordinates();
+        let spans: [Span; 4] = std::array::from_fn(|position| {
+            let values = &table.axes[position];
+            let value = coordinates[position];
+            let upper = values.partition_point(|point| *point < value);
+            if values[upper] == value {
+                return Span { lower: upper, upper, fraction: 0.0 };
+            }
+            let (below, above) = (values[upper - 1], values[upper]);
+            let fraction = if position == 0 {
+                (1.0 / value - 1.0 / below) / (1.0 / above - 1.0 / below)
+            } else {
+                (value - below) / (above - below)
+            };
+            Span { lower: upper - 1, upper, fraction: fraction.clamp(0.0, 1.0) }
+        });
+        let mut points = Vec::new();
+        table.each_corner(&spans, |weight, index| points.push((weight, table.rows[index].values())));
+        let mut sums = [0.0; 13];
+        for (column, sum) in sums.iter_mut().enumerate() {
+            let logarithmic = LOG_COLUMNS[column] && points.iter().all(|(_, values)| values[column] > 0.0);
+            for (weight, values) in &points {
+                *sum += weight * if logarithmic { values[column].ln() } else { values[column] };
+            }
+            if logarithmic {
+                *sum = sum.exp();
+            }
+        }
+        Row::from_values(&sums)
+    }
+
+    fn built_table(kit: &str, device: &str) -> Table {
+        let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/tables").join(kit).join(format!("{device}_tt.tsv"));
+        Table::load(&path).unwrap_or_else(|error| panic!("{error:#}; run make tables first"))
+    }
+
+    #[test]
+    fn lookup_against_the_old_formula() {
+        use rand::{Rng, SeedableRng};
+        for (kit, device) in [("sg13g2", "sg13_lv_nmos"), ("sky130", "sky130_fd_pr__pfet_01v8_lvt")] {
+            let table = built_table(kit, device);
+            assert!(table.steps[Axis::Vgs.index()].is_some(), "{kit}: the VGS axis is evenly spaced");
+            let mut random = rand_chacha::ChaCha8Rng::seed_from_u64(5);
+            let ends: Vec<(f64, f64)> = Axis::ALL.iter().map(|axis| (table.axis(*axis)[0], *table.axis(*axis).last().unwrap())).collect();
+            let mut biases: Vec<Bias> = (0..1000)
+                .map(|_| Bias::from_coordinates(std::array::from_fn(|position| random.random_range(ends[position].0..=ends[position].1))))
+                .collect();
+            // grid points of VGS and VDS too, where the place on an even axis is found by arithmetic
+            for (vgs, vds) in table.axis(Axis::Vgs).iter().step_by(7).zip(table.axis(Axis::Vds).iter().cycle()) {
+                biases.push(Bias { l_um: table.axis(Axis::L)[1], vsb: 0.0, vds: *vds, vgs: *vgs });
+            }
+            for bias in biases {
+                let expected = reference_row(&table, bias);
+                let id = table.id_at(bias).unwrap();
+                assert!((id - expected.id).abs() <= 1e-12 * expected.id, "{kit} {bias}: id {id} against {}", expected.id);
+                let row = table.at(bias).unwrap();
+                for (column, (value, reference)) in COLUMNS.iter().zip(row.values().iter().zip(expected.values())) {
+                    assert!((value - reference).abs() <= 1e-12 * reference.abs(), "{kit} {bias}: {column} {value} against {reference}");
+                }
+                assert_eq!(table.value(&table.spans(bias).unwrap(), GDS), row.gds, "{kit} {bias}");
+            }
+        }
+        assert_eq!(COLUMNS[GDS], "gds");
+    }
+
+    #[test]
+    fn even_axes_are_found() {
+        assert_eq!(even_step(&[0.0, 0.01, 0.02, 0.03]), Some(0.01));
+        assert_eq!(even_step(&[0.0, 0.25, 0.5]), Some(0.25));
+        assert_eq!(even_step(&[0.05, 0.1, 0.2, 0.3]), None);
+        assert_eq!(even_step(&[0.13, 0.5]), None);
+    }
+
+    #[test]
+    fn fast_lookups_refuse_what_at_refuses() {
+        let table = synthetic("fast_range.tsv");
+        let file = table.path.display().to_string();
+        let inside = Bias { l_um: 0.5, vsb: 0.1, vds: 0.3, vgs: 0.5 };
+        for axis in Axis::ALL {
+            let values = table.axis(axis).to_vec();
+            let (first, last) = (values[0], values[values.len() - 1]);
+            let with = |value: f64| {
+                let mut coordinates = inside.coordinates();
+                coordinates[axis.index()] = value;
+                Bias::from_coordinates(coordinates)
+            };
+            for past in [first - 1e-9, last + 1e-9, f64::NAN] {
+                for text in [message(table.id_at(with(past))), message(table.span(axis, past))] {
+                    assert!(text.contains(&file) && text.contains(axis.name()), "'{text}'");
+                    assert!(text.contains("outside the table's range") || text.contains("not a finite number"), "'{text}'");
+                }
+            }
+        }
     }
 
     #[test]
