@@ -357,7 +357,7 @@ Found by reading mc-full's report and the faults' figures in signoff's report.js
        searches at 5 and 9 deg gave 61.7 and 62.2 deg over 300 samples at ff_cold.
      - make mc-full KIT=sky130 (doc/mc_sky130.md, no misses); the own phase_margin_mismatch
        row in every signoff run
-     - closed on the schematic
+     - closed on the schematic; the margin is 9 deg since the sizing-speed step (Z2)
    * - M2
      - low
      - The k_cut faults do not miss the GBW row at every corner, as the plan asks: k = 1 keeps
@@ -367,7 +367,8 @@ Found by reading mc-full's report and the faults' figures in signoff's report.js
      - With P0's fingers in the sizing, k may go under 1 (review V2): the faults now cut P0 to
        4 fingers a side, k = 0.67 on SG13G2 and 1 on SKY130 (against 2.67 and 3).
      - the faults check of signoff run on both kits, 2026-12-25: SG13G2 7.32 to 11.67 MHz, SKY130
-       9.45 to 12.12 MHz, every corner at least 39 % under 20 MHz
+       9.45 to 12.12 MHz, every corner at least 39 % under 20 MHz; on the SKY130 sizing of the
+       speed step (P0 14 to 4 with P1 at 4, k = 3.5 to 1) 11.33 to 13.99 MHz
      - closed
    * - M3
      - medium
@@ -571,6 +572,71 @@ against the code and the runs of this step.
        that feeds PB, which predates this step.
      - none for the steps; the NB to NP stage is listed
      - steps closed; open (temvc:miss:mirror_error_np)
+
+Review of the sizing speed
+--------------------------
+
+P5 comes from the plan's review of the layout-aware sizing and the sizing speed; Z1 to Z3 were
+found while making the solve faster and sizing SKY130 again, each checked by a run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - P5
+     - medium
+     - Newton steps in place of the bracketed searches could leave the table where the best
+       points sit (least VDS 0.05 V, saturation held at 30 mV, 32.4 mV on the committed SG13G2
+       point) and give a candidate a violation of 1000 though a root exists, or return an
+       unconverged iterate as a root.
+     - Newton stays inside the bracket of the values found so far, takes a step only under half
+       the step before last and after a step that halved the residual, and otherwise takes the
+       Illinois step; the clamps of the inner searches stay; a search over 100 evaluations is
+       unsolved. The first attempt, without the step-length rule, alternated between a Newton
+       step across the bracket and a regula falsi step near one end, and reached the cap on 41
+       of 300 random SG13G2 genomes that the bracketing search solved.
+     - src/size.rs newton_solve_against_the_bracketing_search_KIT (3000 random genomes a kit
+       and the last population: the same solved flag on all, every figure within 1e-6; SG13G2
+       953 and SKY130 1018 random genomes solved, all 96 of each last population, worst gap
+       1.7e-7 and 2.6e-7); src/model.rs newton_from_a_flat_start_falls_back_and_converges,
+       a_search_that_reaches_its_cap_is_unsolved, a_root_outside_the_range_is_none_from_either_side
+     - closed
+   * - Z1
+     - medium
+     - The output range solved its split of the pair's current in amperes with the bracket meant
+       for volts, so the split stood to 1 nA of a few uA. In a probe the split moved by 2 % near
+       the output's low end when solved to the end, and the range by one step of its sweep; the
+       committed SKY130 sizing of the mirror-row step held only with the coarse split.
+     - The split is solved as a fraction of the pair's current, by both solvers.
+     - the solver comparison above (out_range_vdd within 1e-6 on every solved genome)
+     - closed; SKY130 sized again (doc/optimiser.rst, SKY130 sizing of the speed step)
+   * - Z2
+     - high
+     - Sized again with the phase margin held 6 deg inside, SKY130 chose N0 at 14 fingers of 8 um
+       by 0.775 um, and the schematic gave 47.96 deg at ss_hot where the model read 64.70. The
+       model's pole at xa is eq. 3, (gm_N1 + gm_P3) / C_xa, without N0's gate-source capacitance;
+       ngspice put that pole near 48 MHz, eq. 3 at 212 MHz.
+     - SKY130 holds the phase margin 9 deg inside (60.00 deg at ss_hot on the schematic, 56.43 deg
+       least over 300 samples). G_xa / (C_xa + Cgs_N0) read both SKY130 points within 2.8 deg but
+       the SG13G2 point 5 deg low, so the model is left for the re-sizing of both kits.
+     - doc/size_sky130.md (make size); doc/mc_sky130.md; temvc:miss:model_sky130_phase_margin_wide_p3
+     - open for the model
+   * - Z3
+     - medium
+     - The step bench took its 10 % and 90 % levels from the waveform's extremes. On the new SKY130
+       point the falling step undershoots by 12.6 mV of 99 mV, so the 10 % level fell under the
+       output before the rising step, and rise_ns read -2012.95 ns at tt.
+     - The levels are read just before each edge, the settled output of each half of the step.
+     - tests/checks/test_step_bench.py (a second-order follower with 27 % overshoot against the
+       closed-form 10 % to 90 % time, within 2 %; it fails with the old levels); signoff run on
+       both kits (SKY130 6.58 to 7.42 ns, SG13G2 8.31 to 11.26 ns)
+     - closed
 
 Timing of CI
 ------------

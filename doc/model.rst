@@ -61,9 +61,32 @@ with nested one-dimensional searches, each over a function that is monotonic in 
    and the unity-gain loop hold it.
 
 Every current is read at the device's real VDS, and N0 and N1 at their body bias (VSB = xa).
-Each search is a bisection of 60 steps and stays inside the table's VDS and VSB ranges. When
-no root lies inside, the model reports which balance failed and at which corner, instead of
-extrapolating. A device's saturation margin is its VDS less the table's Vdsat, and the two
+Each search stays inside the table's VDS and VSB ranges. When no root lies inside, the model
+reports which balance failed and at which corner, instead of extrapolating.
+
+Each search takes Newton steps on the slope of the interpolated currents, which the table
+lookup returns with the current itself (the slope of the interpolation, not the table's gm or
+gds, so that a step lands where the interpolated balance is zero). The outer search for xa
+carries the inner nodes' slopes (dt/dxa and dda/dxa from the inner balances), and each inner
+search starts from its last solution moved along that slope. A step must stay inside the
+bracket of the values found so far, be under half the step before last and follow a step that
+halved the residual; otherwise the search takes a regula falsi step with the Illinois rule
+between the bracket's ends, reading a range end only when it needs one. The inner searches clamp
+at the range's end where the root would lie outside it, so that a trial xa near its end still
+gives a balance of the right sign, and a final point that is clamped is refused. A search ends
+at a Newton step under 1 nV or a bracket under 1 nV, and one that takes over 100 evaluations is
+reported unsolved, never returned as a root (review P5). The mismatch and input-offset cases of
+a corner start from the nominal case's nodes. The output range solves its split of the pair's
+current as a fraction of that current.
+
+The table keeps ln ID of every grid point from its load, locates an evenly spaced axis (VGS,
+and VSB on both kits) by arithmetic, and a device locates its length and its VSB of 0 once a
+candidate. src/model.rs keeps the regula falsi search of the first sizings beside the Newton
+solve (Method::Bracket), run to a 0.1 pV bracket, and src/size.rs holds the two to each other
+on 3000 random genomes a kit and the committed search's last population
+(tests/cases/size/population_KIT.csv): the same solved or unsolved flag and every figure within
+1e-6, a saturation margin against at least the 30 mV hold and a phase margin against at least
+1 deg, since both can sit near zero. A device's saturation margin is its VDS less the table's Vdsat, and the two
 halves of the stack are reported apart (R4): below vcm, xa less Vdsat of N2, and above it,
 vdd less t less Vdsat of P2.
 

@@ -78,7 +78,7 @@ row               limit                   held at (search.toml margins)
 ================  ======================  ==============================================
 dc_gain           >= 38 dB                39 dB, worst of the 35 cases
 gbw               >= 20 MHz               22 MHz, worst case
-phase_margin      >= 55 deg               58 deg on SG13G2 and 61 deg on SKY130, worst case
+phase_margin      >= 55 deg               58 deg on SG13G2 and 64 deg on SKY130, worst case
 supply_current    <= 250 uA               237.5 uA, worst case
 offset_sigma      <= 3 mV                 2.5 mV at the nominal case of every corner (S4)
 output_range      >= 0.6 VDD              0.62 VDD, at the nominal case of every corner;
@@ -126,38 +126,40 @@ Results
 -------
 
 From ``make size`` on 2026-12-25 (population 96, 120 generations; seed 3 on SG13G2, seed 1 on
-SKY130). With the boxes of this step, seeds 1 and 2 on SG13G2 ended with no point inside the
-margins (least violation 0.0691 and 0.0412 with vcm from 0.42 to 0.66 V) and seed 3 with 96; seed
-3 is committed. On SKY130 the phase margin is held 6 deg inside the row, because the model reads
-it 2 to 5 deg high there (doc/size_sky130.md).
+SKY130): SG13G2 at the mirror-row step, SKY130 at the sizing-speed step (SKY130 sizing of the
+speed step, below). With the boxes of the mirror-row step, seeds 1 and 2 on SG13G2 ended with no
+point inside the margins (least violation 0.0691 and 0.0412 with vcm from 0.42 to 0.66 V) and
+seed 3 with 96; seed 3 is committed. On SKY130 the phase margin is held 9 deg inside the row,
+because the model reads it 3.9 to 7.3 deg high on the committed point (doc/size_sky130.md).
 
-============================  ======================  ====================
+============================  ======================  =====================
 worst case, chosen point      SG13G2                  SKY130
-============================  ======================  ====================
-dc_gain (dB)                  39.05, ss_hot -50 mV    45.01, ss_hot +50 mV
-gbw (MHz)                     23.27, ss_hot -50 mV    24.87, ss_hot -50 mV
-phase_margin (deg)            58.71, ff_cold -50 mV   62.58, sf +50 mV
-supply_current (uA)           119.9, fs +50 mV        127.3, ss_hot +50 mV
-offset_sigma (mV)             0.91, ss_hot            1.97, ss_hot
+============================  ======================  =====================
+dc_gain (dB)                  39.05, ss_hot -50 mV    42.71, ff_cold +50 mV
+gbw (MHz)                     23.27, ss_hot -50 mV    33.97, ss_hot -50 mV
+phase_margin (deg)            58.71, ff_cold -50 mV   64.62, fs -50 mV
+supply_current (uA)           119.9, fs +50 mV        151.5, sf +50 mV
+offset_sigma (mV)             0.91, ss_hot            2.21, ff_cold
 output_range (VDD)            0.626, ss_hot           0.630, ss_hot
 crossing output range (VDD)   0.605, ff 125 C 1.08 V  not held
-least mirror pole / GBW       9.13                    21.33
-least saturation margin (mV)  32.4, NB at ff 125 C    115.5, N0 at sf
-============================  ======================  ====================
+least mirror pole / GBW       9.13                    24.34
+least saturation margin (mV)  32.4, NB at ff 125 C    169.1, N0 at sf
+============================  ======================  =====================
 
 ================================  ======  ======  ==============  ==============
 front                             kit     points  gain (dB)       FOM
 ================================  ======  ======  ==============  ==============
 last population (front.csv)       SG13G2  96      39.30 to 39.62  877.3 to 885.1
-last population (front.csv)       SKY130  64      45.54 to 47.00  559.6 to 588.7
+last population (front.csv)       SKY130  93      43.59 to 48.10  565.2 to 686.6
 at the limits (front_limits.csv)  SG13G2  5       38.79 to 40.37  883.2 to 1040.5
-at the limits (front_limits.csv)  SKY130  8       45.74 to 48.63  565.4 to 619.0
+at the limits (front_limits.csv)  SKY130  13      43.43 to 49.73  620.0 to 687.9
 ================================  ======  ======  ==============  ==============
 
 Every point of the last population meets every margin on both kits.
 
-FOM is the worst-corner figure in MHz pF/mW. The sizings before this step had a worst-corner
-FOM of 691 (SG13G2) and 476 (SKY130) in the model.
+FOM is the worst-corner figure in MHz pF/mW. The sizings before the mirror-row step had a
+worst-corner FOM of 691 (SG13G2) and 476 (SKY130) in the model, and the SKY130 sizing of the
+mirror-row step 588.7.
 
 Variables on an edge of their box in the chosen points, and why the box stops there:
 
@@ -166,11 +168,11 @@ kit          variable                         why
 ===========  ===============================  ====================================================
 SG13G2       p3_w_um at 10.0                  the model card's greatest W
 SG13G2       p3_half_fingers at 15            the P3 row's 64 fingers with its dummies
-SKY130       p3_w_um at 9.94 of 10            with P3 fingers up to 30 um the schematic's phase
+SKY130       p3_w_um at 9.99 of 10            with P3 fingers up to 30 um the schematic's phase
                                               margin fell 10 to 13 deg under the model's
                                               (review W3), whatever margin was held
-SKY130       p3_l_um at 0.35                  the least L of the LVT table
 SKY130       p3_half_fingers at 15            the P3 row's 64 fingers
+SKY130       n1_half_fingers at 1             the least count
 SKY130       p1_half_fingers at 2             the least count at which da joins its gate strap
 SKY130       n3_half_fingers at 1             the least count
 ===========  ===============================  ====================================================
@@ -191,11 +193,11 @@ output_range (VDD)   0.67   0.63    0.70     0.67   0.67
 ===================  =====  ======  =======  =====  =====
 SKY130               tt     ss_hot  ff_cold  sf     fs
 ===================  =====  ======  =======  =====  =====
-dc_gain (dB)         46.06  45.54   45.74    46.23  45.84
-gbw (MHz)            30.96  25.80   34.03    32.06  29.73
-phase_margin (deg)   64.29  65.78   64.47    64.05  64.65
-supply_current (uA)  118.5  121.7   114.6    119.5  117.5
-offset_sigma (mV)    1.91   1.97    1.92     1.88   1.94
+dc_gain (dB)         44.02  44.03   43.59    44.01  44.03
+gbw (MHz)            40.70  35.15   44.89    42.01  39.32
+phase_margin (deg)   67.13  67.28   67.57    67.42  66.80
+supply_current (uA)  138.7  142.2   134.5    140.9  136.5
+offset_sigma (mV)    2.16   2.15    2.21     2.16   2.17
 output_range (VDD)   0.66   0.63    0.71     0.66   0.66
 ===================  =====  ======  =======  =====  =====
 
@@ -231,11 +233,73 @@ and the range bench at 0.611 VDD at ss_hot. The width trend above is not checked
 new model: it gives 0.61 and 0.64 VDD for the two wider mirrors, where the bench read 0.560 and
 0.528, so the model still misses what wider output devices cost (temvc:miss:model_output_range).
 
-One whole ``temvc size`` on one core (``taskset``, ``--threads 1``), 2026-12-25, before the
-mirror rows, as a benchmark: 145 s on SG13G2 and 187 s on SKY130, 12.5 to 16 ms a candidate for
-35 operating points and five output sweeps. Both wrote the sizing then committed byte for byte,
-and SKY130 the same front.csv as the six-thread run. The searches of this step are timed in
-doc/design_review.rst (Timing of CI).
+Speed
+-----
+
+A candidate is solved in 37 cases: seven at each of the five corners and the two SG13G2
+crossings (the SKY130 file holds none, so it has 35), with the output swept in the five nominal
+cases and at the crossings. CI runs the whole search on both kits, so its time is part of every
+landing. ``make bench-size`` runs tests/cases/size/bench_KIT.toml (the committed search file with
+population 32 and 10 generations, 352 candidates) on one thread, three times, and prints the
+median time a candidate of the evaluations alone. Both binaries were run on the same machine,
+one after the other, on 2026-12-25; "before" is commit b4e638c, the first commit of the step.
+
+========  ==============  ==================  ===================  =========
+kit       before (ms)     after (ms)          candidates a second  ratio
+========  ==============  ==================  ===================  =========
+SG13G2    15.56           1.691               64 to 591            9.2
+SKY130    15.98           1.503               63 to 665            10.6
+========  ==============  ==================  ===================  =========
+
+Both binaries chose the same point from each bench file. A profile of the old search put 72 %
+of the time in the drain-current lookup: the logarithm of 16 grid currents and a binary search
+of every axis on each call, thousands of times a candidate inside nested root searches. The
+table now keeps ln ID and the logarithms of every other logarithmic column from its load,
+locates evenly spaced axes by arithmetic, and each device locates its length and its VSB of 0
+once. The operating-point solve takes Newton steps on the slopes of the interpolation (doc/model.rst,
+Operating point), the mismatch and offset cases start from their corner's nominal case, the
+output sweep starts each point from the two before it, and the flicker corner, which the search
+does not read, is worked out only for ``temvc model``. The lookup alone took the time from 15.5
+to 8.7 ms a candidate; the rest came from the solve.
+
+One whole ``temvc size`` on one core (``taskset``, ``--threads 1``), 2026-12-25: 22.9 s on SG13G2
+and 19.8 s on SKY130, both writing the committed sizing byte for byte. The search before this
+step took 145 s and 187 s (before the mirror rows) on the same count of candidates.
+
+SKY130 sizing of the speed step
+-------------------------------
+
+The new arithmetic writes the committed SG13G2 sizing byte for byte, and moves SKY130. Each
+change was tried alone: with the old lookup and solve, the SKY130 search gave the committed point
+only while the output range's split of the pair's current was solved in amperes to a 1 nV
+bracket, that is to 1 nA of a current of a few uA. Solved as a fraction of the current (and by
+Newton in either unit), the split moved by 2 % of itself near the output's low end in a probe,
+the output range by one step of its sweep, and the search took another path. The old point stood
+on that error, so SKY130 was sized again, and the schematic showed where the model is weak:
+
+=====================  =================================  =======================================
+phase margin margin    chosen point (model, worst case)   result
+=====================  =================================  =======================================
+6 deg, as before       64.70 deg, N0 at 14 fingers of     47.96 deg at ss_hot on the schematic,
+                       8 um by 0.775 um                   under the row
+9 deg                  64.62 deg, FOM 686.6               60.00 deg at ss_hot; every binding row
+                                                          met on the schematic; committed
+12 deg                 67.35 deg, FOM 624.0               model only, not simulated
+15 deg                 70.64 deg, FOM 637.5               model only, not simulated
+=====================  =================================  =======================================
+
+The model's pole at xa is eq. 3, (gm_N1 + gm_P3) / C_xa. P3 drives xa as a current source and
+does not load it, and N0's gate-source capacitance, from inp to xa, is left out of C_xa. With
+N0's gates large, the real pole falls near the GBW: on the 6 deg point ngspice put xa 29 deg
+behind its low-frequency phase at the unity-gain frequency (26.8 MHz, ss_hot), a pole near
+48 MHz, where eq. 3 gave 212 MHz. G_xa / (C_xa + Cgs_N0) read that point 1.5 to 2.8 deg high and
+the SKY130 point before it within 1.2 deg, but the committed SG13G2 point 4.6 to 5.0 deg low,
+so it is not taken here: it would move the SG13G2 sizing and its layout, and the layout-aware
+sizing sizes both kits again (temvc:miss:model_sky130_phase_margin_wide_p3). The margin of 9 deg
+was taken from the schematic runs above, with ``make input-range``, ``make mc-full`` and
+``make crossings`` run on the new point (doc/input_range_sky130.md, doc/mc_sky130.md,
+doc/crossings_sky130.md): no miss on 300 samples at tt, ss_hot and ff_cold (least phase margin
+56.43 deg at ss_hot) and none at the crossings.
 
 Checks of the algorithm
 -----------------------

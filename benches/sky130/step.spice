@@ -1,8 +1,10 @@
 * temvc step bench: unity-gain follower, a step of 100 mV about vcm, sky130
 * Typed out by temvc netlist from benches/templates/step.spice and designs/sky130/sizing.toml.
 * The input rises from vcm - 50 mV to vcm + 50 mV at 1 us and falls back at 3 us,
-* in 100 ps; rise and fall are 10 % to 90 % of the step.
-.param vcm=1.061
+* in 100 ps; rise and fall are 10 % to 90 % of the settled step. The levels are read just
+* before each edge, not as the waveform's extremes, which an overshoot of over 10 % would move
+* past the settled level before the edge.
+.param vcm=0.976
 .param dvcm=0
 .param half=50e-3
 vdd vdd 0 {vdd}
@@ -14,8 +16,8 @@ cload out 0 {cload}
 
 .control
 tran 0.1n 5u 0 1n
-let low = vecmin(v(out))
-let high = vecmax(v(out))
+meas tran low find v(out) at=0.99u
+meas tran high find v(out) at=2.99u
 let ten = low + 0.1 * (high - low)
 let ninety = low + 0.9 * (high - low)
 meas tran rise_start when v(out)=ten rise=1 from=0.9u

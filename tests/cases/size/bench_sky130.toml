@@ -14,13 +14,14 @@ saturation_v = 0.03
 mirror_pole_gbw = 3.0
 
 # How far inside its limit each binding row is held, for what extraction takes away. The phase
-# margin is held 6 deg inside on SKY130: the model read it up to 6.2 deg high against the
-# schematic on an earlier sizing (66.38 against 60.19 deg at ss_hot), and mc-full found
-# a sample at 54.46 deg on that sizing.
+# margin is held 9 deg inside on SKY130. The model reads it high where the input pair's gates
+# are large, because its pole at xa is eq. 3, (gm_N1 + gm_P3) / C_xa, without N0's gate
+# capacitance: with the margin at 6 deg the search chose N0 at 14 fingers of 8 um by 0.775 um,
+# and the schematic gave 47.96 deg at ss_hot where the model read 64.70 (doc/optimiser.rst).
 [margin]
 dc_gain_db = 1.0
 gbw_fraction = 0.10
-phase_margin_deg = 6.0
+phase_margin_deg = 9.0
 supply_current_fraction = 0.05
 output_range_vdd = 0.02
 

@@ -30,7 +30,9 @@ sizing.toml) and copies the chosen sizing to designs/KIT/sizing.toml; `make sear
 the search alone, as CI does. `make netlist KIT=...` writes the amplifier's subcircuit and its
 benches (ac, loop, offset, range) into build/netlist/KIT/ (doc/netlist.rst); `make size` copies
 them to designs/KIT/ota.spice and benches/KIT/ and holds the chosen point against the schematic at
-every corner with `signoff sim`, in doc/size_KIT.md. `make input-range KIT=...` sweeps the input
+every corner with `signoff sim`, in doc/size_KIT.md. `make bench-size` prints the search's
+milliseconds a candidate on one thread for each kit, from tests/cases/size/bench_KIT.toml, as a
+benchmark (doc/optimiser.rst, Speed). `make input-range KIT=...` sweeps the input
 common mode at every corner (doc/input_range_KIT.md), and `make mc-full KIT=...` runs 300
 mismatch samples at tt, ss_hot and ff_cold (doc/mc_KIT.md); both run outside CI.
 `make crossings KIT=...` runs the ac, loop and range benches of the last signoff run again at

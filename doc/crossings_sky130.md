@@ -7,10 +7,10 @@ the full 1.8 V and at 90 % of it. Outside CI; a row missed here is listed in sig
 
 | row | limit | ss_cold 100 % | ss_cold 90 % | ff_hot 100 % | ff_hot 90 % |
 |---|---|---|---|---|---|
-| dc_gain | >= 38 | 47.58 | 45.96 | 44.91 | 44 |
-| gbw | >= 20 | 34.45 | 30.26 | 25.49 | 24.86 |
-| phase_margin | >= 55 | 60.73 | 62.99 | 62.85 | 63.89 |
-| supply_current | <= 250 | 114.9 | 114.3 | 123 | 122.8 |
-| output_range | >= 0.6 | 0.7052 | 0.6865 | 0.6507 | 0.6301 |
+| dc_gain | >= 38 | 44.51 | 42.61 | 43.13 | 42.33 |
+| gbw | >= 20 | 45.57 | 44.21 | 36.14 | 35.36 |
+| phase_margin | >= 55 | 62.57 | 66.66 | 60.97 | 62.58 |
+| supply_current | <= 250 | 134.9 | 143.2 | 143.8 | 144.7 |
+| output_range | >= 0.6 | 0.732 | 0.6996 | 0.6806 | 0.6568 |
 
 Misses: none.

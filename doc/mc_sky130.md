@@ -7,20 +7,20 @@ offset row is the sigma of the samples.
 
 | row | corner | samples | least | greatest | limit | misses |
 |---|---|---|---|---|---|---|
-| dc_gain_mismatch | tt | 300 | 46.34 | 47.28 | >= 38 | 0 |
-| dc_gain_mismatch | ss_hot | 300 | 45.84 | 46.64 | >= 38 | 0 |
-| dc_gain_mismatch | ff_cold | 300 | 45.94 | 47 | >= 38 | 0 |
-| gbw_mismatch | tt | 300 | 28.79 | 33.27 | >= 20 | 0 |
-| gbw_mismatch | ss_hot | 300 | 24.84 | 27.93 | >= 20 | 0 |
-| gbw_mismatch | ff_cold | 300 | 30.8 | 36.87 | >= 20 | 0 |
-| phase_margin_mismatch | tt | 300 | 57.72 | 62.85 | >= 55 | 0 |
-| phase_margin_mismatch | ss_hot | 300 | 58.74 | 62.89 | >= 55 | 0 |
-| phase_margin_mismatch | ff_cold | 300 | 58.38 | 64.44 | >= 55 | 0 |
-| supply_current_mismatch | tt | 300 | 115.2 | 123.2 | <= 250 | 0 |
-| supply_current_mismatch | ss_hot | 300 | 118.9 | 125.9 | <= 250 | 0 |
-| supply_current_mismatch | ff_cold | 300 | 111.1 | 120.4 | <= 250 | 0 |
-| offset_sigma | tt | sigma of 300 | 1.49 | 1.49 | <= 3 | 0 |
-| offset_sigma | ss_hot | sigma of 300 | 1.526 | 1.526 | <= 3 | 0 |
-| offset_sigma | ff_cold | sigma of 300 | 1.509 | 1.509 | <= 3 | 0 |
+| dc_gain_mismatch | tt | 300 | 43.45 | 44.82 | >= 38 | 0 |
+| dc_gain_mismatch | ss_hot | 300 | 43.57 | 44.75 | >= 38 | 0 |
+| dc_gain_mismatch | ff_cold | 300 | 42.98 | 44.59 | >= 38 | 0 |
+| gbw_mismatch | tt | 300 | 38.26 | 45.48 | >= 20 | 0 |
+| gbw_mismatch | ss_hot | 300 | 34.09 | 39.19 | >= 20 | 0 |
+| gbw_mismatch | ff_cold | 300 | 41 | 50.62 | >= 20 | 0 |
+| phase_margin_mismatch | tt | 300 | 57.72 | 64.28 | >= 55 | 0 |
+| phase_margin_mismatch | ss_hot | 300 | 56.43 | 62.05 | >= 55 | 0 |
+| phase_margin_mismatch | ff_cold | 300 | 58.95 | 66.44 | >= 55 | 0 |
+| supply_current_mismatch | tt | 300 | 132.8 | 146.1 | <= 250 | 0 |
+| supply_current_mismatch | ss_hot | 300 | 137.4 | 148.7 | <= 250 | 0 |
+| supply_current_mismatch | ff_cold | 300 | 127.9 | 143.4 | <= 250 | 0 |
+| offset_sigma | tt | sigma of 300 | 1.643 | 1.643 | <= 3 | 0 |
+| offset_sigma | ss_hot | sigma of 300 | 1.61 | 1.61 | <= 3 | 0 |
+| offset_sigma | ff_cold | sigma of 300 | 1.698 | 1.698 | <= 3 | 0 |
 
 Misses: none.

@@ -17,8 +17,8 @@ project's, in signoff/ota_sg13g2.toml.
 | psrr | stretch, schematic | >= 60 dB | 59.5619 dB | fs cload=5e-12 | 5 | missed, 1 of 5 outside |
 | cmrr | stretch, schematic | >= 60 dB | 63.7439 dB | ff_cold cload=5e-12 | 5 | met |
 | input_noise | stretch, schematic | none | | | 5 | from 10.3048 uVrms (ff_cold cload=5e-12) to 16.3130 uVrms (ss_hot cload=5e-12) |
-| rise_time | stretch, schematic | none | | | 5 | from 10.3640 ns (ff_cold cload=5e-12) to 12.4110 ns (ss_hot cload=5e-12) |
-| fall_time | stretch, schematic | none | | | 5 | from 10.3460 ns (ff_cold cload=5e-12) to 12.2200 ns (ss_hot cload=5e-12) |
+| rise_time | stretch, schematic | none | | | 5 | from 8.3080 ns (ff_cold cload=5e-12) to 11.2610 ns (ss_hot cload=5e-12) |
+| fall_time | stretch, schematic | none | | | 5 | from 8.3280 ns (ff_cold cload=5e-12) to 11.0090 ns (ss_hot cload=5e-12) |
 | thd | stretch, schematic | none | | | 5 | from -86.5170 dB (ss_hot cload=5e-12) to -81.7080 dB (ff_cold cload=5e-12) |
 | dc_gain_low_supply | stretch, schematic | >= 38 dB | 37.2491 dB | tt cload=5e-12 vdd=0.9 | 3 | missed, 1 of 3 outside |
 | gbw_low_supply | stretch, schematic | >= 20 MHz | 30.1960 MHz | tt cload=5e-12 vdd=0.9 | 3 | met |

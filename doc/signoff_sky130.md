@@ -7,23 +7,23 @@ project's, in signoff/ota_sky130.toml.
 
 | row | kind | limit | worst | where | figures | state |
 |---|---|---|---|---|---|---|
-| dc_gain | binding, schematic | >= 38 dB | 46.1574 dB | ss_hot cload=5e-12 | 5 | met |
-| gbw | binding, schematic | >= 20 MHz | 26.1992 MHz | ss_hot cload=5e-12 | 5 | met |
-| phase_margin | binding, schematic | >= 55 deg | 60.4617 deg | sf cload=5e-12 | 5 | met |
-| supply_current | binding, schematic | <= 250 uA | 122.2220 uA | ss_hot cload=5e-12 | 5 | met |
-| offset_sigma | binding, schematic | <= 3 mV | 1.4359 mV | ss_hot cload=5e-12, sigma of 30 samples | 5 | met |
-| output_range | binding, schematic | >= 0.6 VDD | 0.6373 VDD | ss_hot cload=5e-12 | 5 | met |
-| fom | stretch, schematic | >= 1000 MHz pF/mW | 595.4370 MHz pF/mW | ss_hot cload=5e-12 | 5 | missed, 5 of 5 outside |
-| psrr | stretch, schematic | >= 60 dB | 62.4932 dB | ss_hot cload=5e-12 | 5 | met |
-| cmrr | stretch, schematic | >= 60 dB | 73.3115 dB | sf cload=5e-12 | 5 | met |
-| input_noise | stretch, schematic | none | | | 5 | from 11.9153 uVrms (sf cload=5e-12) to 13.1020 uVrms (ss_hot cload=5e-12) |
-| rise_time | stretch, schematic | none | | | 5 | from 10.8440 ns (ff_cold cload=5e-12) to 12.8220 ns (ss_hot cload=5e-12) |
-| fall_time | stretch, schematic | none | | | 5 | from 11.6130 ns (ff_cold cload=5e-12) to 13.0120 ns (ss_hot cload=5e-12) |
-| thd | stretch, schematic | none | | | 5 | from -91.3810 dB (fs cload=5e-12) to -88.7680 dB (sf cload=5e-12) |
-| dc_gain_mismatch | own, schematic | >= 38 dB | 45.8363 dB | ss_hot cload=5e-12 sample 22 | 150 | met |
-| gbw_mismatch | own, schematic | >= 20 MHz | 25.1695 MHz | ss_hot cload=5e-12 sample 18 | 150 | met |
-| supply_current_mismatch | own, schematic | <= 250 uA | 125.8670 uA | ss_hot cload=5e-12 sample 22 | 150 | met |
-| phase_margin_mismatch | own, schematic | >= 55 deg | 59.3875 deg | sf cload=5e-12 sample 28 | 150 | met |
-| dc_gain_input_range | own, schematic | >= 38 dB | 46.0062 dB | ss_hot cload=5e-12 dvcm=0.05 | 10 | met |
-| gbw_input_range | own, schematic | >= 20 MHz | 26.0937 MHz | ss_hot cload=5e-12 dvcm=-0.05 | 10 | met |
-| phase_margin_input_range | own, schematic | >= 55 deg | 60.2137 deg | sf cload=5e-12 dvcm=-0.05 | 10 | met |
+| dc_gain | binding, schematic | >= 38 dB | 43.5945 dB | ff_cold cload=5e-12 | 5 | met |
+| gbw | binding, schematic | >= 20 MHz | 36.2474 MHz | ss_hot cload=5e-12 | 5 | met |
+| phase_margin | binding, schematic | >= 55 deg | 59.9962 deg | ss_hot cload=5e-12 | 5 | met |
+| supply_current | binding, schematic | <= 250 uA | 142.9500 uA | ss_hot cload=5e-12 | 5 | met |
+| offset_sigma | binding, schematic | <= 3 mV | 1.5686 mV | ff_cold cload=5e-12, sigma of 30 samples | 5 | met |
+| output_range | binding, schematic | >= 0.6 VDD | 0.6714 VDD | ss_hot cload=5e-12 | 5 | met |
+| fom | stretch, schematic | >= 1000 MHz pF/mW | 704.3540 MHz pF/mW | ss_hot cload=5e-12 | 5 | missed, 5 of 5 outside |
+| psrr | stretch, schematic | >= 60 dB | 61.3966 dB | sf cload=5e-12 | 5 | met |
+| cmrr | stretch, schematic | >= 60 dB | 67.8335 dB | sf cload=5e-12 | 5 | met |
+| input_noise | stretch, schematic | none | | | 5 | from 13.1480 uVrms (sf cload=5e-12) to 13.5467 uVrms (ss_hot cload=5e-12) |
+| rise_time | stretch, schematic | none | | | 5 | from 6.5780 ns (ff_cold cload=5e-12) to 7.4200 ns (ss_hot cload=5e-12) |
+| fall_time | stretch, schematic | none | | | 5 | from 7.4630 ns (sf cload=5e-12) to 8.1790 ns (fs cload=5e-12) |
+| thd | stretch, schematic | none | | | 5 | from -88.0350 dB (ss_hot cload=5e-12) to -85.5900 dB (sf cload=5e-12) |
+| dc_gain_mismatch | own, schematic | >= 38 dB | 42.9806 dB | ff_cold cload=5e-12 sample 22 | 150 | met |
+| gbw_mismatch | own, schematic | >= 20 MHz | 34.4817 MHz | ss_hot cload=5e-12 sample 18 | 150 | met |
+| supply_current_mismatch | own, schematic | <= 250 uA | 148.7350 uA | ss_hot cload=5e-12 sample 22 | 150 | met |
+| phase_margin_mismatch | own, schematic | >= 55 deg | 58.8195 deg | ss_hot cload=5e-12 sample 6 | 150 | met |
+| dc_gain_input_range | own, schematic | >= 38 dB | 43.4470 dB | ff_cold cload=5e-12 dvcm=0.05 | 10 | met |
+| gbw_input_range | own, schematic | >= 20 MHz | 36.0150 MHz | ss_hot cload=5e-12 dvcm=-0.05 | 10 | met |
+| phase_margin_input_range | own, schematic | >= 55 deg | 59.5662 deg | ss_hot cload=5e-12 dvcm=-0.05 | 10 | met |
