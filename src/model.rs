@@ -203,6 +203,18 @@ fn find_within(
         function(x)
     };
 
+    // a range end's value, where it already answers the search
+    let low_answers = |value: f64| match value {
+        _ if value > 0.0 => Some(Root::Below),
+        _ if value == 0.0 => Some(Root::At(low)),
+        _ => None,
+    };
+    let high_answers = |value: f64| match value {
+        _ if value < 0.0 => Some(Root::Above),
+        _ if value == 0.0 => Some(Root::At(high)),
+        _ => None,
+    };
+
     // the ends, each with its value once it has been needed
     let mut lower: (f64, Option<f64>) = (low, None);
     let mut upper: (f64, Option<f64>) = (high, None);
@@ -210,18 +222,12 @@ fn find_within(
         Some(start) if start > low && start < high => start,
         _ => {
             let at_low = evaluate(low)?.0;
-            if at_low > 0.0 {
-                return Ok(Root::Below);
-            }
-            if at_low == 0.0 {
-                return Ok(Root::At(low));
+            if let Some(root) = low_answers(at_low) {
+                return Ok(root);
             }
             let at_high = evaluate(high)?.0;
-            if at_high < 0.0 {
-                return Ok(Root::Above);
-            }
-            if at_high == 0.0 {
-                return Ok(Root::At(high));
+            if let Some(root) = high_answers(at_high) {
+                return Ok(root);
             }
             lower.1 = Some(at_low);
             upper.1 = Some(at_high);
@@ -272,21 +278,15 @@ fn find_within(
         // the Illinois step needs both ends' values; an end still unknown is a range end
         if lower.1.is_none() {
             let at_low = evaluate(low)?.0;
-            if at_low > 0.0 {
-                return Ok(Root::Below);
-            }
-            if at_low == 0.0 {
-                return Ok(Root::At(low));
+            if let Some(root) = low_answers(at_low) {
+                return Ok(root);
             }
             lower.1 = Some(at_low);
         }
         if upper.1.is_none() {
             let at_high = evaluate(high)?.0;
-            if at_high < 0.0 {
-                return Ok(Root::Above);
-            }
-            if at_high == 0.0 {
-                return Ok(Root::At(high));
+            if let Some(root) = high_answers(at_high) {
+                return Ok(root);
             }
             upper.1 = Some(at_high);
         }
