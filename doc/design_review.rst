@@ -642,26 +642,25 @@ Timing of CI
 ------------
 
 One run of ``.ci/run`` on a clean clone of main with an empty HOME, on two cores
-(taskset -c 0,1), 2026-12-25, at commit 9f6e5f9 (the mirror rows and the new sizings): 24 min 8 s
-in all. The rest of the machine ran a cargo test for part of it. The run before this step, at
-commit e7774b4, took 12 min 24 s.
+(taskset -c 4,5), 2026-12-25, at commit 8cf17b2 (the sizing-speed step): 11 min 1 s in all. The
+run of the mirror-row step, at commit 9f6e5f9, took 24 min 8 s with the cores shared for part of
+it; the issue of this step timed the search at 303 s of a 17.5 min run at b64b259.
 
 ==========================================  =====  ======  ================================
 part                                        time   before  budget on 2 cores
 ==========================================  =====  ======  ================================
-install (packages present, crates cached)   1 s    0 s     6 min with the Rust build
-Rust build and gm/ID tables, both kits      266 s  161 s   6 min for the tables
-all tests (make test)                       187 s  105 s   3 min
-optimiser and netlister, both kits          431 s  197 s   2 min with layouts and views
-SG13G2 layouts, ring check, kit's LVS deck  32 s   8 s     counted with the optimiser
-signoff run and report, SG13G2              182 s  115 s   10 min (spec 112 s, faults 69 s)
-signoff run and report, SKY130              157 s  110 s   25 min (spec 151 s, faults 5 s)
-row variants                                192 s  48 s    counted with the SG13G2 signoff
+install (packages present, crates cached)   1 s    1 s     6 min with the Rust build
+Rust build and gm/ID tables, both kits      150 s  266 s   6 min for the tables
+all tests (make test)                       123 s  187 s   3 min
+optimiser and netlister, both kits          22 s   431 s   5 min with layouts and views
+SG13G2 layouts, ring check, kit's LVS deck  20 s   32 s    counted with the optimiser
+signoff run and report, SG13G2              123 s  182 s   15 min, faults included
+signoff run and report, SKY130              100 s  157 s   20 min, faults included
+row variants                                122 s  192 s   3 min with the other own checks
 ==========================================  =====  ======  ================================
 
-The step added about 12 minutes. The searches take most of it: each candidate now also solves
-the two SG13G2 crossings with their output sweeps, the SKY130 box is wider, and the two cores
-were shared for part of the run. The tables gained the two ff_hot sweeps of SG13G2, the tests
-the walk, the fault patches and the kit's deck on six rows, and the row variants went from three
-cases of two rows to four of six. The optimiser's share is now well over its 2 minutes; the whole
-run stays inside the 60 minutes.
+The search of both kits went from 303 s (and 431 s in the run before) to 22 s: 1.7 and 1.5 ms a
+candidate on one thread (doc/optimiser.rst, Speed), about 11 s a kit on the two cores with the
+table loading. The tests gained the solver comparison (about 15 s on two threads) and the step
+bench's test; the other parts gained no work in this step, and their times moved with the
+machine's load.
