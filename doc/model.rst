@@ -147,9 +147,9 @@ ngspice run a folder on one thread:
 - vc_ac.spice: the amplifier with the N0 pair removed, inputs at vcm with 0.5 V AC each in
   antiphase; eq. 1 is held against -Re v(xa) / 0.5.
 - ota_ac.spice: the whole amplifier with out fed back to inn through 1 GH and the AC drive
-  through 1 F; the loaded VC gain is held against -Re v(xa) / 0.5 at 1 Hz, eq. 6 against
-  |v(out)| at 1 Hz, GBW against the frequency where |v(out)| falls through 1, and the supply
-  current against the operating point.
+  through 1 F; the loaded VC gain is held against -Re v(xa) / 0.5 at 1 Hz, eq. 6 against the
+  magnitude of v(out) at 1 Hz, GBW against the frequency where that magnitude falls through 1,
+  and the supply current against the operating point.
 
 - offset_mc.spice: 30 copies of the amplifier as unity-gain followers with the kit's mismatch
   models on (seed 5); each copy draws its own mismatch, so one operating point gives 30
