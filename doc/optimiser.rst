@@ -242,7 +242,9 @@ cases and at the crossings. CI runs the whole search on both kits, so its time i
 landing. ``make bench-size`` runs tests/cases/size/bench_KIT.toml (the committed search file with
 population 32 and 10 generations, 352 candidates) on one thread, three times, and prints the
 median time a candidate of the evaluations alone. Both binaries were run on the same machine,
-one after the other, on 2026-12-25; "before" is commit b4e638c, the first commit of the step.
+one after the other, on 2026-12-25; "before" is commit b4e638c, the first commit of the step, and
+"after" commit 8cf17b2. After the table's column interpolation was shared between its two
+lookups, with the same results, the same runs read 1.612 and 1.355 ms.
 
 ========  ==============  ==================  ===================  =========
 kit       before (ms)     after (ms)          candidates a second  ratio

@@ -204,15 +204,23 @@ fn find_within(
     };
 
     // a range end's value, where it already answers the search
-    let low_answers = |value: f64| match value {
-        _ if value > 0.0 => Some(Root::Below),
-        _ if value == 0.0 => Some(Root::At(low)),
-        _ => None,
+    let low_answers = |value: f64| {
+        if value > 0.0 {
+            Some(Root::Below)
+        } else if value == 0.0 {
+            Some(Root::At(low))
+        } else {
+            None
+        }
     };
-    let high_answers = |value: f64| match value {
-        _ if value < 0.0 => Some(Root::Above),
-        _ if value == 0.0 => Some(Root::At(high)),
-        _ => None,
+    let high_answers = |value: f64| {
+        if value < 0.0 {
+            Some(Root::Above)
+        } else if value == 0.0 {
+            Some(Root::At(high))
+        } else {
+            None
+        }
     };
 
     // the ends, each with its value once it has been needed

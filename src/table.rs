@@ -78,7 +78,8 @@ pub struct Table {
     /// by arithmetic
     steps: [Option<f64>; 4],
     rows: Vec<Row>,
-    /// ln id of every row, taken once at load, since the operating-point solve reads nothing else
+    /// ln id of every row, apart from `logs` so that the operating-point solve, which reads
+    /// nothing else, touches fewer cache lines
     log_id: Vec<f64>,
     /// ln of every positive value of the LOG_COLUMNS of every row, NaN elsewhere
     logs: Vec<[f64; 13]>,
@@ -293,14 +294,14 @@ impl Table {
         }
 
         let steps = axes.each_ref().map(|values| even_step(values));
-        let log_id = rows.iter().map(|row| row.id.ln()).collect();
-        let logs = rows
+        let logs: Vec<[f64; 13]> = rows
             .iter()
             .map(|row| {
                 let values = row.values();
                 std::array::from_fn(|column| if LOG_COLUMNS[column] && values[column] > 0.0 { values[column].ln() } else { f64::NAN })
             })
             .collect();
+        let log_id = logs.iter().map(|logs| logs[0]).collect();
         let table = Table { path, header, axes, steps, rows, log_id, logs };
         for (index, row) in table.rows.iter().enumerate() {
             if let Some(fault) = row.fault() {
@@ -488,18 +489,8 @@ impl Table {
         if spans.iter().all(|span| span.lower == span.upper) {
             return self.rows[self.flat(lower)].values()[column];
         }
-        let mut logarithmic = LOG_COLUMNS[column];
-        if logarithmic {
-            self.each_corner(spans, |_, index| logarithmic &= self.logs[index][column].is_finite());
-        }
-        let mut sum = 0.0;
-        if logarithmic {
-            self.each_corner(spans, |weight, index| sum += weight * self.logs[index][column]);
-            sum.exp()
-        } else {
-            self.each_corner(spans, |weight, index| sum += weight * self.rows[index].values()[column]);
-            sum
-        }
+        let (points, count) = self.corners(spans);
+        self.column_at(&points[..count], column)
     }
 
     /// The drain current and its slopes at located coordinates. The current is interpolated in
@@ -719,25 +710,35 @@ impl Table {
             return self.rows[self.flat(lower)];
         }
 
+        let (points, count) = self.corners(spans);
+        let sums: [f64; 13] = std::array::from_fn(|column| self.column_at(&points[..count], column));
+        Row::from_values(&sums)
+    }
+
+    /// The weight and row index of every grid point around a lookup, and their count.
+    fn corners(&self, spans: &[Span; 4]) -> ([(f64, usize); 16], usize) {
         let mut points = [(0.0, 0usize); 16];
         let mut count = 0;
         self.each_corner(spans, |weight, index| {
             points[count] = (weight, index);
             count += 1;
         });
-        let points = &points[..count];
+        (points, count)
+    }
 
-        let mut sums = [0.0; 13];
-        for (column, sum) in sums.iter_mut().enumerate() {
-            let logarithmic = LOG_COLUMNS[column] && points.iter().all(|&(_, index)| self.logs[index][column].is_finite());
-            for &(weight, index) in points {
-                *sum += weight * if logarithmic { self.logs[index][column] } else { self.rows[index].values()[column] };
-            }
-            if logarithmic {
-                *sum = sum.exp();
-            }
+    /// One column interpolated over those points: in its logarithm where the column is one of
+    /// LOG_COLUMNS and positive at every point, else linearly.
+    fn column_at(&self, points: &[(f64, usize)], column: usize) -> f64 {
+        let logarithmic = LOG_COLUMNS[column] && points.iter().all(|&(_, index)| self.logs[index][column].is_finite());
+        let mut sum = 0.0;
+        for &(weight, index) in points {
+            sum += weight * if logarithmic { self.logs[index][column] } else { self.rows[index].values()[column] };
         }
-        Row::from_values(&sums)
+        if logarithmic {
+            sum.exp()
+        } else {
+            sum
+        }
     }
 }
 
@@ -1030,6 +1031,14 @@ mod tests {
                 let text = message(table.at(with(odd)));
                 assert!(text.contains("not a finite number") && text.contains(axis.name()), "{text}");
             }
+
+            // the lookups that the solve uses refuse the same points, naming the table
+            for past in [first - 1e-9, last + 1e-9, f64::NAN] {
+                for text in [message(table.id_at(with(past))), message(table.span(axis, past))] {
+                    assert!(text.contains(&file) && text.contains(axis.name()), "'{text}'");
+                    assert!(text.contains("outside the table's range") || text.contains("not a finite number"), "'{text}'");
+                }
+            }
         }
     }
 
@@ -1251,28 +1260,6 @@ mod tests {
         assert_eq!(even_step(&[0.0, 0.25, 0.5]), Some(0.25));
         assert_eq!(even_step(&[0.05, 0.1, 0.2, 0.3]), None);
         assert_eq!(even_step(&[0.13, 0.5]), None);
-    }
-
-    #[test]
-    fn fast_lookups_refuse_what_at_refuses() {
-        let table = synthetic("fast_range.tsv");
-        let file = table.path.display().to_string();
-        let inside = Bias { l_um: 0.5, vsb: 0.1, vds: 0.3, vgs: 0.5 };
-        for axis in Axis::ALL {
-            let values = table.axis(axis).to_vec();
-            let (first, last) = (values[0], values[values.len() - 1]);
-            let with = |value: f64| {
-                let mut coordinates = inside.coordinates();
-                coordinates[axis.index()] = value;
-                Bias::from_coordinates(coordinates)
-            };
-            for past in [first - 1e-9, last + 1e-9, f64::NAN] {
-                for text in [message(table.id_at(with(past))), message(table.span(axis, past))] {
-                    assert!(text.contains(&file) && text.contains(axis.name()), "'{text}'");
-                    assert!(text.contains("outside the table's range") || text.contains("not a finite number"), "'{text}'");
-                }
-            }
-        }
     }
 
     #[test]
