@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-# The graph of each row is stated here a second time, apart from src/arrays.rs, so that LVS holds
+# The graph of each row is stated here a second time, apart from src/layout/arrays.rs, so that LVS holds
 # the tiler to an order it did not write. Each device is a link (name, group, gate, drain,
 # source). The rail holds the body and the end dummies' gates, and "ends" lists the nets that the
 # row may end on after the rail, most wanted first.

@@ -3,7 +3,7 @@ Device arrays
 
 ``temvc tile`` draws the amplifier's six matched rows from unit fingers. Every device of a row
 uses one finger width and length, and neighbouring fingers share their diffusion, so a row is a
-trail over the graph of its diffusion nets, one finger a link (src/arrays.rs). The first
+trail over the graph of its diffusion nets, one finger a link (src/layout/arrays.rs). The first
 half-row is one trail and the second half is the same trail mirrored, so every device of the row
 has its centroid at the row's centre.
 
@@ -36,7 +36,7 @@ The walk
 A half-row can be drawn when its links are connected and at most two nets meet an odd number of
 finger ends. With no odd net the trail is closed and starts on the rail; otherwise it runs from
 one odd net to the other and starts on the one that comes first in the rail, then the row's own
-order (the ``ends`` of each row in src/arrays.rs, with a side of a matched pair last). Fleury's
+order (the ``ends`` of each row in src/layout/arrays.rs, with a side of a matched pair last). Fleury's
 rule keeps the trail from cutting itself off, and among the links it may take next it takes the
 one least far through its own count, the lower link on a tie. Each device's fingers are thereby
 spread along the half-row instead of standing in one block. The tiler refuses a half-row with

@@ -439,7 +439,7 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
        cell to land on, so the ring could be tied to vss through the substrate alone.
      - Every row draws a metal2 track of its off rail, tied to the ring through via1 at both
        ends; the diode nets' diffusion and gate tracks are joined in the row.
-     - src/tiler.rs diode_net_reaches_both_its_tracks and the rail track's entries in
+     - src/layout/tiler.rs diode_net_reaches_both_its_tracks and the rail track's entries in
        check_choices; signoff lvs on every row; the ring check's metal path to the rail's pin
        comes with the top cell
      - rows closed; the top-cell path check waits for the top cell (temvc:tiler:top_cell)
@@ -467,7 +467,7 @@ Found while drawing the mirror rows and sizing both kits again, each checked by 
        open on all four mirror rows of the first variant run.
      - The tiler keeps the tracks under and over the row apart; columns and the rail take the one
        under, gate stubs the one over.
-     - src/tiler.rs diode_net_reaches_both_its_tracks (fails with the old lookup); make
+     - src/layout/tiler.rs diode_net_reaches_both_its_tracks (fails with the old lookup); make
        row-variants
      - closed
    * - W2

@@ -104,7 +104,7 @@ pub fn run(kits: &Path, kit_name: &str, sizing_path: &Path, out: &Path, benches_
         if let Some(parent) = path.parent() {
             std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
         }
-        crate::layout::write_atomic(path, text.as_bytes())?;
+        crate::files::write_atomic(path, text.as_bytes())?;
         println!("{}", path.display());
     }
     Ok(())

@@ -349,7 +349,7 @@ pub fn write(path: &Path, kit_name: &str, seed: u64, rows: &[Coefficients]) -> R
         writeln!(text, "{}\t{}\t{}\t{}", row.device, row.avt_mv_um, row.abeta_pct_um, row.instances)?;
     }
     writeln!(text, "{END_TAG} {} rows", rows.len())?;
-    crate::layout::write_atomic(path, text.as_bytes())
+    crate::files::write_atomic(path, text.as_bytes())
 }
 
 /// Threshold sigma (V) and current-factor sigma (a fraction) of one device of a group, whose

@@ -1,7 +1,7 @@
 //! The amplifier's sizing search: the genome and its decoding into a drawable sizing, the
 //! worst case over corners, input offsets and mirror errors, and the files of temvc size.
 
-use crate::arrays::{self, ARRAYS};
+use crate::layout::arrays::{self, ARRAYS};
 use crate::kit::Kit;
 use crate::model::{Case, CornerTables, Detail, Figures, Method, Model, OperatingPoint, GROUPS};
 use crate::nsga::{self, Evaluation, Individual, Problem, Settings};
@@ -953,11 +953,11 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
     crate::sizing::parse_text(&text, &problem.kit).context("the chosen sizing does not read back")?;
 
     std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
-    crate::layout::write_atomic(&out.join("front.csv"), csv.as_bytes())?;
-    crate::layout::write_atomic(&out.join("front_limits.csv"), limits_csv.as_bytes())?;
-    crate::layout::write_atomic(&out.join("front.svg"), svg.as_bytes())?;
-    crate::layout::write_atomic(&out.join("sizing.toml"), text.as_bytes())?;
-    crate::layout::write_atomic(&out.join("population.csv"), population_csv(&problem, &population).as_bytes())?;
+    crate::files::write_atomic(&out.join("front.csv"), csv.as_bytes())?;
+    crate::files::write_atomic(&out.join("front_limits.csv"), limits_csv.as_bytes())?;
+    crate::files::write_atomic(&out.join("front.svg"), svg.as_bytes())?;
+    crate::files::write_atomic(&out.join("sizing.toml"), text.as_bytes())?;
+    crate::files::write_atomic(&out.join("population.csv"), population_csv(&problem, &population).as_bytes())?;
 
     println!("chosen point ({}):", if population[chosen_index].evaluation.violation == 0.0 { "feasible" } else { "least violation, none is feasible" });
     for line in &lines {

@@ -1,4 +1,4 @@
-use crate::arrays::{ArrayDef, ARRAYS};
+use crate::layout::arrays::{ArrayDef, ARRAYS};
 use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
 use serde::de::{self, Deserializer, Visitor};
@@ -203,7 +203,8 @@ fn row_fingers(array: &ArrayDef, sizing: &Sizing) -> Option<u32> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::{arrays, kit};
+    use crate::kit;
+    use crate::layout::arrays;
     use std::path::PathBuf;
 
     fn root() -> PathBuf {

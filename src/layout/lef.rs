@@ -1,7 +1,7 @@
 //! LEF abstract of an array cell, written with lef21.
 
-use crate::layout::{Cell, Rect};
-use crate::rules::{Layer, Rules};
+use crate::layout::cell::{Cell, Rect};
+use crate::layout::rules::{Layer, Rules};
 use anyhow::{Context, Result};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,

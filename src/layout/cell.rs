@@ -1,10 +1,8 @@
 //! Rectangles and labels of one cell, written as GDS with gds21.
 
-use crate::rules::Layer;
+use crate::layout::rules::Layer;
 use anyhow::{Context, Result};
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
-use std::fs;
-use std::path::Path;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
@@ -139,19 +137,6 @@ impl Cell {
 fn fixed_dates() -> GdsDateTimes {
     let date = GdsDateTime { year: 100, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
     GdsDateTimes { modified: date.clone(), accessed: date }
-}
-
-/// Writes through a temporary file and a rename, so an interrupted run leaves no file that looks whole.
-pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
-    let parent = path.parent().filter(|parent| !parent.as_os_str().is_empty());
-    if let Some(parent) = parent {
-        fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
-    }
-    let mut temporary = path.as_os_str().to_owned();
-    temporary.push(".partial");
-    fs::write(&temporary, bytes).with_context(|| format!("cannot write {}", Path::new(&temporary).display()))?;
-    fs::rename(&temporary, path).with_context(|| format!("cannot rename into {}", path.display()))?;
-    Ok(())
 }
 
 #[cfg(test)]

@@ -6,10 +6,10 @@
 //! to that net's track above. The end dummies' straps run out to the ring, which is the row's
 //! off rail.
 
-use crate::arrays::{diode_columns, ArrayDef, Finger};
+use crate::layout::arrays::{diode_columns, ArrayDef, Finger};
 use crate::kit::Polarity;
-use crate::layout::{Cell, Label, Pin, Rect};
-use crate::rules::{Layer, Rules};
+use crate::layout::cell::{Cell, Label, Pin, Rect};
+use crate::layout::rules::{Layer, Rules};
 use anyhow::{bail, Result};
 
 #[derive(Debug, Clone, Copy)]
@@ -477,9 +477,9 @@ mod tests {
         // diffusion track of the same name below it
         let rules = rules();
         for (cell, sizes) in [("n3_row", vec![("N3", 4)]), ("p1p0_row", vec![("P1", 4), ("P0", 4)]), ("n2_row", vec![("N2", 6), ("NB", 4), ("NP", 4)])] {
-            let array = crate::arrays::find(cell).unwrap();
+            let array = crate::layout::arrays::find(cell).unwrap();
             let per_side = sizes.into_iter().collect();
-            let fingers = crate::arrays::row(array, &per_side).unwrap();
+            let fingers = crate::layout::arrays::row(array, &per_side).unwrap();
             let drawn = draw(array, &fingers, Unit { w: 2000, l: 500 }, &rules).unwrap();
             let vias: Vec<Rect> = drawn.shapes.iter().filter(|(layer, _)| *layer == rules.layers.via1).map(|(_, rect)| *rect).collect();
             let tracks: Vec<&Pin> = drawn.pins.iter().filter(|pin| pin.layer == rules.layers.metal2).collect();
