@@ -81,6 +81,10 @@ fn layers_file(rules: &Rules, kit: &str) -> String {
         ("metal2", "metal2"),
         ("metal2_pin", "metal2_pin"),
         ("metal2_text", "metal2_text"),
+        ("via2", "via2"),
+        ("metal3", "metal3"),
+        ("metal3_pin", "metal3_pin"),
+        ("metal3_text", "metal3_text"),
         ("psd", "pimplant"),
         ("nwell", "nwell"),
     ];

@@ -26,8 +26,15 @@ struct RulesFile {
     grid: RuleEntry,
     layers: BTreeMap<String, [i16; 2]>,
     lef_layers: BTreeMap<String, String>,
+    stack: Stack,
     rules: BTreeMap<String, RuleEntry>,
     drawing: BTreeMap<String, f64>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Stack {
+    metals: Vec<String>,
 }
 
 #[derive(Debug, Clone)]
@@ -42,6 +49,10 @@ pub struct Layers {
     pub metal2: Layer,
     pub metal2_pin: Layer,
     pub metal2_text: Layer,
+    pub via2: Layer,
+    pub metal3: Layer,
+    pub metal3_pin: Layer,
+    pub metal3_text: Layer,
     pub pimplant: Layer,
     pub nwell: Layer,
 }
@@ -54,6 +65,8 @@ pub struct Rules {
     pub layer_names: BTreeMap<String, Layer>,
     /// Technology LEF name of each drawn layer that a LEF abstract names.
     pub lef_names: BTreeMap<Layer, String>,
+    /// Routing metals, lowest first.
+    pub metals: Vec<Layer>,
     pub diff_width: i64,
     pub diff_space: i64,
     pub diff_extension: i64,
@@ -79,6 +92,16 @@ pub struct Rules {
     pub metal2_space: i64,
     pub metal2_via1_enclosure: i64,
     pub metal2_via1_endcap: i64,
+    pub metal2_wide_space: i64,
+    pub via2_size: i64,
+    pub via2_space: i64,
+    pub metal2_via2_enclosure: i64,
+    pub metal2_via2_endcap: i64,
+    pub metal3_width: i64,
+    pub metal3_space: i64,
+    pub metal3_wide_space: i64,
+    pub metal3_via2_enclosure: i64,
+    pub metal3_via2_endcap: i64,
     pub pimplant_width: i64,
     pub pimplant_diff_enclosure_well: i64,
     pub pimplant_tap_enclosure: i64,
@@ -89,6 +112,10 @@ pub struct Rules {
     pub nwell_width: i64,
     pub nwell_pdiff_enclosure: i64,
     pub nwell_ntap_enclosure: i64,
+    pub nwell_space: i64,
+    pub nwell_space_other_net: i64,
+    pub nwell_ndiff_space: i64,
+    pub nwell_ptap_space: i64,
     pub tap_contact_extension: i64,
     pub track_width: i64,
     pub track_space: i64,
@@ -146,6 +173,10 @@ impl Rules {
             metal2: layer("metal2")?,
             metal2_pin: layer("metal2_pin")?,
             metal2_text: layer("metal2_text")?,
+            via2: layer("via2")?,
+            metal3: layer("metal3")?,
+            metal3_pin: layer("metal3_pin")?,
+            metal3_text: layer("metal3_text")?,
             pimplant: layer("pimplant")?,
             nwell: layer("nwell")?,
         };
@@ -158,7 +189,14 @@ impl Rules {
         for (name, lef_name) in &file.lef_layers {
             lef_names.insert(layer(name)?, lef_name.clone());
         }
-        for name in ["metal1", "via1", "metal2"] {
+        if file.stack.metals.is_empty() {
+            bail!("the stack names no routing metal");
+        }
+        let mut metals = Vec::new();
+        for name in &file.stack.metals {
+            metals.push(layer(name)?);
+        }
+        for name in file.stack.metals.iter().map(String::as_str).chain(["via1", "via2"]) {
             if !file.lef_layers.contains_key(name) {
                 bail!("missing LEF layer name for '{name}'");
             }
@@ -168,6 +206,7 @@ impl Rules {
             layers,
             layer_names,
             lef_names,
+            metals,
             diff_width: rule("diff_width")?,
             diff_space: rule("diff_space")?,
             diff_extension: rule("diff_extension")?,
@@ -193,6 +232,16 @@ impl Rules {
             metal2_space: rule("metal2_space")?,
             metal2_via1_enclosure: rule("metal2_via1_enclosure")?,
             metal2_via1_endcap: rule("metal2_via1_endcap")?,
+            metal2_wide_space: rule("metal2_wide_space")?,
+            via2_size: rule("via2_size")?,
+            via2_space: rule("via2_space")?,
+            metal2_via2_enclosure: rule("metal2_via2_enclosure")?,
+            metal2_via2_endcap: rule("metal2_via2_endcap")?,
+            metal3_width: rule("metal3_width")?,
+            metal3_space: rule("metal3_space")?,
+            metal3_wide_space: rule("metal3_wide_space")?,
+            metal3_via2_enclosure: rule("metal3_via2_enclosure")?,
+            metal3_via2_endcap: rule("metal3_via2_endcap")?,
             pimplant_width: rule("pimplant_width")?,
             pimplant_diff_enclosure_well: rule("pimplant_diff_enclosure_well")?,
             pimplant_tap_enclosure: rule("pimplant_tap_enclosure")?,
@@ -203,6 +252,10 @@ impl Rules {
             nwell_width: rule("nwell_width")?,
             nwell_pdiff_enclosure: rule("nwell_pdiff_enclosure")?,
             nwell_ntap_enclosure: rule("nwell_ntap_enclosure")?,
+            nwell_space: rule("nwell_space")?,
+            nwell_space_other_net: rule("nwell_space_other_net")?,
+            nwell_ndiff_space: rule("nwell_ndiff_space")?,
+            nwell_ptap_space: rule("nwell_ptap_space")?,
             tap_contact_extension: rule("tap_contact_extension")?,
             track_width: drawing("track_width")?,
             track_space: drawing("track_space")?,
