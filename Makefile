@@ -11,6 +11,8 @@ CARGO ?= cargo
 TEMVC := target/release/temvc
 
 GDS := build/gds/$(KIT)
+# a kit with a floorplan has its top cell drawn, and its subcircuit places the rows
+FLOORPLAN := $(wildcard designs/$(KIT)/floorplan.toml)
 ARRAYS := p2_row p3_row p1p0_row vc_row n2_row n3_row
 
 .SECONDEXPANSION:
@@ -53,6 +55,7 @@ size: search
 	$(MAKE) --no-print-directory KIT=$(KIT) netlist
 	mkdir -p benches/$(KIT)
 	cp build/netlist/$(KIT)/ota.spice designs/$(KIT)/ota.spice
+	if [ -f build/netlist/$(KIT)/ota.cdl ]; then cp build/netlist/$(KIT)/ota.cdl designs/$(KIT)/ota.cdl; fi
 	cp build/netlist/$(KIT)/benches/*.spice benches/$(KIT)/
 	$(PYTHON) scripts/confirm_size.py $(KIT) doc/size_$(KIT).md
 
@@ -63,7 +66,7 @@ bench-size: tables
 
 # subcircuit and benches from the committed sizing, into build/ where signoff reads them
 netlist: build
-	$(TEMVC) netlist --kit $(KIT) --out build/netlist/$(KIT)/ota.spice --benches build/netlist/$(KIT)/benches
+	$(TEMVC) netlist --kit $(KIT) --out build/netlist/$(KIT)/ota.spice --benches build/netlist/$(KIT)/benches $(FLOORPLAN:%=--floorplan %)
 
 # the input common-mode range at every corner on the schematic, outside CI (doc/input_range_KIT.md)
 input-range: netlist
@@ -80,7 +83,7 @@ mc-full: netlist
 
 # arrays, their merged library and the schematics that LVS holds them to
 layout: build
-	$(TEMVC) tile --kit $(KIT) --out $(GDS) --lef-out build/lef/$(KIT)
+	$(TEMVC) tile --kit $(KIT) --out $(GDS) --lef-out build/lef/$(KIT) $(FLOORPLAN:%=--floorplan %)
 	$(PYTHON) scripts/merge_gds.py $(GDS)/arrays.gds $(ARRAYS:%=$(GDS)/%.gds)
 	$(MAKE) --no-print-directory KIT=$(KIT) schematics
 

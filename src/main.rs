@@ -44,6 +44,9 @@ enum Command {
         /// Default: build/lef/KIT
         #[arg(long)]
         lef_out: Option<PathBuf>,
+        /// Rows and columns of the top cell `ota`, drawn when given
+        #[arg(long)]
+        floorplan: Option<PathBuf>,
     },
     /// Sweep every device at every corner with ngspice into gm/ID tables
     Tables {
@@ -149,6 +152,9 @@ enum Command {
         /// Default: benches/KIT
         #[arg(long)]
         benches: Option<PathBuf>,
+        /// When given, the subcircuit places the floorplan's rows (with a CDL beside it)
+        #[arg(long)]
+        floorplan: Option<PathBuf>,
     },
     /// Signoff's figures of one kit, a line a spec row with its worst figure and where it was taken
     Report {
@@ -299,11 +305,11 @@ fn charts(kits: &Path, kit_name: &str, tables_dir: &Path, out: &Path) -> Result<
 fn main() {
     let cli = Cli::parse();
     let result = match &cli.command {
-        Command::Tile { kit, sizing, out, lef_out } => {
+        Command::Tile { kit, sizing, out, lef_out, floorplan } => {
             let sizing = sizing.clone().unwrap_or_else(|| PathBuf::from(format!("designs/{kit}/sizing.toml")));
             let out = out.clone().unwrap_or_else(|| PathBuf::from(format!("build/gds/{kit}")));
             let lef_out = lef_out.clone().unwrap_or_else(|| PathBuf::from(format!("build/lef/{kit}")));
-            layout::tile(&cli.kits, kit, &sizing, &out, &lef_out)
+            layout::tile(&cli.kits, kit, &sizing, &out, &lef_out, floorplan.as_deref())
         }
         Command::Tables { kit, device, corner, limits, deck, out, only, list } => {
             let limits = limits.clone().unwrap_or_else(|| PathBuf::from(format!("signoff/ota_{kit}.limits.toml")));
@@ -334,11 +340,11 @@ fn main() {
             let tables = tables.clone().unwrap_or_else(|| PathBuf::from(format!("build/tables/{kit}")));
             size::bench(&cli.kits, kit, search, &limits, &tables, *repeats)
         }
-        Command::Netlist { kit, sizing, out, benches } => {
+        Command::Netlist { kit, sizing, out, benches, floorplan } => {
             let sizing = sizing.clone().unwrap_or_else(|| PathBuf::from(format!("designs/{kit}/sizing.toml")));
             let out = out.clone().unwrap_or_else(|| PathBuf::from(format!("designs/{kit}/ota.spice")));
             let benches = benches.clone().unwrap_or_else(|| PathBuf::from(format!("benches/{kit}")));
-            netlist::run(&cli.kits, kit, &sizing, &out, &benches)
+            netlist::run(&cli.kits, kit, &sizing, &out, &benches, floorplan.as_deref())
         }
         Command::Report { kit, values, limits, config, out, run } => {
             let values = values.clone().unwrap_or_else(|| PathBuf::from(format!("build/signoff/ota_{kit}/spec/values.csv")));

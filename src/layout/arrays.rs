@@ -30,6 +30,8 @@ pub struct ArrayDef {
     /// the end net, so a side of a matched pair comes last, and rows that share a pair end on
     /// opposite sides of it: vc_row on da and p1p0_row on db, p3_row on xa and n2_row on xb.
     pub ends: &'static [&'static str],
+    /// Ports of the row's subcircuit, in the order of its schematic (designs/rows_spice.py)
+    pub ports: &'static [&'static str],
 }
 
 const fn link(device: &'static str, group: &'static str, gate: &'static str, drain: &'static str, source: &'static str) -> Link {
@@ -44,6 +46,7 @@ pub const ARRAYS: &[ArrayDef] = &[
         links: &[link("P2", "P2", "pbias", "t", "vdd"), link("PB", "PB", "pbias", "pbias", "vdd")],
         rail: "vdd",
         ends: &["t", "pbias"],
+        ports: &["t", "pbias", "vdd"],
     },
     ArrayDef {
         cell: "p3_row",
@@ -51,6 +54,7 @@ pub const ARRAYS: &[ArrayDef] = &[
         links: &[link("P3a", "P3", "inp", "xa", "t"), link("P3b", "P3", "inn", "xb", "t")],
         rail: "t",
         ends: &["xa", "xb"],
+        ports: &["xa", "xb", "inp", "inn", "t"],
     },
     ArrayDef {
         cell: "p1p0_row",
@@ -63,6 +67,7 @@ pub const ARRAYS: &[ArrayDef] = &[
         ],
         rail: "vdd",
         ends: &["out", "ob", "db", "da"],
+        ports: &["da", "db", "out", "ob", "vdd"],
     },
     ArrayDef {
         cell: "vc_row",
@@ -75,6 +80,7 @@ pub const ARRAYS: &[ArrayDef] = &[
         ],
         rail: "vss",
         ends: &["vdd", "xa", "xb", "da", "db"],
+        ports: &["da", "db", "xa", "xb", "vdd", "inp", "inn", "vss"],
     },
     ArrayDef {
         cell: "n2_row",
@@ -87,6 +93,7 @@ pub const ARRAYS: &[ArrayDef] = &[
         ],
         rail: "vss",
         ends: &["ibias", "pbias", "xb", "xa"],
+        ports: &["xa", "xb", "ibias", "pbias", "vss"],
     },
     ArrayDef {
         cell: "n3_row",
@@ -94,6 +101,7 @@ pub const ARRAYS: &[ArrayDef] = &[
         links: &[link("N3a", "N3", "ob", "out", "vss"), link("N3b", "N3", "ob", "ob", "vss")],
         rail: "vss",
         ends: &["out", "ob"],
+        ports: &["out", "ob", "vss"],
     },
 ];
 
@@ -511,6 +519,7 @@ mod tests {
         ],
         rail: "s",
         ends: &[],
+        ports: &[],
     };
 
     fn star_row(counts: [u32; 4]) -> Result<Vec<Finger>> {
@@ -556,6 +565,7 @@ mod tests {
             links: &[link("A", "A", "g", "a", "s")],
             rail: "s",
             ends: &[],
+            ports: &[],
         };
         let (start, steps) = half_walk(&ONE, &[3]).unwrap();
         assert_eq!(start, 1, "starts on the rail s");
@@ -596,7 +606,7 @@ mod tests {
         ];
         let mut cases = 0;
         for length in 2..=4 {
-            let chain = ArrayDef { cell: "chain", polarity: Polarity::N, links: &LINKS[..length], rail: "n0", ends: &[] };
+            let chain = ArrayDef { cell: "chain", polarity: Polarity::N, links: &LINKS[..length], rail: "n0", ends: &[], ports: &[] };
             let mut counts = vec![1u32; length];
             loop {
                 let result = half_walk(&chain, &counts);
@@ -623,5 +633,16 @@ mod tests {
             }
         }
         assert!(cases > 100);
+    }
+
+    #[test]
+    fn ports_follow_the_committed_row_schematics() {
+        let designs = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs/sg13g2");
+        for array in ARRAYS {
+            let text = std::fs::read_to_string(designs.join(format!("{}.spice", array.cell))).unwrap();
+            let line = text.lines().find(|line| line.starts_with(".subckt")).unwrap();
+            let ports: Vec<&str> = line.split_whitespace().skip(2).collect();
+            assert_eq!(ports, array.ports, "{}", array.cell);
+        }
     }
 }

@@ -2,7 +2,7 @@
 
 use crate::layout::rules::Layer;
 use anyhow::{Context, Result};
-use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
@@ -58,12 +58,22 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// A placement of another cell, unrotated, with its box in this cell's coordinates.
+#[derive(Debug, Clone)]
+pub struct Instance {
+    pub cell: String,
+    pub x: i64,
+    pub y: i64,
+    pub bbox: Rect,
+}
+
 #[derive(Debug, Clone, Default)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<(Layer, Rect)>,
     pub labels: Vec<Label>,
     pub pins: Vec<Pin>,
+    pub instances: Vec<Instance>,
     /// The region inside the guard ring.
     pub inside: Option<Rect>,
 }
@@ -78,7 +88,13 @@ impl Cell {
     }
 
     pub fn bbox(&self) -> Option<Rect> {
-        self.shapes.iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b))
+        self.shapes.iter().map(|(_, rect)| *rect).chain(self.instances.iter().map(|instance| instance.bbox)).reduce(|a, b| a.union(&b))
+    }
+
+    /// Places `cell` with its origin at (x, y).
+    pub fn place(&mut self, cell: &Cell, x: i64, y: i64) {
+        let bbox = cell.bbox().unwrap_or(Rect::new(0, 0, 0, 0)).shift(x, y);
+        self.instances.push(Instance { cell: cell.name.clone(), x, y, bbox });
     }
 
     pub fn shift(&mut self, dx: i64, dy: i64) {
@@ -91,6 +107,11 @@ impl Cell {
         }
         for pin in &mut self.pins {
             pin.rect = pin.rect.shift(dx, dy);
+        }
+        for instance in &mut self.instances {
+            instance.x += dx;
+            instance.y += dy;
+            instance.bbox = instance.bbox.shift(dx, dy);
         }
         self.inside = self.inside.map(|inside| inside.shift(dx, dy));
     }
@@ -118,19 +139,38 @@ impl Cell {
                 ..Default::default()
             }));
         }
+        for instance in &self.instances {
+            gds.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: instance.cell.clone(),
+                xy: GdsPoint::new(coordinate(instance.x)?, coordinate(instance.y)?),
+                ..Default::default()
+            }));
+        }
         gds.dates = fixed_dates();
         Ok(gds)
     }
 
     /// The GDS bytes of this cell alone, in a library of its own name.
     pub fn gds_bytes(&self) -> Result<Vec<u8>> {
-        let mut library = GdsLibrary::new(&self.name);
-        library.structs.push(self.to_gds()?);
-        library.dates = fixed_dates();
-        let mut bytes = Vec::new();
-        library.write(&mut bytes).map_err(|error| anyhow::anyhow!("{}: cannot encode GDS: {error:?}", self.name))?;
-        Ok(bytes)
+        library_bytes(&self.name, &[self])
     }
+}
+
+/// One GDS library of the given cells, subcells before the cells that place them.
+pub fn library_bytes(name: &str, cells: &[&Cell]) -> Result<Vec<u8>> {
+    let mut library = GdsLibrary::new(name);
+    for cell in cells {
+        for instance in &cell.instances {
+            if !library.structs.iter().any(|gds| gds.name == instance.cell) {
+                anyhow::bail!("{}: places {}, which is not written before it", cell.name, instance.cell);
+            }
+        }
+        library.structs.push(cell.to_gds()?);
+    }
+    library.dates = fixed_dates();
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(|error| anyhow::anyhow!("{name}: cannot encode GDS: {error:?}"))?;
+    Ok(bytes)
 }
 
 /// The same input must give the same file byte for byte, so no clock time goes into the GDS.

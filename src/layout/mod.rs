@@ -2,7 +2,9 @@
 
 pub mod arrays;
 pub mod cell;
+pub mod floorplan;
 pub mod lef;
+pub mod router;
 pub mod rules;
 pub mod tiler;
 
@@ -10,9 +12,13 @@ use crate::files::write_atomic;
 use crate::{kit, sizing};
 use anyhow::{bail, Context, Result};
 use cell::Cell;
+use floorplan::Floorplan;
 use rules::Rules;
 use std::collections::BTreeMap;
 use std::path::Path;
+
+/// Name of the amplifier's top cell.
+pub const TOP: &str = "ota";
 
 struct Tiled {
     cell: Cell,
@@ -20,10 +26,11 @@ struct Tiled {
     lef: String,
 }
 
-pub fn tile(kits: &Path, kit_name: &str, sizing_path: &Path, out: &Path, lef_out: &Path) -> Result<()> {
+pub fn tile(kits: &Path, kit_name: &str, sizing_path: &Path, out: &Path, lef_out: &Path, floorplan: Option<&Path>) -> Result<()> {
     let kit = kit::open(kits, kit_name)?;
     let sizing = sizing::load(sizing_path, &kit)?;
     let rules = Rules::load(&kit.dir.join("rules.toml"))?;
+    let floorplan = floorplan.map(Floorplan::load).transpose()?;
 
     // every cell is drawn before any file is written
     let mut tiled = Vec::new();
@@ -56,6 +63,17 @@ pub fn tile(kits: &Path, kit_name: &str, sizing_path: &Path, out: &Path, lef_out
         let order: Vec<&str> = fingers.iter().map(|finger| finger.device.unwrap_or("dummy")).collect();
         println!("{}: {}", array.cell, order.join(" "));
         tiled.push(Tiled { cell, gds, lef });
+    }
+
+    // the top cell's library holds the rows that it places
+    if let Some(floorplan) = &floorplan {
+        let rows: Vec<Cell> = tiled.iter().map(|item| item.cell.clone()).collect();
+        let top = router::draw(TOP, floorplan, &rows, &rules)?;
+        let mut cells: Vec<&Cell> = rows.iter().collect();
+        cells.push(&top);
+        let gds = cell::library_bytes(TOP, &cells)?;
+        let lef = lef::macro_lef(&top, &rules)?;
+        tiled.push(Tiled { cell: top, gds, lef });
     }
 
     for item in &tiled {

@@ -67,6 +67,8 @@ pub struct Rules {
     pub lef_names: BTreeMap<Layer, String>,
     /// Routing metals, lowest first.
     pub metals: Vec<Layer>,
+    /// The kit's name of each rule, by its key in the file (pimplant_space is pSD.b).
+    pub rule_names: BTreeMap<String, String>,
     pub diff_width: i64,
     pub diff_space: i64,
     pub diff_extension: i64,
@@ -103,6 +105,7 @@ pub struct Rules {
     pub metal3_via2_enclosure: i64,
     pub metal3_via2_endcap: i64,
     pub pimplant_width: i64,
+    pub pimplant_space: i64,
     pub pimplant_diff_enclosure_well: i64,
     pub pimplant_tap_enclosure: i64,
     pub pimplant_ndiff_space: i64,
@@ -207,6 +210,7 @@ impl Rules {
             layer_names,
             lef_names,
             metals,
+            rule_names: file.rules.iter().map(|(key, entry)| (key.clone(), entry.rule.clone())).collect(),
             diff_width: rule("diff_width")?,
             diff_space: rule("diff_space")?,
             diff_extension: rule("diff_extension")?,
@@ -243,6 +247,7 @@ impl Rules {
             metal3_via2_enclosure: rule("metal3_via2_enclosure")?,
             metal3_via2_endcap: rule("metal3_via2_endcap")?,
             pimplant_width: rule("pimplant_width")?,
+            pimplant_space: rule("pimplant_space")?,
             pimplant_diff_enclosure_well: rule("pimplant_diff_enclosure_well")?,
             pimplant_tap_enclosure: rule("pimplant_tap_enclosure")?,
             pimplant_ndiff_space: rule("pimplant_ndiff_space")?,

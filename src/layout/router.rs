@@ -1,0 +1,136 @@
+//! The top cell: the rows stacked on the axis, one Metal3 column a net over them, Via2 where a
+//! column crosses a Metal2 track of its own net, and the pins at the cell's edge.
+
+use crate::layout::cell::{Cell, Label, Pin, Rect};
+use crate::layout::floorplan::Floorplan;
+use crate::layout::rules::Rules;
+use crate::layout::tiler::{snap_down, spread};
+use anyhow::{bail, Result};
+use std::collections::BTreeMap;
+
+/// A net's Metal2 track in a placed row, in the top cell's coordinates.
+#[derive(Debug, Clone)]
+struct Track {
+    row: usize,
+    rect: Rect,
+}
+
+/// Draws the top cell from the floorplan and the drawn rows.
+pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> Result<Cell> {
+    let r = rules;
+    let placed = floorplan.rows(r)?;
+    let find_row = |cell: &str| rows.iter().find(|row| row.name == cell);
+    let mut top = Cell::new(name);
+
+    // rows from the top down, each centred on the axis x = 0
+    let mut y_top = 0;
+    let mut tracks: BTreeMap<String, Vec<Track>> = BTreeMap::new();
+    for (index, entry) in placed.iter().enumerate() {
+        let Some(row) = find_row(entry.array.cell) else {
+            bail!("{name}: row {} is not drawn", entry.array.cell);
+        };
+        let bbox = row.bbox().expect("rows have shapes");
+        let x = -snap_down(bbox.width() / 2, r.grid) - bbox.x0;
+        let y = y_top - bbox.height() - bbox.y0;
+        top.place(row, x, y);
+        y_top -= bbox.height() + entry.gap;
+
+        // a diode net has a track on each side of its row, joined in the row: take the lower
+        let mut lowest: BTreeMap<&str, Rect> = BTreeMap::new();
+        for pin in row.pins.iter().filter(|pin| pin.layer == r.layers.metal2) {
+            let rect = pin.rect.shift(x, y);
+            lowest.entry(pin.net.as_str()).and_modify(|kept| if rect.y0 < kept.y0 { *kept = rect }).or_insert(rect);
+        }
+        for (net, rect) in lowest {
+            tracks.entry(net.to_string()).or_default().push(Track { row: index, rect });
+        }
+    }
+    let outline = top.bbox().expect("rows placed");
+    let (bottom_edge, top_edge) = (outline.y0, outline.y1);
+
+    // columns
+    let slots = floorplan.column_slots(r)?;
+    let band = slots.first().map(|(_, x, width)| x - width / 2).unwrap_or(0)..slots.last().map(|(_, x, width)| x + width / 2).unwrap_or(0);
+    if band.end - band.start > outline.width() {
+        bail!(
+            "{name}: the column band is {:.3} um wide, wider than every row ({:.3} um at most)",
+            (band.end - band.start) as f64 / 1000.0,
+            outline.width() as f64 / 1000.0
+        );
+    }
+    let pin_length = (floorplan.columns.pin_length_um * 1000.0).round() as i64;
+    let is_pin = |net: &str| floorplan.pins.top.iter().chain(&floorplan.pins.bottom).any(|pin| pin == net);
+    for (net, row_tracks) in &tracks {
+        let rows_with: Vec<usize> = row_tracks.iter().map(|track| track.row).collect();
+        let has_column = slots.iter().any(|(slot, _, _)| slot == net);
+        if !has_column && (rows_with.len() > 1 || is_pin(net)) {
+            bail!("{name}: net {net} leaves its row but the floorplan gives it no column");
+        }
+    }
+    for (net, x, width) in &slots {
+        let Some(row_tracks) = tracks.get(net) else {
+            bail!("{name}: the floorplan gives {net} a column, but no row has a track of it");
+        };
+        let on_top = floorplan.pins.top.contains(net);
+        let on_bottom = floorplan.pins.bottom.contains(net);
+        if row_tracks.len() < 2 && !on_top && !on_bottom {
+            bail!("{name}: the column of {net} would join nothing: one row has it and it is no pin");
+        }
+        let mut y0 = row_tracks.iter().map(|track| track.rect.y0).min().expect("tracks");
+        let mut y1 = row_tracks.iter().map(|track| track.rect.y1).max().expect("tracks");
+        if on_top {
+            y1 = top_edge;
+        }
+        if on_bottom {
+            y0 = bottom_edge;
+        }
+        let column = Rect::new(x - width / 2, y0, x + width / 2, y1);
+        top.add(r.layers.metal3, column);
+
+        for track in row_tracks {
+            via2_array(&mut top, r, column, track.rect).map_err(|error| anyhow::anyhow!("{name}: column {net}: {error}"))?;
+        }
+
+        if on_top || on_bottom {
+            let pin = if on_top { Rect::new(column.x0, y1 - pin_length, column.x1, y1) } else { Rect::new(column.x0, y0, column.x1, y0 + pin_length) };
+            top.add(r.layers.metal3_pin, pin);
+            let (label_x, label_y) = ((pin.x0 + pin.x1) / 2, (pin.y0 + pin.y1) / 2);
+            for layer in [r.layers.metal3_pin, r.layers.metal3_text] {
+                top.labels.push(Label { layer, text: net.clone(), x: label_x, y: label_y });
+            }
+            top.pins.push(Pin { net: net.clone(), layer: r.layers.metal3, rect: pin });
+        } else {
+            top.labels.push(Label { layer: r.layers.metal3_text, text: net.clone(), x: *x, y: (y0 + y1) / 2 });
+        }
+    }
+
+    let bbox = top.bbox().expect("top cell has shapes");
+    top.shift(-bbox.x0, -bbox.y0);
+    Ok(top)
+}
+
+/// Via2 cuts where a column crosses a track, with the track lengthened where it stops short.
+fn via2_array(top: &mut Cell, r: &Rules, column: Rect, track: Rect) -> Result<()> {
+    let endcap = r.metal3_via2_endcap.max(r.metal2_via2_endcap);
+    let xs = spread(column.x0 + endcap, column.x1 - endcap, r.via2_size, r.via2_space, r.grid);
+    let ys = spread(track.y0 + endcap, track.y1 - endcap, r.via2_size, r.via2_space, r.grid);
+    let (Some(first), Some(last)) = (xs.first(), xs.last()) else {
+        bail!("no Via2 fits across {} nm of column", column.width());
+    };
+    if ys.is_empty() {
+        bail!("no Via2 fits across {} nm of track", track.height());
+    }
+    let needed = Rect::new(first - endcap, track.y0, last + r.via2_size + endcap, track.y1);
+    if needed.x0 < track.x0 {
+        top.add(r.layers.metal2, Rect::new(needed.x0, track.y0, track.x0, track.y1));
+    }
+    if needed.x1 > track.x1 {
+        top.add(r.layers.metal2, Rect::new(track.x1, track.y0, needed.x1, track.y1));
+    }
+    for &x0 in &xs {
+        for &y0 in &ys {
+            top.add(r.layers.via2, Rect::new(x0, y0, x0 + r.via2_size, y0 + r.via2_size));
+        }
+    }
+    Ok(())
+}
