@@ -90,13 +90,15 @@ layout: build
 schematics:
 	$(PYTHON) designs/rows_spice.py $(KIT) build/designs/$(KIT)
 
+# with a top cell, each ring must also reach its rail's label in the top cell through metal
 check-rings: layout
-	$(PYTHON) checks/guard_ring.py --gds $(GDS)/arrays.gds --layers $(GDS)/layers.toml --rings checks/rings.toml
+	$(PYTHON) checks/guard_ring.py --layers $(GDS)/layers.toml --rings checks/rings.toml \
+		$(if $(FLOORPLAN),--gds $(GDS)/ota.gds --top ota,--gds $(GDS)/arrays.gds)
 
 # the kit's own LVS deck, which signoff does not run (SG13G2 only)
 lvs-klayout: layout
 	@[ "$(KIT)" = sg13g2 ] || { echo "lvs-klayout: the kit's KLayout LVS deck is run on sg13g2, not on $(KIT)"; exit 2; }
-	$(PYTHON) checks/lvs_klayout.py --gds-dir $(GDS) --cdl-dir designs/$(KIT) --run-dir build/lvs_klayout/$(KIT) $(ARRAYS)
+	$(PYTHON) checks/lvs_klayout.py --gds-dir $(GDS) --cdl-dir designs/$(KIT) --run-dir build/lvs_klayout/$(KIT) $(ARRAYS) $(if $(FLOORPLAN),ota)
 
 # the rows at other finger counts than the sizing's, through signoff's drc and lvs and the kit's LVS deck
 row-variants: build

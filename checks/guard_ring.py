@@ -9,6 +9,12 @@ NEEDED_ROLES = ("activ", "gatpoly", "cont", "metal1", "psd", "nwell")
 LABEL_ROLES = ("metal1_pin", "metal1_text")
 TAP_KINDS = ("p", "n")
 
+# Routing stack of the top cell, via k joins metal k and metal k + 1
+METALS = ("metal1", "metal2", "metal3")
+VIAS = ("via1", "via2")
+TOP_ROLES = METALS[1:] + VIAS
+TOP_LABEL_ROLES = ("metal3_pin", "metal3_text")
+
 # Closing distances (um) tried on an open ring to point at its gap
 GAP_PROBES = (0.05, 0.25, 1.0)
 
@@ -37,7 +43,11 @@ def is_layer_pair(value):
     )
 
 
-def read_layers(path):
+def label_roles(metal):
+    return (f"{metal}_pin", f"{metal}_text")
+
+
+def read_layers(path, top=False):
     table = read_toml(path, "layers").get("layers")
     if not isinstance(table, dict):
         raise InputError(f"layers file {path} has no [layers] table")
@@ -48,9 +58,18 @@ def read_layers(path):
     if not any(role in table for role in LABEL_ROLES):
         raise InputError(f"layers file {path} lacks a label role ({' or '.join(LABEL_ROLES)})")
 
+    used = NEEDED_ROLES + LABEL_ROLES + ("nsd",)
+    if top:
+        missing = [role for role in TOP_ROLES if role not in table]
+        if missing:
+            raise InputError(f"layers file {path} lacks roles for the top cell: {', '.join(missing)}")
+        if not any(role in table for role in TOP_LABEL_ROLES):
+            raise InputError(f"layers file {path} lacks a top-cell label role ({' or '.join(TOP_LABEL_ROLES)})")
+        used += TOP_ROLES + label_roles("metal2") + TOP_LABEL_ROLES
+
     # Roles we do not use are ignored, whatever they hold
     layers = {}
-    for role in NEEDED_ROLES + LABEL_ROLES + ("nsd",):
+    for role in used:
         if role not in table:
             continue
         if not is_layer_pair(table[role]):
@@ -161,20 +180,20 @@ def check_array(layout, layers, entry):
     dbu = layout.dbu
     cell = layout.cell(name)
     if cell is None:
-        return False, f"cell '{name}' not in the GDS"
+        return False, f"cell '{name}' not in the GDS", None
 
     def layer(role):
         return flat_region(layout, cell, layers, role)
 
     gates = layer("gatpoly") & layer("activ")
     if gates.is_empty():
-        return False, "no gates (gatpoly over activ) in the cell"
+        return False, "no gates (gatpoly over activ) in the cell", None
     gate_count = gates.merged().count()
 
     # closed ring around every gate
     tap = tap_region(layout, cell, layers, tap_kind)
     if tap.is_empty():
-        return False, f"no ring, the cell has no {tap_kind}-tap diffusion"
+        return False, f"no ring, the cell has no {tap_kind}-tap diffusion", None
 
     ring_polygon = enclosing_ring(tap, gates)
     if ring_polygon is None:
@@ -182,15 +201,15 @@ def check_array(layout, layers, entry):
         if gaps:
             places = ", ".join(to_um(gap.bbox(), dbu) for gap in gaps[:3])
             more = f" and {len(gaps) - 3} more" if len(gaps) > 3 else ""
-            return False, f"{tap_kind}-tap ring is open, gap at {places}{more}"
-        return False, f"no closed {tap_kind}-tap ring around the gates at {to_um(gates.bbox(), dbu)}"
+            return False, f"{tap_kind}-tap ring is open, gap at {places}{more}", None
+        return False, f"no closed {tap_kind}-tap ring around the gates at {to_um(gates.bbox(), dbu)}", None
     ring = db.Region(ring_polygon)
     ring_place = to_um(ring.bbox(), dbu)
 
     # contacts and metal1
     contacts = layer("cont").overlapping(ring)
     if contacts.is_empty():
-        return False, f"{tap_kind}-tap ring at {ring_place} has no contacts"
+        return False, f"{tap_kind}-tap ring at {ring_place} has no contacts", None
 
     metal = layer("metal1")
     bare = list((contacts - metal).each_merged())
@@ -198,7 +217,7 @@ def check_array(layout, layers, entry):
         return False, (
             f"{tap_kind}-tap ring at {ring_place} has {len(bare)} contacts without metal1, "
             f"one at {to_um(bare[0].bbox(), dbu)}"
-        )
+        ), None
     ring_metal = metal.interacting(contacts)
 
     # rail label
@@ -206,54 +225,205 @@ def check_array(layout, layers, entry):
     names = sorted({text.string for text in texts.interacting(ring_metal).each()})
     others = [text for text in names if text != rail]
     if others and rail in names:
-        return False, f"ring metal1 carries '{rail}' and other nets too: {', '.join(others)}"
+        return False, f"ring metal1 carries '{rail}' and other nets too: {', '.join(others)}", ring_metal
     if others:
-        return False, f"ring metal1 is labelled '{', '.join(others)}', expected '{rail}'"
+        return False, f"ring metal1 is labelled '{', '.join(others)}', expected '{rail}'", ring_metal
     if rail not in names:
         elsewhere = [text for text in texts.each() if text.string == rail]
         hint = ""
         if elsewhere:
             point = elsewhere[0].position().to_dtype(dbu)
             hint = f", a '{rail}' label sits off it at ({point.x:.3f}, {point.y:.3f}) um"
-        return False, f"no '{rail}' label on the ring metal1 (ring at {ring_place}){hint}"
+        return False, f"no '{rail}' label on the ring metal1 (ring at {ring_place}){hint}", ring_metal
 
     return True, (
         f"{tap_kind}-tap ring at {ring_place} around {gate_count} gates, "
         f"{contacts.merged().count()} contacts, labelled {rail}"
-    )
+    ), ring_metal
+
+
+# top cell
+
+class Routing:
+    def __init__(self, layout, top, layers):
+        self.dbu = layout.dbu
+        self.top = top
+        self.metals = [flat_region(layout, top, layers, role).merged() for role in METALS]
+        self.vias = [flat_region(layout, top, layers, role) for role in VIAS]
+
+        # Labels drawn in the top cell itself, apart from those inside the cells it places
+        self.own_labels = [db.Texts() for _ in METALS]
+        self.cell_labels = [db.Texts() for _ in METALS]
+        for level, metal in enumerate(METALS):
+            for role in label_roles(metal):
+                if role not in layers:
+                    continue
+                index = layout.find_layer(*layers[role])
+                if index is None:
+                    continue
+                own = top.begin_shapes_rec(index)
+                own.max_depth = 0
+                self.own_labels[level] += db.Texts(own)
+                below = top.begin_shapes_rec(index)
+                below.min_depth = 1
+                self.cell_labels[level] += db.Texts(below)
+
+    def trace(self, seed):
+        net = [self.metals[0].overlapping(seed)] + [db.Region() for _ in METALS[1:]]
+        areas = None
+        while areas != [level.area() for level in net]:
+            areas = [level.area() for level in net]
+            for lower, via in enumerate(self.vias):
+                upper = lower + 1
+                joins = via.overlapping(net[lower]) + via.overlapping(net[upper])
+                net[lower] = (net[lower] + self.metals[lower].overlapping(joins)).merged()
+                net[upper] = (net[upper] + self.metals[upper].overlapping(joins)).merged()
+        return net
+
+    def labels_on(self, net, own):
+        found = []
+        for level, labels in enumerate(self.own_labels if own else self.cell_labels):
+            for text in labels.interacting(net[level]).each():
+                found.append((text.string, METALS[level], text.position().to_dtype(self.dbu)))
+        return found
+
+
+def placements(layout, top, arrays):
+    indexes = {}
+    for entry in arrays:
+        cell = layout.cell(entry["cell"])
+        if cell is not None:
+            indexes[cell.cell_index()] = entry
+
+    found = []
+    if indexes:
+        walk = top.begin_instances_rec()
+        walk.targets = list(indexes)
+        while not walk.at_end():
+            trans = walk.trans() * walk.inst_trans()
+            found.append((indexes[walk.inst_cell().cell_index()], trans))
+            walk.next()
+
+    order = {entry["cell"]: number for number, entry in enumerate(arrays)}
+    found.sort(key=lambda item: (order[item[0]["cell"]], item[1].disp.y, item[1].disp.x))
+    return found
+
+
+def point_um(point):
+    return f"({point.x:.3f}, {point.y:.3f}) um"
+
+
+def describe(labels, place):
+    names = sorted({(name, metal) for name, metal, _ in labels})
+    return [f"'{name}' ({metal} label {place})" for name, metal in names]
+
+
+def check_placement(routing, entry, trans, ring_metal):
+    rail = entry["rail"]
+    top = routing.top.name
+    if ring_metal is None:
+        return False, f"no ring metal1 to trace, the cell check of {entry['cell']} failed"
+
+    net = routing.trace(ring_metal.transformed(trans))
+    own = routing.labels_on(net, own=True)
+    inside = routing.labels_on(net, own=False)
+    rail_labels = [label for label in own if label[0] == rail]
+
+    # Any other name on the ring net is a short, wherever its label sits
+    strays = describe([label for label in own if label[0] != rail], f"in {top}")
+    strays += describe([label for label in inside if label[0] != rail], "inside a placed cell")
+    if strays and rail_labels:
+        return False, f"ring metal shorts '{rail}' to {', '.join(strays)}"
+    if strays:
+        return False, f"ring metal reaches {', '.join(strays)}, not '{rail}'"
+
+    if rail_labels:
+        _, metal, position = rail_labels[0]
+        return True, f"reaches the '{rail}' label on {metal} at {point_um(position)}"
+
+    levels = [METALS[level] for level, region in enumerate(net) if not region.is_empty()]
+    extent = db.Region()
+    for region in net:
+        extent += region
+    reached = ", ".join(levels[:-1]) + (" and " if len(levels) > 1 else "") + levels[-1]
+    message = f"ring metal reaches {reached} within {to_um(extent.bbox(), routing.dbu)}"
+    if inside:
+        message += f" and the '{rail}' label inside a placed cell"
+    message += f", but no '{rail}' label in {top}"
+    elsewhere = [text for labels in routing.own_labels for text in labels.each() if text.string == rail]
+    if elsewhere:
+        message += f", one sits off it at {point_um(elsewhere[0].position().to_dtype(routing.dbu))}"
+    return False, message
+
+
+def check_top(layout, layers, arrays, top, rings):
+    routing = Routing(layout, top, layers)
+    found = placements(layout, top, arrays)
+    failed = 0
+    if not found:
+        print(f"{top.name}: FAIL, places none of the {counted(len(arrays), 'listed array')}")
+        return 1, 1
+
+    for entry, trans in found:
+        passed, message = check_placement(routing, entry, trans, rings[entry["cell"]])
+        origin = point_um(trans.disp.to_dtype(layout.dbu))
+        print(f"{top.name}: {entry['cell']} at {origin}, rail {entry['rail']}: {'pass' if passed else 'FAIL'}, {message}")
+        failed += not passed
+
+    placed = {entry["cell"] for entry, _ in found}
+    for entry in arrays:
+        if entry["cell"] not in placed:
+            print(f"{top.name}: {entry['cell']}, rail {entry['rail']}: FAIL, not placed in {top.name}")
+            failed += 1
+    return failed, len(found) + len(arrays) - len(placed)
 
 
 # command line
 
+def counted(number, noun):
+    return f"{number} {noun}" + ("s" if number != 1 else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Guard-ring check for the device arrays of a merged GDS.",
-        epilog="Exit status: 0 every array passes, 1 an array fails, 2 the check could not run.",
+        epilog="Exit status: 0 every check passes, 1 an array or a placed ring fails, 2 the check could not run.",
     )
     parser.add_argument("--gds", required=True, type=Path, help="merged GDS with the array cells")
     parser.add_argument("--layers", required=True, type=Path, help="layers.toml written beside the GDS")
     parser.add_argument("--rings", required=True, type=Path, help="rings.toml listing the arrays")
+    parser.add_argument("--top", metavar="CELL", help="top cell whose metal must join each placed ring to its rail label")
     arguments = parser.parse_args(argv)
 
     try:
-        layers = read_layers(arguments.layers)
+        layers = read_layers(arguments.layers, top=arguments.top is not None)
         arrays = read_rings(arguments.rings)
         layout = read_gds(arguments.gds)
+        top = None
+        if arguments.top is not None:
+            top = layout.cell(arguments.top)
+            if top is None:
+                raise InputError(f"top cell '{arguments.top}' not in {arguments.gds}")
     except InputError as error:
         print(f"guard_ring: FAIL, cannot run: {error}", file=sys.stderr)
         return 2
 
     failed = 0
+    rings = {}
     for entry in arrays:
-        passed, message = check_array(layout, layers, entry)
+        passed, message, rings[entry["cell"]] = check_array(layout, layers, entry)
         print(f"{entry['cell']}: {'pass' if passed else 'FAIL'}, {message}")
         failed += not passed
+    checked = [(failed, counted(len(arrays), "array"))]
 
-    total = f"{len(arrays)} array" + ("s" if len(arrays) != 1 else "")
-    if failed:
-        print(f"guard_ring: FAIL, {failed} of {total}")
+    if top is not None:
+        top_failed, top_total = check_top(layout, layers, arrays, top, rings)
+        checked.append((top_failed, f"{counted(top_total, 'rail check')} in {top.name}"))
+
+    if any(number for number, _ in checked):
+        print(f"guard_ring: FAIL, {', '.join(f'{number} of {total}' for number, total in checked)}")
         return 1
-    print(f"guard_ring: pass, {total}")
+    print(f"guard_ring: pass, {', '.join(total for _, total in checked)}")
     return 0
 
 

@@ -50,6 +50,10 @@ def expand_fingers(cdl_text, where):
         if not stripped or stripped.startswith("*") or head in (".SUBCKT", ".ENDS"):
             out.append(line)
             continue
+        if stripped[0] in "Xx" and "/" in stripped.split():
+            placed_cells(stripped)
+            out.append(line)
+            continue
         if stripped[0] not in "Mm":
             raise InputError(f"{at}: unparsed line '{stripped}'")
         fields = stripped.split()
@@ -114,14 +118,44 @@ def run_deck(deck, cell, gds, cdl, run_dir, extra=()):
     return read_outcome(run_dir / f"{cell}.log")
 
 
+def placed_cells(cdl_text):
+    """Subcircuits that X lines place (`Xname nets / cell`), in first-seen order."""
+    cells = []
+    for line in cdl_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and "/" in words:
+            after = words[words.index("/") + 1:]
+            if len(after) != 1:
+                raise InputError(f"cannot read the placed cell of: {line.strip()}")
+            if after[0] not in cells:
+                cells.append(after[0])
+    return cells
+
+
+def with_subcells(cdl, cdl_dir):
+    """The CDL text with the CDL of every cell that it places put before it, from cdl_dir."""
+    text = cdl.read_text(errors="replace")
+    parts = []
+    for cell in placed_cells(text):
+        path = cdl_dir / f"{cell}.cdl"
+        if not path.is_file():
+            raise InputError(f"{cdl} places {cell}, whose CDL {path} is not found")
+        parts.append(path.read_text(errors="replace"))
+    return "\n".join(parts + [text])
+
+
 def check_cell(deck, cell, gds, cdl, run_dir):
     """(devices matched, fingers matched); the finger pass runs only after a device match."""
     for path, what in ((gds, "GDS"), (cdl, "CDL")):
         if not path.is_file():
             raise InputError(f"{cell}: {what} file {path} not found")
-    fingers_cdl = expand_fingers(cdl.read_text(errors="replace"), str(cdl))
+    whole = with_subcells(cdl, cdl.parent)
+    fingers_cdl = expand_fingers(whole, str(cdl))
 
     shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    cdl = run_dir / f"{cell}.cdl"
+    cdl.write_text(whole)
     if not run_deck(deck, cell, gds, cdl, run_dir / "devices"):
         return False, False
     (run_dir / "fingers").mkdir(parents=True)

@@ -13,6 +13,10 @@ BUILD = ROOT / "build" / "test" / "guard_ring"
 
 VC_ROW = '[[array]]\ncell = "vc_row"\ntap = "p"\nrail = "vss"\n'
 P3_ROW = '[[array]]\ncell = "p3_row"\ntap = "n"\nrail = "t"\n'
+N3_ROW = '[[array]]\ncell = "n3_row"\ntap = "p"\nrail = "vss"\n'
+
+TOP_CASES = ROOT / "tests" / "cases" / "rings"
+TOP_LAYERS = TOP_CASES / "layers.toml"
 
 
 class GuardRingTest(unittest.TestCase):
@@ -147,6 +151,160 @@ class GuardRingTest(unittest.TestCase):
     def test_absent_cell_fails(self):
         rings = self.write("rings_absent.toml", VC_ROW.replace("vc_row", "vc_rowx"))
         self.assert_fails("cell 'vc_rowx' not in the GDS", 1, "ring_ok", rings=rings)
+
+
+
+class TopCellTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        BUILD.mkdir(parents=True, exist_ok=True)
+        cls.folder = Path(tempfile.mkdtemp(dir=BUILD))
+        drawn = subprocess.run(
+            [sys.executable, str(TOP_CASES / "draw_top.py"), str(cls.folder)],
+            capture_output=True, text=True, timeout=120,
+        )
+        if drawn.returncode != 0:
+            shutil.rmtree(cls.folder, ignore_errors=True)
+            raise RuntimeError(f"draw_top.py failed:\n{drawn.stderr}")
+
+        cls.vc_rings = cls.folder / "vc_row.toml"
+        cls.vc_rings.write_text(VC_ROW)
+        cls.two_rings = cls.folder / "two_rows.toml"
+        cls.two_rings.write_text(VC_ROW + "\n" + N3_ROW)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def layers_without(self, *roles):
+        lines = [line for line in TOP_LAYERS.read_text().splitlines() if line.split(" ")[0] not in roles]
+        path = self.folder / f"layers_without_{'_'.join(roles)}.toml"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def run_check(self, case, layers=TOP_LAYERS, rings=None, top="ota"):
+        command = [sys.executable, str(CHECK), "--gds", str(self.folder / f"{case}.gds"),
+                   "--layers", str(layers), "--rings", str(rings or self.vc_rings)]
+        if top is not None:
+            command += ["--top", top]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        return result.returncode, result.stdout + result.stderr
+
+    def assert_passes(self, case, *phrases, **options):
+        returncode, output = self.run_check(case, **options)
+        self.assertEqual(returncode, 0, output)
+        for phrase in phrases:
+            self.assertIn(phrase, output)
+        self.assertNotIn("FAIL", output)
+        return output
+
+    def assert_fails(self, case, code, *phrases, **options):
+        returncode, output = self.run_check(case, **options)
+        self.assertEqual(returncode, code, output)
+        for phrase in phrases:
+            self.assertIn(phrase, output)
+        self.assertNotIn("guard_ring: pass", output)
+        return output
+
+    # ring joined to its rail
+
+    def test_column_with_via2_passes(self):
+        self.assert_passes(
+            "top_ok",
+            "vc_row: pass",
+            "ota: vc_row at (20.000, 10.000) um, rail vss: pass, reaches the 'vss' label on metal3 at (21.200, 16.800) um",
+            "guard_ring: pass, 1 array, 1 rail check in ota",
+        )
+
+    def test_turned_placement_passes(self):
+        self.assert_passes("top_turned", "ota: vc_row at (20.000, 10.000) um, rail vss: pass")
+
+    def test_via2_one_grid_on_the_track_passes(self):
+        self.assert_passes("top_via2_just_on", "rail vss: pass")
+
+    def test_via2_abutting_the_track_fails(self):
+        self.assert_fails("top_via2_just_off", 1, "rail vss: FAIL, ring metal reaches metal1 and metal2 within")
+
+    # ring cut off or wrongly joined
+
+    def test_missing_via2_fails(self):
+        self.assert_fails(
+            "top_no_via2", 1,
+            "vc_row: pass",
+            "ota: vc_row at (20.000, 10.000) um, rail vss: FAIL, ring metal reaches metal1 and metal2 within",
+            "but no 'vss' label in ota, one sits off it at (21.200, 16.800) um",
+            "guard_ring: FAIL, 0 of 1 array, 1 of 1 rail check in ota",
+        )
+
+    def test_other_net_label_on_the_column_fails(self):
+        self.assert_fails("top_other_label", 1, "rail vss: FAIL, ring metal reaches 'inp' (metal3 label in ota), not 'vss'")
+
+    def test_short_to_another_track_fails(self):
+        self.assert_fails(
+            "top_short", 1,
+            "rail vss: FAIL, ring metal shorts 'vss' to 'xa' (metal3 label in ota), 'xa' (metal2 label inside a placed cell)",
+        )
+
+    def test_rail_label_only_inside_the_row_fails(self):
+        output = self.assert_fails(
+            "top_row_label_only", 1,
+            "rail vss: FAIL, ring metal reaches metal1, metal2 and metal3",
+            "and the 'vss' label inside a placed cell, but no 'vss' label in ota",
+        )
+        self.assertNotIn("sits off it", output)
+
+    def test_rail_label_off_the_column_fails(self):
+        self.assert_fails("top_label_off", 1, "but no 'vss' label in ota, one sits off it at (21.600, 16.800) um")
+
+    def test_second_row_cut_off_fails(self):
+        output = self.assert_fails(
+            "top_two_rows", 1,
+            "ota: n3_row at (30.000, 10.000) um, rail vss: FAIL",
+            "guard_ring: FAIL, 0 of 2 arrays, 1 of 2 rail checks in ota",
+            rings=self.two_rings,
+        )
+        self.assertIn("ota: vc_row at (20.000, 10.000) um, rail vss: pass", output)
+
+    def test_first_row_cut_off_fails(self):
+        output = self.assert_fails(
+            "top_two_rows_reversed", 1,
+            "ota: vc_row at (20.000, 10.000) um, rail vss: FAIL",
+            "guard_ring: FAIL, 0 of 2 arrays, 1 of 2 rail checks in ota",
+            rings=self.two_rings,
+        )
+        self.assertIn("ota: n3_row at (30.000, 10.000) um, rail vss: pass", output)
+
+    def test_unplaced_array_fails(self):
+        self.assert_fails("top_one_of_two_rows", 1, "ota: n3_row, rail vss: FAIL, not placed in ota", rings=self.two_rings)
+
+    def test_top_cell_without_arrays_fails(self):
+        self.assert_fails("top_no_rows", 1, "ota: FAIL, places none of the 1 listed array")
+
+    def test_rows_alone_are_checked_without_top(self):
+        output = self.assert_passes("top_no_via2", "vc_row: pass", "guard_ring: pass, 1 array", top=None)
+        self.assertNotIn("ota", output)
+
+    # inputs that stop the check
+
+    def test_missing_top_cell_fails(self):
+        self.assert_fails("top_ok", 2, "top cell 'otax' not in", top="otax")
+
+    def test_layers_without_via2_fail(self):
+        self.assert_fails("top_ok", 2, "lacks roles for the top cell: via2", layers=self.layers_without("via2"))
+
+    def test_layers_without_metal3_labels_fail(self):
+        layers = self.layers_without("metal3_pin", "metal3_text")
+        self.assert_fails("top_ok", 2, "lacks a top-cell label role", layers=layers)
+
+    def test_garbled_via2_entry_fails(self):
+        layers = self.folder / "layers_bad_via2.toml"
+        layers.write_text(TOP_LAYERS.read_text().replace("via2 = [29, 0]", "via2 = [29]"))
+        self.assert_fails("top_ok", 2, "role via2 must be [layer, datatype]", layers=layers)
+
+    def test_garbled_layers_file_fails(self):
+        layers = self.folder / "layers_garbled.toml"
+        layers.write_text("[layers\nvia2 = 29, 0\n")
+        self.assert_fails("top_ok", 2, "not valid TOML", layers=layers)
 
 
 if __name__ == "__main__":

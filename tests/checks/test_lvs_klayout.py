@@ -54,6 +54,40 @@ class ReadOutcomeTest(unittest.TestCase):
             lvs_klayout.read_outcome(self.log)
 
 
+class SubcellTest(unittest.TestCase):
+    def setUp(self):
+        BUILD.mkdir(parents=True, exist_ok=True)
+        self.folder = Path(tempfile.mkdtemp(dir=BUILD))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+    def test_placed_cells_in_first_seen_order(self):
+        text = ".SUBCKT top a b\nX1 a b / row2\nX2 b a / row1\nX3 a a / row2\n.ENDS\n"
+        self.assertEqual(lvs_klayout.placed_cells(text), ["row2", "row1"])
+
+    def test_subcells_come_first(self):
+        self.write("row.cdl", ".SUBCKT row a\nM1 a a a a nmos w=1u l=1u\n.ENDS row\n")
+        top = self.write("top.cdl", ".SUBCKT top a\nX1 a / row\n.ENDS\n")
+        whole = lvs_klayout.with_subcells(top, self.folder)
+        self.assertLess(whole.index(".SUBCKT row"), whole.index(".SUBCKT top"))
+        self.assertIn("X1 a / row", lvs_klayout.expand_fingers(whole, "top.cdl"))
+
+    def test_missing_subcell_fails(self):
+        top = self.write("top.cdl", ".SUBCKT top a\nX1 a / absent\n.ENDS\n")
+        with self.assertRaisesRegex(lvs_klayout.InputError, "absent.cdl is not found"):
+            lvs_klayout.with_subcells(top, self.folder)
+
+    def test_garbled_placement_fails(self):
+        with self.assertRaisesRegex(lvs_klayout.InputError, "placed cell"):
+            lvs_klayout.placed_cells("X1 a / row extra\n")
+
+
 class ExpandFingersTest(unittest.TestCase):
     def expand(self, line):
         return lvs_klayout.expand_fingers(f".SUBCKT c a b g s\n{line}\n.ENDS c\n", "case.cdl")
