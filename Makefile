@@ -17,7 +17,7 @@ ARRAYS := p2_row p3_row p1p0_row vc_row n2_row n3_row
 
 .SECONDEXPANSION:
 
-.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout row-variants signoff test clean
+.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout lef-read picture row-variants signoff test clean
 
 all: tables charts
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -99,6 +99,15 @@ check-rings: layout
 lvs-klayout: layout
 	@[ "$(KIT)" = sg13g2 ] || { echo "lvs-klayout: the kit's KLayout LVS deck is run on sg13g2, not on $(KIT)"; exit 2; }
 	$(PYTHON) checks/lvs_klayout.py --gds-dir $(GDS) --cdl-dir designs/$(KIT) --run-dir build/lvs_klayout/$(KIT) $(ARRAYS) $(if $(FLOORPLAN),ota)
+
+# every LEF abstract read by OpenROAD beside the kit's technology LEF
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+lef-read: layout
+	$(PYTHON) checks/lef_read.py --tech $(TECH_LEF) build/lef/$(KIT)
+
+# a picture of the top cell for doc/arrays.rst
+picture: layout
+	$(PYTHON) scripts/layout_picture.py $(GDS)/ota.gds ota doc/ota_$(KIT).png --width 1200
 
 # the rows at other finger counts than the sizing's, through signoff's drc and lvs and the kit's LVS deck
 row-variants: build

@@ -11,10 +11,17 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn tile(kit: &str, sizing: Option<&Path>, out: &Path) -> Output {
+    tile_with(kit, sizing, None, out)
+}
+
+fn tile_with(kit: &str, sizing: Option<&Path>, floorplan: Option<&str>, out: &Path) -> Output {
     let mut command = Command::new(env!("CARGO_BIN_EXE_temvc"));
     command.current_dir(root()).args(["tile", "--kit", kit]);
     if let Some(sizing) = sizing {
         command.arg("--sizing").arg(sizing);
+    }
+    if let Some(floorplan) = floorplan {
+        command.arg("--floorplan").arg(floorplan);
     }
     command.arg("--out").arg(out.join("gds")).arg("--lef-out").arg(out.join("lef"));
     command.output().expect("temvc runs")
@@ -168,4 +175,30 @@ fn committed_sizing_gives_the_same_files_twice() {
         assert!(!a.is_empty() && a == b, "{name} differs between two runs");
     }
     assert!(files_under(&first).iter().all(|path| !path.to_string_lossy().ends_with(".partial")));
+}
+
+#[test]
+fn bad_floorplans_write_nothing() {
+    let cases = [
+        ("unknown_row", "unknown row 'n4_row'"),
+        ("row_left_out", "rows left out: n2_row"),
+        ("gap_under_rule", "the gap under p1p0_row is 0.235 um, under the 0.24 um of NW.f"),
+        ("band_too_wide", "wider than every row"),
+        ("absent", "cannot read floorplan"),
+    ];
+    for (case, phrase) in cases {
+        let out = scratch(&format!("floorplan_{case}"));
+        let floorplan = format!("tests/cases/floorplan/{case}.toml");
+        fails_clearly(&tile_with("sg13g2", None, Some(&floorplan), &out), &out, &[phrase]);
+    }
+}
+
+#[test]
+fn committed_floorplan_gives_the_top_cell() {
+    let out = scratch("floorplan_committed");
+    let output = tile_with("sg13g2", None, Some("designs/sg13g2/floorplan.toml"), &out);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for file in ["gds/ota.gds", "lef/ota.lef"] {
+        assert!(out.join(file).is_file(), "{file}");
+    }
 }

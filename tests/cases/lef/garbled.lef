@@ -1,0 +1,14 @@
+VERSION 5.8 ;
+MACRO probe
+    CLASS BLOCK ;
+    ORIGIN 0 0 ;
+    SIZE 2 BY 1 ;
+    PIN inp
+        DIRECTON INPUT ;
+        PORT
+            LAYER Metal2 ;
+                RECT 0 0 2 0.3 ;
+        END
+    END inp
+END probe
+END LIBRARY
