@@ -137,6 +137,64 @@ p0_odd.toml       P0 odd a half-row with P1 even (k = 1.5), so p1p0_row ends on 
 wide.toml         wider fingers, P1/P0 at k = 1, P2 and N3 odd a half-row
 ================  ==================================================================
 
+Top cell
+--------
+
+The top cell ``ota`` stacks the six rows on one vertical axis, PMOS rows above NMOS rows, in the
+order of designs/sg13g2/floorplan.toml. The P1/P0 row sits directly over the input row, so da and
+db run the shortest way, and the P3 row sits between the P2 row that feeds t and the rows that
+carry xa and xb. The space under each row is the rule between the two rows' outer layers; the
+floorplan names the rule, and ``temvc tile`` refuses a gap under it, a wrong rule, an unknown row
+or a row left out.
+
+==========  =========  ==============================================================
+row         gap under  rule
+==========  =========  ==============================================================
+p2_row      1.80 um    NW.b1, the n-well on vdd to the P3 well on t
+p3_row      1.80 um    NW.b1, the P3 well on t to the P1/P0 well on vdd
+p1p0_row    0.24 um    NW.f, the n-well to the input row's substrate ring
+vc_row      0.31 um    pSD.b, p-implant of two substrate rings
+n2_row      0.31 um    pSD.b
+n3_row
+==========  =========  ==============================================================
+
+Every net that leaves a row, or reaches a pin, gets one vertical Metal3 column over the rows. A
+column drops a Via2 array onto its net's Metal2 track in every row that carries the net (a diode
+net onto its lower track), and runs from the highest such track to the lowest, or on to the
+cell's edge where the net is a pin. Metal3 may cross every other net's track and every device,
+because the rows draw only Metal1 and Metal2. The columns keep the Metal3 wide-metal space
+(M3.e, 0.24 um) between them, which the supply columns need. From the axis outward:
+
+==========  ==============  =====================================
+centre      nets            width
+==========  ==============  =====================================
+0           t               0.30 um
++-0.54 um   xa, xb          0.30 um
++-1.08 um   da, db          0.30 um
++-1.62 um   inp, inn        0.30 um
++-2.16 um   ob, out         0.30 um
++-2.70 um   pbias, ibias    0.30 um
++-3.54 um   vss, vss        0.90 um, two Via2 across each track
++-4.68 um   vdd, vdd        0.90 um, two Via2 across each track
+==========  ==============  =====================================
+
+The matched columns are mirror images about the axis, and the supplies are doubled, so both
+halves of the amplifier see the same wiring. The band is 10.26 um wide. Where a row is narrower
+than the band, the top cell lengthens that row's tracks to the columns; with the committed sizing
+no row is, since the narrowest row (the input row) has tracks 17.28 um long. vdd has its pins at the top edge, the
+other pins at the bottom edge, each the last 1 um of its column on the Metal3 pin layer with its
+label. Each inner net's column carries a Metal3 text label, which the ring check and probes read.
+
+The subcircuit that LVS compares against places the six row subcircuits, end dummies included
+(designs/sg13g2/ota.spice, and ota.cdl for the kit's deck), written by ``temvc netlist`` from the
+floorplan. With the committed sizing the cell is 157.40 um by 65.18 um (10259 um2, from signoff's
+report of the run on 2026-12-26). The N2 row (36 fingers of 3.7 um) sets the width.
+
+.. image:: ota_sg13g2.png
+   :width: 100%
+
+The picture is drawn from the GDS by ``make picture KIT=sg13g2`` (scripts/layout_picture.py).
+
 Outputs
 -------
 
@@ -146,7 +204,8 @@ file                                   contents
 build/gds/KIT/CELL.gds                 one cell per file, fixed dates, the same bytes for the same input
 build/gds/KIT/arrays.gds               every array in one library (scripts/merge_gds.py)
 build/gds/KIT/layers.toml              the drawn layers under the names the own checks read
-build/lef/KIT/CELL.lef                 abstract: size, pins on the metal2 tracks and the ring, metal1 blocked inside the ring
+build/gds/KIT/ota.gds                  the top cell with the six rows it places
+build/lef/KIT/CELL.lef                 abstract: size, pins with direction and use, every drawn metal and via blocked where no pin is
 =====================================  ==========================================================
 
 Ports are labelled on their metal (text and pin shape on the pin and text layers).

@@ -184,6 +184,7 @@ fn bad_floorplans_write_nothing() {
         ("row_left_out", "rows left out: n2_row"),
         ("gap_under_rule", "the gap under p1p0_row is 0.235 um, under the 0.24 um of NW.f"),
         ("band_too_wide", "wider than every row"),
+        ("column_too_narrow", "Metal3 column width is 190 nm, under the 200 nm of M3.a"),
         ("absent", "cannot read floorplan"),
     ];
     for (case, phrase) in cases {

@@ -129,9 +129,6 @@ impl Floorplan {
         let grid = rules.grid;
         let width = nm(columns.width_um, "column width", 2 * grid)?;
         let supply_width = nm(columns.supply_width_um, "supply column width", 2 * grid)?;
-        if width < rules.metal3_width || supply_width < rules.metal3_width {
-            bail!("floorplan: a column is under the least Metal3 width {} nm", rules.metal3_width);
-        }
         let width_of = |net: &str| if columns.supplies.iter().any(|supply| supply == net) { supply_width } else { width };
 
         // every column keeps the wide-metal space, which the supply columns need beside them

@@ -19,6 +19,7 @@ struct Track {
 pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> Result<Cell> {
     let r = rules;
     let placed = floorplan.rows(r)?;
+    check_choices(r, floorplan)?;
     let find_row = |cell: &str| rows.iter().find(|row| row.name == cell);
     let mut top = Cell::new(name);
 
@@ -107,6 +108,25 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
     let bbox = top.bbox().expect("top cell has shapes");
     top.shift(-bbox.x0, -bbox.y0);
     Ok(top)
+}
+
+/// Holds the columns and their Via2 to the rules that they must meet.
+fn check_choices(r: &Rules, floorplan: &Floorplan) -> Result<()> {
+    let columns = &floorplan.columns;
+    let narrowest = (columns.width_um.min(columns.supply_width_um) * 1000.0).round() as i64;
+    let endcap = r.metal3_via2_endcap.max(r.metal2_via2_endcap);
+    let choices = [
+        ("Metal3 column width", narrowest, r.metal3_width, "M3.a"),
+        ("space between columns", r.metal3_wide_space, r.metal3_space, "M3.b"),
+        ("Metal3 of a column round its Via2", (narrowest - r.via2_size) / 2, endcap.max(r.metal3_via2_enclosure), "M3.c1"),
+        ("Metal2 of a track round its Via2", (r.track_width - r.via2_size) / 2, endcap.max(r.metal2_via2_enclosure), "V2.c1"),
+    ];
+    for (what, drawn, least, rule) in choices {
+        if drawn < least {
+            bail!("{what} is {drawn} nm, under the {least} nm of {rule}");
+        }
+    }
+    Ok(())
 }
 
 /// Via2 cuts where a column crosses a track, with the track lengthened where it stops short.
