@@ -421,9 +421,11 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
        the rows comes with the top cell.
      - arrays tests closed_mirror_rows_end_on_their_rail and single_odd_device_walks_an_open_trail;
        tests/checks/test_rows_spice.py; signoff lvs and the kit's deck on all six rows
-     - rows closed; at the committed counts vc_row ends on da, p1p0_row on db, p3_row on xa and
-       n2_row on xb (doc/arrays.rst, temvc:miss:dummies_one_side); the subcircuit waits for the
-       top cell (temvc:tiler:top_cell)
+     - closed on SG13G2: the amplifier's subcircuit places the six row subcircuits, dummies
+       included (designs/sg13g2/ota.spice), and the top cell matches it in signoff's LVS (30
+       devices) and in the kit's deck (both passes). At the committed counts vc_row ends on da,
+       p1p0_row on db, p3_row on xa and n2_row on xb (temvc:miss:dummies_one_side). SKY130 waits
+       for its rows.
    * - V2
      - high
      - The k fault cut k from 2 to 1 with P1 at 6 fingers a side, so the P1/P0 half-row was 3, 3,
@@ -440,9 +442,10 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
      - Every row draws a metal2 track of its off rail, tied to the ring through via1 at both
        ends; the diode nets' diffusion and gate tracks are joined in the row.
      - src/layout/tiler.rs diode_net_reaches_both_its_tracks and the rail track's entries in
-       check_choices; signoff lvs on every row; the ring check's metal path to the rail's pin
-       comes with the top cell
-     - rows closed; the top-cell path check waits for the top cell (temvc:tiler:top_cell)
+       check_choices; signoff lvs on every row; ``make check-rings`` on the top cell, where each
+       ring must reach its rail's label in the top cell through metal
+       (tests/checks/test_guard_ring.py, TopCellTest, with the Via2 onto the rail track left out)
+     - closed on SG13G2; SKY130 waits for its rows
 
 Findings of the mirror rows and the new sizings
 -----------------------------------------------

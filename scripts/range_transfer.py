@@ -52,12 +52,15 @@ def main():
     except ValueError as error:
         sys.exit(f"range_transfer: {error}")
     vcm = tomllib.loads(Path(f"designs/{kit}/sizing.toml").read_text())["amplifier"]["vcm"]
+    # a drawn kit's subcircuit places the row subcircuits, which sit beside it
+    includes = sorted(Path(f"designs/{kit}").glob("*_row.spice")) + [Path(f"designs/{kit}/ota.spice")]
+    include_lines = "\n".join(f".include {path.resolve()}" for path in includes)
     folder = Path(f"build/range_transfer/{kit}")
     folder.mkdir(parents=True, exist_ok=True)
     deck = f"""* open-loop DC transfer of the committed {kit} ota at tt, inn at vcm, inp swept
 {lib}
 .temp 27
-.include {Path(f'designs/{kit}/ota.spice').resolve()}
+{include_lines}
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 10u
