@@ -17,7 +17,7 @@ ARRAYS := p2_row p3_row p1p0_row vc_row n2_row n3_row
 
 .SECONDEXPANSION:
 
-.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout lef-read picture row-variants signoff test clean
+.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout lef-read picture extraction row-variants signoff test clean
 
 all: tables charts
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -76,6 +76,11 @@ input-range: netlist
 # from the decks of the last signoff run, outside CI (doc/crossings_KIT.md)
 crossings:
 	$(PYTHON) scripts/crossings.py $(KIT) doc/crossings_$(KIT).md
+
+# each spec row's worst figure on the schematic and after extraction, and the matched nets' wiring
+# capacitance, from the last signoff run of the kit, outside CI (doc/extraction_KIT.md)
+extraction: build
+	$(PYTHON) scripts/extraction.py $(KIT) doc/extraction_$(KIT).md
 
 # 300 mismatch samples at tt, ss_hot and ff_cold on the schematic, outside CI (doc/mc_KIT.md)
 mc-full: netlist

@@ -1,4 +1,5 @@
 mod chart;
+mod extraction;
 mod kit;
 mod files;
 mod layout;
@@ -174,6 +175,33 @@ enum Command {
         out: Option<PathBuf>,
         /// The run that made the figures, for the report's header
         #[arg(long, default_value = "a signoff run")]
+        run: String,
+    },
+    /// Each spec row's worst figure on the schematic beside its worst after extraction, and the
+    /// wiring capacitance of the paired nets
+    Extraction {
+        #[arg(long)]
+        kit: String,
+        /// signoff's values.csv of a run on the schematic
+        #[arg(long)]
+        schematic: PathBuf,
+        /// signoff's values.csv of a run on the extracted netlist
+        #[arg(long)]
+        extracted: PathBuf,
+        /// The extracted netlist of the top cell
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Default: signoff/ota_KIT.limits.toml
+        #[arg(long)]
+        limits: Option<PathBuf>,
+        /// The signoff configuration, for its own rows; default: signoff/ota_KIT.toml
+        #[arg(long)]
+        config: Option<PathBuf>,
+        /// Default: doc/extraction_KIT.md
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// The run that made the figures, for the page's first sentence
+        #[arg(long)]
         run: String,
     },
     /// Draw the gm/ID chart of every device from its typical-corner table
@@ -352,6 +380,13 @@ fn main() {
             let config = config.clone().unwrap_or_else(|| PathBuf::from(format!("signoff/ota_{kit}.toml")));
             report_run(&cli.kits, kit, &values, &limits, &config, out.as_deref(), run)
         }
+        Command::Extraction { kit, schematic, extracted, netlist, limits, config, out, run } => {
+            let limits = limits.clone().unwrap_or_else(|| PathBuf::from(format!("signoff/ota_{kit}.limits.toml")));
+            let config = config.clone().unwrap_or_else(|| PathBuf::from(format!("signoff/ota_{kit}.toml")));
+            let out = out.clone().unwrap_or_else(|| PathBuf::from(format!("doc/extraction_{kit}.md")));
+            let sources = extraction::Sources { schematic, extracted, netlist };
+            extraction::run(&cli.kits, &extraction::Request { kit, sources, limits: &limits, config: &config, out: &out, run })
+        }
         Command::Charts { kit, tables, out } => {
             let tables = tables.clone().unwrap_or_else(|| PathBuf::from(format!("build/tables/{kit}")));
             charts(&cli.kits, kit, &tables, out)
@@ -365,13 +400,7 @@ fn main() {
 
 fn report_run(kits: &Path, kit_name: &str, values: &Path, limits: &Path, config: &Path, out: Option<&Path>, run: &str) -> Result<()> {
     kit::open(kits, kit_name)?;
-    let mut rows = report::spec_rows(limits)?;
-    for own in report::own_spec_rows(config)? {
-        if rows.iter().any(|row| row.name == own.name) {
-            bail!("{}: row {} is also in {}", config.display(), own.name, limits.display());
-        }
-        rows.push(own);
-    }
+    let rows = report::all_rows(limits, config)?;
     let measured = report::read_measured(values)?;
     let table = report::signoff_table(&rows, &measured).with_context(|| values.display().to_string())?;
     let text = format!(

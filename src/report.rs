@@ -77,12 +77,30 @@ pub fn own_spec_rows(config: &Path) -> Result<Vec<SpecRow>> {
     Ok(parsed.spec.into_iter().map(|row| SpecRow { own: true, ..row }).collect())
 }
 
+/// The rows of the locked limits file followed by the project's own rows of the signoff
+/// configuration; an own row that the limits file also holds fails.
+pub fn all_rows(limits: &Path, config: &Path) -> Result<Vec<SpecRow>> {
+    let mut rows = spec_rows(limits)?;
+    for own in own_spec_rows(config)? {
+        if rows.iter().any(|row| row.name == own.name) {
+            bail!("{}: row {} is also in {}", config.display(), own.name, limits.display());
+        }
+        rows.push(own);
+    }
+    Ok(rows)
+}
+
 /// The corner where a row is closest to failing: the least value for a row with a least
 /// limit, the greatest for a row with only a greatest limit. A value that is not finite is
 /// the worst of all. Equal values go to the corner whose name sorts first, so the order in
 /// which the corners come does not change the answer.
 pub fn worst<'a>(row: &SpecRow, values: &[(&'a str, f64)]) -> Option<&'a str> {
-    extreme(values, row.min.is_none() && row.max.is_some()).map(|(corner, _)| corner)
+    worst_figure(row, values).map(|(corner, _)| corner)
+}
+
+/// The worst value of a row with its corner, under the rules of `worst`.
+pub fn worst_figure<'a>(row: &SpecRow, values: &[(&'a str, f64)]) -> Option<(&'a str, f64)> {
+    extreme(values, row.min.is_none() && row.max.is_some())
 }
 
 /// The greatest or least of the values with its corner, under the rules of `worst`.
