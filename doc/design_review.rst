@@ -641,6 +641,69 @@ found while making the solve faster and sizing SKY130 again, each checked by a r
        both kits (SKY130 6.58 to 7.42 ns, SG13G2 8.31 to 11.26 ns)
      - closed
 
+Findings of the top cell
+------------------------
+
+L2 comes from the plan's review; T1 to T4 were found by the signoff runs of the SG13G2 top cell
+on 2026-12-26 and by reading doc/extraction_sg13g2.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - L2
+     - medium
+     - OpenROAD's read_lef refused every row LEF at line 2, ``MACRO vc_row ;`` (ODB-0219 on the
+       token, then ODB-0292, the file's data discarded). lef21 3.0.0-pre.2 writes that semicolon,
+       and signoff's lef check does not parse the file as OpenROAD does.
+     - src/layout/lef.rs removes the semicolon after lef21 writes the text, and stops if the line
+       ever reads otherwise.
+     - checks/lef_read.py (``make lef-read``, in CI) reads every LEF beside the kit's technology
+       LEF and fails on any error or warning about the file; tests/checks/test_lef_read.py holds
+       the old line to ODB-0292; a unit test in src/layout/lef.rs
+     - closed on SG13G2 (seven LEFs read); SKY130 waits for its rows
+   * - T1
+     - medium
+     - With the end dummies in the amplifier's subcircuit (V1), the schematic's phase margin at
+       ff_cold falls from 60.02 to 58.27 deg: vc_row's two NMOS dummies of 6.53 um load da alone,
+       and p1p0_row's two PMOS ones load db.
+     - Not fixed. The dummies stay, and the walk already ends each row on its rail where the counts
+       allow; the search does not yet see them.
+     - ``make extraction`` (doc/extraction_sg13g2.md, schematic column);
+       temvc:miss:dummies_one_side
+     - open, for the layout-aware sizing
+   * - T2
+     - high
+     - After extraction of the top cell the phase margin is 51.98 deg at ff_cold (55 of 150
+       mismatch samples and 4 of 10 input-offset cases under 55 deg); the wiring costs 6.3 deg over
+       the schematic with dummies, and GBW 1.0 MHz at ss_hot.
+     - Not fixed in this step: the search holds the phase margin in a model without wiring.
+     - signoff run (spec, listed in signoff/pending with the figures); doc/extraction_sg13g2.md
+     - open, for the layout-aware sizing
+   * - T3
+     - medium
+     - The wiring loads the matched nodes unequally: xa 120.1 fF against xb 104.9 fF (13.5 %),
+       da 44.9 fF against db 41.7 fF (7.4 %), read from the extracted top cell.
+     - Not fixed. The columns are mirror images, so the difference is inside the rows, where
+       tracks of one side of a pair lie next to different neighbours.
+     - ``make extraction`` (doc/extraction_sg13g2.md, pairs table)
+     - open, for the layout-aware sizing
+   * - T4
+     - low
+     - The P3 and k faults named the items spec:dc_gain/schematic and spec:gbw/schematic, which
+       signoff no longer makes once the amplifier has a layout, so both faults counted as not
+       caught in the first run with the top cell, though each missed its row at every corner.
+     - The faults name spec:dc_gain and spec:gbw.
+     - the faults check of signoff run (p3_shrunk 34.71 dB and k_cut 7.25 MHz at ss_hot, after
+       extraction)
+     - closed
+
 Timing of CI
 ------------
 

@@ -40,13 +40,20 @@ slow and cold and at fast and hot, at the full and 90 % supply (doc/crossings_KI
 `make report KIT=...` (run by `make signoff`) writes each spec row's worst figure of the last
 signoff run into doc/signoff_KIT.md, and CI prints the same table after each signoff run.
 
-`make layout KIT=sg13g2` draws the six rows of one kit into build/gds/sg13g2/ (one cell per file,
-merged into arrays.gds) and build/lef/sg13g2/, `make check-rings KIT=sg13g2` runs the own
-guard-ring check on them, `make lvs-klayout KIT=sg13g2` runs the kit's KLayout LVS deck on them,
-and `make row-variants KIT=sg13g2` draws the rows at the other finger counts of tests/cases/rows/
-and runs signoff's drc and lvs and the kit's LVS deck on each. CI (.ci/run) runs the tests, the
-optimiser and netlister on both kits, the SG13G2 layouts, the kit's LVS deck, a whole signoff
-run on each kit and the row variants. The tables are built before `make test`.
+`make layout KIT=sg13g2` draws the six rows of one kit and the top cell `ota` into
+build/gds/sg13g2/ (one cell per file, the rows merged into arrays.gds, and ota.gds with the rows
+that it places) and their LEF into build/lef/sg13g2/. The top cell follows
+designs/sg13g2/floorplan.toml (doc/arrays.rst, Top cell). `make check-rings KIT=sg13g2` runs the
+own guard-ring check, with a metal path from each ring to its rail's label in the top cell,
+`make lvs-klayout KIT=sg13g2` runs the kit's KLayout LVS deck on every cell, `make lef-read
+KIT=sg13g2` reads every LEF with OpenROAD beside the kit's technology LEF, and `make row-variants
+KIT=sg13g2` draws the rows at the other finger counts of tests/cases/rows/ and runs signoff's drc
+and lvs and the kit's LVS deck on each. `make extraction KIT=sg13g2` sets every spec row's worst
+figure on the schematic beside the extracted one of the last signoff run, with the wiring
+capacitance of xa, xb, da, db, inp and inn (doc/extraction_sg13g2.md), and `make picture
+KIT=sg13g2` draws doc/ota_sg13g2.png from the GDS. CI (.ci/run) runs the tests, the optimiser and
+netlister on both kits, the SG13G2 layouts with their checks, a whole signoff run on each kit and
+the row variants. The tables are built before `make test`.
 
 The project needs these tools on PATH: Rust (cargo), make, patch, ngspice, Magic, Netgen, KLayout
 with its Python module ($PYTHON_EXE), the process kits under $PDK_ROOT, and `signoff`, the
@@ -68,41 +75,44 @@ device's total W and L, and finger by finger, with its device combining off and 
 written out as one line a finger, so that a finger count changed at the same total width fails.
 signoff's netgen LVS compares total W only (temvc:checks:lvs_fingers). The deck reads the CDL views in designs/sg13g2/ (device
 lines as M lines, and without the dummies whose terminals all lie on one net, which the deck
-purges from the layout). Nothing is drawn on SKY130 yet, so its column states what signoff will
+purges from the layout); the top cell's CDL places the rows' CDLs. Nothing is drawn on SKY130 yet, so its column states what signoff will
 run.
 
 ## What is built
 
 | part | state |
 |---|---|
-| tiler | the six SG13G2 rows (p2_row, p3_row, p1p0_row, vc_row, n2_row, n3_row) by one walk, with guard rings, tracks, the off rail's track and LEF (doc/arrays.rst) |
-| own checks | guard ring (checks/guard_ring.py), the kit's LVS deck on SG13G2 by device and by finger (checks/lvs_klayout.py) |
+| tiler | the six SG13G2 rows (p2_row, p3_row, p1p0_row, vc_row, n2_row, n3_row) by one walk, with guard rings, tracks, the off rail's track and LEF, and the top cell from the floorplan (doc/arrays.rst) |
+| own checks | guard ring with the ring-to-rail path in the top cell (checks/guard_ring.py), the kit's LVS deck on SG13G2 by device and by finger (checks/lvs_klayout.py), OpenROAD's read of every LEF (checks/lef_read.py) |
 | gm/ID tables | both kits, every device and corner, with Pelgrom coefficients and charts (doc/tables.rst) |
 | equation model | operating point, eqs. 1 to 6, the loaded VC gain and every binding row, held against ngspice (doc/model.rst) |
 | optimiser | NSGA-II over the model, every binding row held at every corner, vcm +-50 mV and +-3.7 sigma of mirror error, the SG13G2 output range at fast and 125 C, every count decoded to drawable rows; sizings of both kits (doc/optimiser.rst) |
 | netlister and benches | subcircuit and every bench (ac, loop, offset, range, cmrr, psrr, noise, step, thd) on both kits; every row measured on the schematic; input common-mode sweep and mc-full outside CI (doc/netlist.rst, doc/size_KIT.md, doc/input_range_KIT.md, doc/mc_KIT.md) |
 | signoff report | each spec row's worst figure, where it was taken and its state (`temvc report`, doc/signoff_KIT.md) |
-| top cell, views | not built (signoff/pending) |
+| SG13G2 top cell | the six rows on one axis, Metal3 columns, pins and LEF, judged by signoff after extraction; the phase margin misses after extraction (doc/extraction_sg13g2.md, signoff/pending) |
+| views | not built (signoff/pending) |
 | SKY130 | tables, sizing and the schematic's signoff; nothing is drawn (signoff/pending) |
 
 designs/KIT/sizing.toml is written by `make size`; each kit's signoff [[rebuilt]] holds it to the
 sizing that CI rebuilds. The rows follow the walk described in doc/arrays.rst; doc/plan.rst lists
 what changed in the plan, and doc/design_review.rst the review findings and their state.
 
-## SG13G2 arrays
+## SG13G2 layout
 
-From `signoff run signoff/ota_sg13g2.toml` on 2026-12-25 (build/signoff/ota_sg13g2/report.json),
-verdict SIGNOFF OPEN with drc, lvs, pex, lef, rebuilt, lock and faults passing. Fingers are
+From `signoff run signoff/ota_sg13g2.toml` on 2026-12-26 (build/signoff/ota_sg13g2/report.json),
+verdict SIGNOFF OPEN with drc, lvs, pex, lef, rebuilt, lock and faults passing (all five faults
+caught) and spec open on the phase margin after extraction. Fingers are
 counted a side (P3a has 30, and P3b as many); each row has two end dummies.
 
 | cell | devices | unit finger (um) | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|
 | p2_row | P2 18, PB 4 | 3.945 / 3.7 | 100.70 x 8.755 | 881.63 | 101.4 |
 | p3_row | P3a, P3b 30 | 10.0 / 0.195 | 38.43 x 15.41 | 592.21 | 121.9 |
-| p1p0_row | P1a, P1b 6, P0a, P0b 16 (k = 2.67) | 1.93 / 0.425 | 39.81 x 8.54 | 339.98 | 63.92 |
+| p1p0_row | P1a, P1b 6, P0a, P0b 16 (k = 2.67) | 1.93 / 0.425 | 39.81 x 8.54 | 339.98 | 64.36 |
 | vc_row | N0a, N0b 6, N1a, N1b 6 | 6.53 / 0.25 | 18.74 x 13.335 | 249.90 | 50.05 |
-| n2_row | N2a, N2b 14, NB 4, NP 4 | 3.945 / 3.7 | 157.40 x 9.535 | 1500.80 | 215.4 |
+| n2_row | N2a, N2b 14, NB 4, NP 4 | 3.945 / 3.7 | 157.40 x 9.535 | 1500.81 | 214.7 |
 | n3_row | N3a, N3b 10 | 0.73 / 0.695 | 26.01 x 5.145 | 133.82 | 20.48 |
+| ota | the six rows | | 157.40 x 65.18 | 10259 | 628.7 |
 
 ## Layout of the repository
 
@@ -110,9 +120,9 @@ counted a side (P3a has 30, and P3b as many); each row has two end dummies.
     kits/KIT/       devices.toml (devices, ngspice set-up, table grid and column formulas) and rules.toml (drawing rules with their rule names)
     tables/         ngspice deck templates of the table sweep and the mismatch run
     benches/        templates/ of the benches, KIT/ (written by make size), thd.py (the THD of the thd bench)
-    designs/KIT/    search.toml, sizing.toml and ota.spice (written by make size), and the row schematics (SPICE and CDL) typed out by designs/rows_spice.py
+    designs/KIT/    search.toml, floorplan.toml, sizing.toml and ota.spice and ota.cdl (written by make size), and the row schematics (SPICE and CDL) typed out by designs/rows_spice.py
     signoff/        configurations, the locked limits copies, pending
     checks/         own layout checks (KLayout Python)
-    scripts/        flow helpers (merge_gds.py, row_variants.sh, confirm_size.py, input_range.py, mc_full.py)
+    scripts/        flow helpers (merge_gds.py, row_variants.sh, confirm_size.py, input_range.py, mc_full.py, extraction.py, layout_picture.py)
     tests/          cases/ (inputs written here, with the model's sizings and decks in cases/model/), faults/ (deliberate test bugs), checks/ (own-check tests)
     doc/            design notes, the design review and the gm/ID charts (written by `make charts`)
