@@ -125,8 +125,10 @@ heads sit 0.21 um above the diffusion, where their straps clear the column strip
 space. Tracks are 0.3 um wide at a 0.6 um pitch. The tiler checks its own widths and spaces against
 the kit's rules before it draws, and refuses a finger under 0.3 um wide (one contact).
 
-``make row-variants`` draws the six rows at the counts in tests/cases/rows/ and runs signoff's
-drc and lvs and both passes of the kit's LVS deck on each:
+``make row-variants`` draws the six rows at the counts in tests/cases/rows/, and the top cell from
+the committed floorplan, and runs signoff's drc and lvs and both passes of the kit's LVS deck on
+each. Their rows are narrower than the committed ones, so the top cell lengthens tracks to the
+columns (the P3 row of odd.toml has tracks 6.18 um long under a 10.26 um band):
 
 ================  ==================================================================
 case              covers

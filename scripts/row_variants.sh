@@ -24,7 +24,15 @@ for sizing in "$@"; do
     dir=build/variants/$kit/$name
     rm -rf "$dir"
     mkdir -p "$dir"
-    target/release/temvc tile --kit "$kit" --sizing "$sizing" --out "$dir/gds" --lef-out "$dir/lef" > "$dir/tile.out"
+    # with a floorplan the top cell is drawn too; its subcircuit places the rows whatever their counts
+    floorplan=designs/$kit/floorplan.toml
+    top=()
+    if [ -f "$floorplan" ]; then
+        top=(ota)
+        cp "designs/$kit/ota.spice" "designs/$kit/ota.cdl" "$dir/"
+    fi
+    target/release/temvc tile --kit "$kit" --sizing "$sizing" --out "$dir/gds" --lef-out "$dir/lef" \
+        ${top:+--floorplan "$floorplan"} > "$dir/tile.out"
     "$python" designs/rows_spice.py "$kit" "$dir" "$sizing"
     cat > "$dir/variant.toml" <<CONFIG
 include = "signoff/ota_$kit.limits.toml"
@@ -35,14 +43,23 @@ cells = [${cell_list%, }]
 layout = "$dir/gds/{cell}.gds"
 schematic = "$dir/{cell}.spice"
 CONFIG
+    if [ ${#top[@]} -gt 0 ]; then
+        cat >> "$dir/variant.toml" <<CONFIG
+
+[[cell]]
+name = "ota"
+layout = "$dir/gds/ota.gds"
+schematic = "$dir/ota.spice"
+CONFIG
+    fi
     echo "== $sizing"
-    grep -E "^($cell_pattern): [a-zA-Z]" "$dir/tile.out"
+    grep -E "^($cell_pattern): [a-zA-Z]|^ota: " "$dir/tile.out"
     # signoff exits 1 when drc or lvs fails
     if ! signoff run "$dir/variant.toml" --only drc,lvs -v | tee "$dir/signoff.out" | grep -E "pass |fail |SIGNOFF"; then
         status=1
     fi
     if [ "$kit" = sg13g2 ] && ! "$python" checks/lvs_klayout.py --gds-dir "$dir/gds" --cdl-dir "$dir" \
-            --run-dir "$dir/lvs_klayout" "${cells[@]}"; then
+            --run-dir "$dir/lvs_klayout" "${cells[@]}" "${top[@]}"; then
         status=1
     fi
 done
