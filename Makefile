@@ -44,8 +44,9 @@ build/tables/%/pelgrom.tsv: tables/mismatch.spice src/pelgrom.rs src/spice.rs ki
 charts: tables
 	@for kit in $(TABLE_KITS); do $(TEMVC) charts --kit $$kit || exit 1; done
 
-# NSGA-II search into build/size/KIT; size also makes its choice the committed sizing, netlist
-# and benches, and holds it against the schematic at every corner (doc/size_KIT.md)
+# NSGA-II search into build/size/KIT; size also makes its choice the committed sizing, netlist,
+# benches and (on a drawn kit) row schematics, and holds it against the schematic at every corner
+# (doc/size_KIT.md)
 search: tables
 	$(TEMVC) size --kit $(KIT)
 
@@ -56,6 +57,8 @@ size: search
 	mkdir -p benches/$(KIT)
 	cp build/netlist/$(KIT)/ota.spice designs/$(KIT)/ota.spice
 	if [ -f build/netlist/$(KIT)/ota.cdl ]; then cp build/netlist/$(KIT)/ota.cdl designs/$(KIT)/ota.cdl; fi
+	if [ -n "$(FLOORPLAN)" ]; then $(MAKE) --no-print-directory KIT=$(KIT) schematics && \
+		cp build/designs/$(KIT)/*_row.spice build/designs/$(KIT)/*_row.cdl designs/$(KIT)/; fi
 	cp build/netlist/$(KIT)/benches/*.spice benches/$(KIT)/
 	$(PYTHON) scripts/confirm_size.py $(KIT) doc/size_$(KIT).md
 

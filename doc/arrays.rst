@@ -63,23 +63,23 @@ From ``temvc tile --kit sg13g2`` on designs/sg13g2/sizing.toml (D is an end dumm
 
 .. code-block:: text
 
-   p2_row    D P2 P2 PB PB P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 PB PB P2 P2 D
+   p2_row    D P2 P2 PB PB P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 | mirrored
    p3_row    D P3a P3b P3b P3a P3a P3b P3b P3a P3a ... P3b P3b P3a D   (15 P3a and 15 P3b a half)
-   p1p0_row  D P1b P1a P1a P0a P0a P0b P0b P0a P0a P0b P0b P1b P1b P0a P0a P0b P0b P0a P0a P0b
-             P0b P1a P1a | mirrored
-   vc_row    D N0a N1a N1b N0b N0b N1b N1a N0a N0a N1a N1b N0b | mirrored
-   n2_row    D N2b N2a N2a NB NB NP NP N2b N2b N2a N2a ... N2b N2b N2a N2a | mirrored
-   n3_row    D N3a N3b N3b N3a N3a N3b N3b N3a N3a N3b | mirrored
+   p1p0_row  D P0a P1a P1a P1b P1b P0b P0b P0a P0a P0b P0b P0a P0a P0b | mirrored
+   vc_row    D N0a N1a N1b N0b N0b N1b N1a N1a N1b N1b N1a N0a N0a N1a N1b N1b N1a N1a N1b N0b
+             | mirrored
+   n2_row    D N2b N2a N2a NB NB NP NP N2b N2b N2a N2a ... N2a N2a N2b | mirrored
+   n3_row    D N3a N3b N3b N3a N3a N3b N3b N3a ... N3b | mirrored
 
 ================  ============================  =======  ======================================
 row               fingers a half                end net  why
 ================  ============================  =======  ======================================
-p2_row            P2 9, PB 2                    vdd      t and vdd odd; the rail comes first
+p2_row            P2 12, PB 2                   vdd      every net even; the rail comes first
 p3_row            P3a 15, P3b 15                xa       xa and xb odd
-p1p0_row          P1a 3, P0a 8, P1b 3, P0b 8    db       da and db odd; opposite vc_row
-vc_row            3 each                        da       da and db odd
-n2_row            N2a 7, NB 2, NP 2, N2b 7      xb       xa and xb odd; opposite p3_row
-n3_row            N3a 5, N3b 5                  out      out and ob odd; out comes first
+p1p0_row          P1a 2, P0a 5, P1b 2, P0b 5    out      out and ob odd; out comes first
+vc_row            N0 3 each, N1 7 each          da       da and db odd
+n2_row            N2a 11, NB 2, NP 2, N2b 11    xb       xa and xb odd; opposite p3_row
+n3_row            N3a 9, N3b 9                  out      out and ob odd; out comes first
 ================  ============================  =======  ======================================
 
 Each end dummy is one unit finger whose diffusions take the end net and whose gate goes to the
@@ -87,15 +87,15 @@ off rail. A row that ends on its rail leaves both dummies wholly on the rail, wh
 the kit's deck drop them; p2_row does so, and so does every mirror row whose half counts are all
 even. A row whose odd nets are a matched pair must end on one side of it, because the whole row
 doubles every count. Rows that meet the same pair therefore prefer opposite sides: with the
-committed counts vc_row puts both its dummies on da and p1p0_row both of its on db, p3_row on xa
-and n2_row on xb. Each dummy adds one end diffusion (0.34 um by the finger width) and a gate
-overlap to its net, so the sides still differ by the difference of the two rows' dummies (an NMOS
-finger of 6.53 um against a PMOS one of 1.93 um on da and db, a PMOS finger of 10 um against an
-NMOS one of 3.945 um on xa and xb). No walk avoids this at those counts; even half counts for P1,
-P3, N2 and N0 with N1 would, at the cost of the decode's freedom. The row schematics list every
-dummy that is not wholly on one net (designs/rows_spice.py, which states the end net a second
-time from the same rule), and the amplifier's subcircuit must carry them too once it is written
-from the rows (the top cell's step).
+committed counts vc_row puts both its dummies on da, and p1p0_row, whose odd nets are out and ob,
+ends on out, so db gets none; p3_row ends on xa and n2_row on xb. Each dummy adds one end
+diffusion (0.34 um by the finger width) and a gate overlap to its net, so the sides differ by the
+difference of the two rows' dummies (two NMOS fingers of 7.975 um on da against none on db, two
+PMOS fingers of 9.01 um on xa against two NMOS ones of 3.835 um on xb). No walk avoids this at
+those counts; even half counts for P3, N2 and N0 would, at the cost of the decode's freedom. The
+row schematics list every dummy that is not wholly on one net (designs/rows_spice.py, which
+states the end net a second time from the same rule), and the amplifier's subcircuit carries them
+in the row subcircuits that it places.
 
 Drawing
 -------
@@ -122,7 +122,8 @@ p2_row and p1p0_row and to t around p3_row. The ring carries the rail's label.
 On SG13G2 the contacted finger pitch is L + 0.38 um: a 0.16 um contact with 0.11 um to each gate
 (Cnt.a, Cnt.f), against 0.18 um of poly space (Gat.b). The end diffusion is 0.34 um. The gate
 heads sit 0.21 um above the diffusion, where their straps clear the column stripes by the metal1
-space. Tracks are 0.3 um wide at a 0.6 um pitch. The tiler checks its own widths and spaces against
+space. Tracks are 0.3 um wide at a 1.2 um pitch, 0.9 um apart, because their side-wall coupling
+set most of the matched nodes' wiring (doc/optimiser.rst, Phase margin after extraction). The tiler checks its own widths and spaces against
 the kit's rules before it draws, and refuses a finger under 0.3 um wide (one contact).
 
 ``make row-variants`` draws the six rows at the counts in tests/cases/rows/, and the top cell from
@@ -183,14 +184,15 @@ centre      nets            width
 The matched columns are mirror images about the axis, and the supplies are doubled, so both
 halves of the amplifier see the same wiring. The band is 10.26 um wide. Where a row is narrower
 than the band, the top cell lengthens that row's tracks to the columns; with the committed sizing
-no row is, since the narrowest row (the input row) has tracks 17.28 um long. vdd has its pins at the top edge, the
+no row is, since the narrowest row (the P1/P0 row) has tracks 22.2 um long. vdd has its pins at the top edge, the
 other pins at the bottom edge, each the last 1 um of its column on the Metal3 pin layer with its
 label. Each inner net's column carries a Metal3 text label, which the ring check and probes read.
 
 The subcircuit that LVS compares against places the six row subcircuits, end dummies included
 (designs/sg13g2/ota.spice, and ota.cdl for the kit's deck), written by ``temvc netlist`` from the
-floorplan. With the committed sizing the cell is 157.40 um by 65.18 um (10259 um2, from signoff's
-report of the run on 2026-12-26). The N2 row (36 fingers of 3.7 um) sets the width.
+floorplan. With the committed sizing the cell is 237.53 um by 87.72 um (20836 um2, from signoff's
+report of the run on 2026-12-26). The N2 row (22 fingers a side of 3.835 um by 3.975 um, with NB and NP) sets
+the width.
 
 .. image:: ota_sg13g2.png
    :width: 100%

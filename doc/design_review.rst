@@ -431,8 +431,9 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
      - The k fault cut k from 2 to 1 with P1 at 6 fingers a side, so the P1/P0 half-row was 3, 3,
        3, 3, four odd nets; its build would stop in the tiler and signoff count no catch.
      - sizing.toml states P0's fingers and k follows; the k faults cut P0 (SG13G2 16 to 4 with
-       P1 at 6, k = 0.67; SKY130 12 to 4 with P1 at 4, k = 1); a unit test applies every sizing
-       patch of tests/faults to a copy and runs the tiler's count check on it.
+       P1 at 6, k = 0.67, and on the sizing of the top-cell step 10 to 2 with P1 at 4, k = 0.5;
+       SKY130 12 to 4 with P1 at 4, k = 1); a unit test applies every sizing patch of
+       tests/faults to a copy and runs the tiler's count check on it.
      - src/size.rs every_sizing_fault_can_be_drawn; the k_cut faults of both kits in signoff run
      - closed
    * - V5
@@ -645,7 +646,8 @@ Findings of the top cell
 ------------------------
 
 L2 comes from the plan's review; T1 to T4 were found by the signoff runs of the SG13G2 top cell
-on 2026-12-26 and by reading doc/extraction_sg13g2.md.
+on 2026-12-26 and by reading doc/extraction_sg13g2.md. The figures of T1 and T2's failing cases
+are of the sizing held 3 deg inside the phase margin, before this step's re-sizing.
 
 .. list-table::
    :header-rows: 1
@@ -683,25 +685,31 @@ on 2026-12-26 and by reading doc/extraction_sg13g2.md.
      - After extraction of the top cell the phase margin is 51.98 deg at ff_cold (55 of 150
        mismatch samples and 4 of 10 input-offset cases under 55 deg); the wiring costs 6.3 deg over
        the schematic with dummies, and GBW 1.0 MHz at ss_hot.
-     - Not fixed in this step: the search holds the phase margin in a model without wiring.
-     - signoff run (spec, listed in signoff/pending with the figures); doc/extraction_sg13g2.md
-     - open, for the layout-aware sizing
+     - Three attempts (doc/optimiser.rst, Phase margin after extraction). The third is kept: the
+       rows' Metal2 tracks 0.9 um apart (1.5 deg at ff_cold on the old sizing) and the phase
+       margin held 5 deg inside its row in the search, at 241 of worst-corner FOM.
+     - signoff run of 2026-12-26: 58.53 deg at ff_cold after extraction, 57.62 deg on the worst
+       of 150 samples, SIGNOFF PASS; doc/extraction_sg13g2.md
+     - closed on SG13G2; the margin is read off runs, and the layout-aware sizing is to replace
+       it with a model of the wiring
    * - T3
      - medium
      - The wiring loads the matched nodes unequally: xa 120.1 fF against xb 104.9 fF (13.5 %),
-       da 44.9 fF against db 41.7 fF (7.4 %), read from the extracted top cell.
+       da 44.9 fF against db 41.7 fF (7.4 %), read from the extracted top cell of the first run.
      - Not fixed. The columns are mirror images, so the difference is inside the rows, where
-       tracks of one side of a pair lie next to different neighbours.
+       tracks of one side of a pair lie next to different neighbours. With the tracks 0.9 um
+       apart and the new sizing, xa and xb differ by 1.1 % and da and db by 8.1 % (30.8 against
+       33.4 fF).
      - ``make extraction`` (doc/extraction_sg13g2.md, pairs table)
-     - open, for the layout-aware sizing
+     - open for da and db, for the layout-aware sizing
    * - T4
      - low
      - The P3 and k faults named the items spec:dc_gain/schematic and spec:gbw/schematic, which
        signoff no longer makes once the amplifier has a layout, so both faults counted as not
        caught in the first run with the top cell, though each missed its row at every corner.
      - The faults name spec:dc_gain and spec:gbw.
-     - the faults check of signoff run (p3_shrunk 34.71 dB and k_cut 7.25 MHz at ss_hot, after
-       extraction)
+     - the faults check of signoff run (after extraction, on the sizing of this step: p3_shrunk
+       37.16 dB and k_cut 5.87 MHz at ss_hot)
      - closed
 
 Timing of CI

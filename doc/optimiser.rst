@@ -125,49 +125,54 @@ The study is run again after every ``make size`` to measure that error anew.
 Results
 -------
 
-From ``make size`` on 2026-12-25 (population 96, 120 generations; seed 3 on SG13G2, seed 1 on
-SKY130): SG13G2 at the mirror-row step, SKY130 at the sizing-speed step (SKY130 sizing of the
+From ``make size`` (population 96, 120 generations; seed 3 on SG13G2, seed 1 on SKY130): SG13G2
+on 2026-12-26 at the top-cell step, with the phase margin held 5 deg inside its row (Phase margin
+after extraction, below), SKY130 on 2026-12-25 at the sizing-speed step (SKY130 sizing of the
 speed step, below). With the boxes of the mirror-row step, seeds 1 and 2 on SG13G2 ended with no
 point inside the margins (least violation 0.0691 and 0.0412 with vcm from 0.42 to 0.66 V) and
-seed 3 with 96; seed 3 is committed. On SKY130 the phase margin is held 9 deg inside the row,
+seed 3 with 96; seed 3 is kept. On SKY130 the phase margin is held 9 deg inside the row,
 because the model reads it 3.9 to 7.3 deg high on the committed point (doc/size_sky130.md).
 
 ============================  ======================  =====================
 worst case, chosen point      SG13G2                  SKY130
 ============================  ======================  =====================
-dc_gain (dB)                  39.05, ss_hot -50 mV    42.71, ff_cold +50 mV
-gbw (MHz)                     23.27, ss_hot -50 mV    33.97, ss_hot -50 mV
-phase_margin (deg)            58.71, ff_cold -50 mV   64.62, fs -50 mV
-supply_current (uA)           119.9, fs +50 mV        151.5, sf +50 mV
-offset_sigma (mV)             0.91, ss_hot            2.21, ff_cold
+dc_gain (dB)                  39.54, ss_hot -50 mV    42.71, ff_cold +50 mV
+gbw (MHz)                     23.93, ss_hot -50 mV    33.97, ss_hot -50 mV
+phase_margin (deg)            60.06, ff_cold -50 mV   64.62, fs -50 mV
+supply_current (uA)           166.4, fs +50 mV        151.5, sf +50 mV
+offset_sigma (mV)             0.77, ss_hot            2.21, ff_cold
 output_range (VDD)            0.626, ss_hot           0.630, ss_hot
-crossing output range (VDD)   0.605, ff 125 C 1.08 V  not held
-least mirror pole / GBW       9.13                    24.34
-least saturation margin (mV)  32.4, NB at ff 125 C    169.1, N0 at sf
+crossing output range (VDD)   0.590, ff 125 C 1.08 V  not held
+least mirror pole / GBW       3.26                    24.34
+least saturation margin (mV)  35.5, NB at ff 125 C    169.1, N0 at sf
 ============================  ======================  =====================
 
 ================================  ======  ======  ==============  ==============
 front                             kit     points  gain (dB)       FOM
 ================================  ======  ======  ==============  ==============
-last population (front.csv)       SG13G2  96      39.30 to 39.62  877.3 to 885.1
+last population (front.csv)       SG13G2  36      39.74 to 40.74  621.9 to 644.3
 last population (front.csv)       SKY130  93      43.59 to 48.10  565.2 to 686.6
-at the limits (front_limits.csv)  SG13G2  5       38.79 to 40.37  883.2 to 1040.5
+at the limits (front_limits.csv)  SG13G2  23      38.99 to 42.21  600.6 to 737.4
 at the limits (front_limits.csv)  SKY130  13      43.43 to 49.73  620.0 to 687.9
 ================================  ======  ======  ==============  ==============
 
 Every point of the last population meets every margin on both kits.
 
 FOM is the worst-corner figure in MHz pF/mW. The sizings before the mirror-row step had a
-worst-corner FOM of 691 (SG13G2) and 476 (SKY130) in the model, and the SKY130 sizing of the
-mirror-row step 588.7.
+worst-corner FOM of 691 (SG13G2) and 476 (SKY130) in the model, the SKY130 sizing of the
+mirror-row step 588.7, and the SG13G2 sizing of that step, with the phase margin held 3 deg
+inside, 885.1. The 2 deg more of phase margin cost SG13G2 241 of FOM.
 
 Variables on an edge of their box in the chosen points, and why the box stops there:
 
 ===========  ===============================  ====================================================
 kit          variable                         why
 ===========  ===============================  ====================================================
-SG13G2       p3_w_um at 10.0                  the model card's greatest W
 SG13G2       p3_half_fingers at 15            the P3 row's 64 fingers with its dummies
+SG13G2       n1_half_fingers at 7             the box, not widened at this step
+SG13G2       input_w_um at 7.975 of 8         the box, not widened at this step
+SG13G2       bias_l_um at 3.975 of 4          the box, not widened at this step
+SG13G2       p1_half_fingers at 2             the least count at which da joins its gate strap
 SKY130       p3_w_um at 9.99 of 10            with P3 fingers up to 30 um the schematic's phase
                                               margin fell 10 to 13 deg under the model's
                                               (review W3), whatever margin was held
@@ -182,12 +187,12 @@ SKY130       n3_half_fingers at 1             the least count
 ===================  =====  ======  =======  =====  =====
 SG13G2               tt     ss_hot  ff_cold  sf     fs
 ===================  =====  ======  =======  =====  =====
-dc_gain (dB)         40.48  39.30   41.64    40.72  40.32
-gbw (MHz)            30.25  24.41   36.94    30.13  30.55
-phase_margin (deg)   62.79  64.66   60.32    62.15  63.25
-supply_current (uA)  111.6  114.9   110.5    109.7  113.5
-offset_sigma (mV)    0.89   0.91    0.86     0.87   0.90
-output_range (VDD)   0.67   0.63    0.70     0.67   0.67
+dc_gain (dB)         40.48  39.74   41.14    40.59  40.42
+gbw (MHz)            30.98  24.83   38.15    30.98  31.15
+phase_margin (deg)   62.35  63.52   60.43    62.00  62.57
+supply_current (uA)  157.3  160.6   157.0    155.4  159.2
+offset_sigma (mV)    0.75   0.77    0.74     0.74   0.75
+output_range (VDD)   0.67   0.63    0.69     0.67   0.67
 ===================  =====  ======  =======  =====  =====
 
 ===================  =====  ======  =======  =====  =====
@@ -232,6 +237,33 @@ search with it (population 96, 120 generations) chose a sizing that the model pu
 and the range bench at 0.611 VDD at ss_hot. The width trend above is not checked again with the
 new model: it gives 0.61 and 0.64 VDD for the two wider mirrors, where the bench read 0.560 and
 0.528, so the model still misses what wider output devices cost (temvc:miss:model_output_range).
+
+Phase margin after extraction
+-----------------------------
+
+The first extraction of the SG13G2 top cell, on the sizing held 3 deg inside the phase margin,
+gave 51.98 deg at ff_cold against 55: the rows' end dummies cost 1.75 deg on the schematic and
+the wiring another 6.3 deg (doc/extraction_sg13g2.md of that run, review T1 and T2). Each attempt
+below was run through ``signoff run --only drc,lvs,pex,spec`` on a copy of the project on
+2026-12-26, with the search's seed 3, population 96 and 120 generations:
+
+==  ===========================================  ===============================================
+#   change                                       result
+==  ===========================================  ===============================================
+1   phase margin held 11 deg inside (66 deg in   no feasible point: least violation 0.0862, gain
+    the model), the loss over the 3 deg held     35.64 dB at ss_hot against 38
+1b  held 7 deg inside (62 deg)                   no feasible point: least violation 0.0497, gain
+                                                 37.06 dB at ss_hot
+2   the same sizing, Metal2 tracks 0.9 um        53.47 deg at ff_cold after extraction; 30 of 150
+    apart instead of 0.3 um                      mismatch samples under 55 deg; 13470 um2
+3   tracks 0.9 um apart and the phase margin     feasible, FOM 644 against 885; after extraction
+    held 5 deg inside (60 deg)                   58.53 deg at ff_cold and every binding row met,
+                                                 57.62 deg on the worst of 150 samples; 20836 um2
+==  ===========================================  ===============================================
+
+The third is committed: kits/sg13g2/rules.toml spaces the tracks 0.9 um and
+designs/sg13g2/search.toml holds the phase margin 5 deg inside. The search still sees no wiring,
+so the margin is a figure read off these runs, not a model of the layout.
 
 Speed
 -----

@@ -1,6 +1,7 @@
 """Crossings study of one kit, outside CI: the ac, loop and range benches at the process and
 temperature crossings that the locked corners leave out (slow at -40 C, fast at 125 C), at the
-full supply and at 90 % of it, on the schematic. Each deck is signoff's own deck of the
+full supply and at 90 % of it, on the netlist that the last signoff run simulated (the extracted
+one once the amplifier has a layout). Each deck is signoff's own deck of the
 ss_hot or ff_cold run, with its temperature and supply changed; the binding rows that these
 benches measure are held against their limits.
 
@@ -41,6 +42,15 @@ def binding_rows(limits_text):
     if not rows:
         raise StudyError("the limits file holds no binding row of the ac, loop or range bench")
     return rows
+
+
+def netlist_kind(cells_texts):
+    """What the decks simulate: 'extracted' where Magic wrote the amplifier, else 'schematic'.
+    Decks that disagree are refused."""
+    kinds = {"extracted" if re.search(r"^\* \S+, extracted by Magic", text, re.M) else "schematic" for text in cells_texts}
+    if len(kinds) != 1:
+        raise StudyError(f"the decks simulate different netlists: {', '.join(sorted(kinds))}")
+    return kinds.pop()
 
 
 def crossing_deck(run_sp, temp_c, vdd):
@@ -116,6 +126,14 @@ def main():
     except ValueError as error:
         sys.exit(f"crossings: {error}")
     rows = binding_rows(limits_path.read_text())
+    try:
+        kind = netlist_kind(
+            (Path(f"build/signoff/ota_{kit}/spec") / bench / f"{corner}_cload_5e-12" / "cells.spice").read_text()
+            for bench in BENCHES for corner in ("ss_hot", "ff_cold")
+        )
+    except (OSError, StudyError) as error:
+        sys.exit(f"crossings: {error}")
+    netlist = "netlist that Magic extracted from the layout" if kind == "extracted" else "schematic"
     jobs = [(bench, crossing, fraction) for bench in BENCHES for crossing in CROSSINGS for fraction in SUPPLY_FRACTIONS]
     try:
         with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
@@ -128,7 +146,7 @@ def main():
         "",
         f"Written by `make crossings KIT={kit}` (scripts/crossings.py): signoff's ss_hot and ff_cold decks",
         "of the ac, loop and range benches from the last `signoff run`, run again by ngspice on the",
-        "schematic with the temperature and supply changed: slow at -40 C and fast at 125 C, each at",
+        f"{netlist} with the temperature and supply changed: slow at -40 C and fast at 125 C, each at",
         f"the full {vdd:g} V and at 90 % of it. Outside CI; a row missed here is listed in signoff/pending.",
         "",
         "| row | limit | " + " | ".join(f"{c} {int(f * 100)} %" for c in CROSSINGS for f in SUPPLY_FRACTIONS) + " |",

@@ -69,5 +69,19 @@ class RowsTest(unittest.TestCase):
             crossings.binding_rows(text)
 
 
+class NetlistKindTest(unittest.TestCase):
+    EXTRACTED = "* The cells of bench ac\n* ota, extracted by Magic\n.subckt ota vdd vss\n.ends\n"
+    SCHEMATIC = "* The cells of bench ac\n.subckt ota vdd vss\n.ends\n"
+
+    def test_extracted_and_schematic(self):
+        self.assertEqual(crossings.netlist_kind([self.EXTRACTED, self.EXTRACTED]), "extracted")
+        self.assertEqual(crossings.netlist_kind([self.SCHEMATIC]), "schematic")
+
+    def test_decks_that_disagree_fail_in_both_orders(self):
+        for texts in ([self.EXTRACTED, self.SCHEMATIC], [self.SCHEMATIC, self.EXTRACTED]):
+            with self.assertRaisesRegex(crossings.StudyError, "different netlists"):
+                crossings.netlist_kind(texts)
+
+
 if __name__ == "__main__":
     unittest.main()

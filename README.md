@@ -89,7 +89,7 @@ run.
 | optimiser | NSGA-II over the model, every binding row held at every corner, vcm +-50 mV and +-3.7 sigma of mirror error, the SG13G2 output range at fast and 125 C, every count decoded to drawable rows; sizings of both kits (doc/optimiser.rst) |
 | netlister and benches | subcircuit and every bench (ac, loop, offset, range, cmrr, psrr, noise, step, thd) on both kits; every row measured on the schematic; input common-mode sweep and mc-full outside CI (doc/netlist.rst, doc/size_KIT.md, doc/input_range_KIT.md, doc/mc_KIT.md) |
 | signoff report | each spec row's worst figure, where it was taken and its state (`temvc report`, doc/signoff_KIT.md) |
-| SG13G2 top cell | the six rows on one axis, Metal3 columns, pins and LEF, judged by signoff after extraction; the phase margin misses after extraction (doc/extraction_sg13g2.md, signoff/pending) |
+| SG13G2 top cell | the six rows on one axis, Metal3 columns, pins and LEF, judged by signoff after extraction: SIGNOFF PASS (doc/extraction_sg13g2.md) |
 | views | not built (signoff/pending) |
 | SKY130 | tables, sizing and the schematic's signoff; nothing is drawn (signoff/pending) |
 
@@ -100,19 +100,19 @@ what changed in the plan, and doc/design_review.rst the review findings and thei
 ## SG13G2 layout
 
 From `signoff run signoff/ota_sg13g2.toml` on 2026-12-26 (build/signoff/ota_sg13g2/report.json),
-verdict SIGNOFF OPEN with drc, lvs, pex, lef, rebuilt, lock and faults passing (all five faults
-caught) and spec open on the phase margin after extraction. Fingers are
+verdict SIGNOFF PASS: lock, drc, lvs, pex, lef, spec (every binding and own row after
+extraction, at every corner and on every mismatch sample), rebuilt and faults (all five caught). Fingers are
 counted a side (P3a has 30, and P3b as many); each row has two end dummies.
 
 | cell | devices | unit finger (um) | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|
-| p2_row | P2 18, PB 4 | 3.945 / 3.7 | 100.70 x 8.755 | 881.63 | 101.4 |
-| p3_row | P3a, P3b 30 | 10.0 / 0.195 | 38.43 x 15.41 | 592.21 | 121.9 |
-| p1p0_row | P1a, P1b 6, P0a, P0b 16 (k = 2.67) | 1.93 / 0.425 | 39.81 x 8.54 | 339.98 | 64.36 |
-| vc_row | N0a, N0b 6, N1a, N1b 6 | 6.53 / 0.25 | 18.74 x 13.335 | 249.90 | 50.05 |
-| n2_row | N2a, N2b 14, NB 4, NP 4 | 3.945 / 3.7 | 157.40 x 9.535 | 1500.81 | 214.7 |
-| n3_row | N3a, N3b 10 | 0.73 / 0.695 | 26.01 x 5.145 | 133.82 | 20.48 |
-| ota | the six rows | | 157.40 x 65.18 | 10259 | 628.7 |
+| p2_row | P2 24, PB 4 | 3.835 / 3.975 | 133.43 x 11.045 | 1473.7 | 111.5 |
+| p3_row | P3a, P3b 30 | 9.01 / 0.175 | 37.19 x 17.42 | 647.85 | 112.8 |
+| p1p0_row | P1a, P1b 4, P0a, P0b 10 (k = 2.5) | 3.705 / 0.33 | 24.08 x 14.58 | 351.09 | 38.75 |
+| vc_row | N0a, N0b 6, N1a, N1b 14 | 7.975 / 0.495 | 39.11 x 19.565 | 765.19 | 86.10 |
+| n2_row | N2a, N2b 22, NB 4, NP 4 | 3.835 / 3.975 | 237.53 x 13.025 | 3093.8 | 233.2 |
+| n3_row | N3a, N3b 18 | 0.835 / 1.495 | 73.61 x 7.625 | 561.28 | 44.15 |
+| ota | the six rows | | 237.53 x 87.72 | 20836 | 701.4 |
 
 ## Layout of the repository
 
