@@ -7,20 +7,20 @@ offset row is the sigma of the samples.
 
 | row | corner | samples | least | greatest | limit | misses |
 |---|---|---|---|---|---|---|
-| dc_gain_mismatch | tt | 300 | 42.21 | 42.84 | >= 38 | 0 |
-| dc_gain_mismatch | ss_hot | 300 | 40.71 | 41.13 | >= 38 | 0 |
-| dc_gain_mismatch | ff_cold | 300 | 43.73 | 44.64 | >= 38 | 0 |
-| gbw_mismatch | tt | 300 | 29.87 | 35.59 | >= 20 | 0 |
-| gbw_mismatch | ss_hot | 300 | 24.37 | 27.87 | >= 20 | 0 |
-| gbw_mismatch | ff_cold | 300 | 36.31 | 44.94 | >= 20 | 0 |
-| phase_margin_mismatch | tt | 300 | 62 | 65.03 | >= 55 | 0 |
-| phase_margin_mismatch | ss_hot | 300 | 65.19 | 67.31 | >= 55 | 0 |
-| phase_margin_mismatch | ff_cold | 300 | 57.89 | 62.02 | >= 55 | 0 |
-| supply_current_mismatch | tt | 300 | 109 | 115 | <= 250 | 0 |
-| supply_current_mismatch | ss_hot | 300 | 112.7 | 117.7 | <= 250 | 0 |
-| supply_current_mismatch | ff_cold | 300 | 107.2 | 114.5 | <= 250 | 0 |
-| offset_sigma | tt | sigma of 300 | 0.7847 | 0.7847 | <= 3 | 0 |
-| offset_sigma | ss_hot | sigma of 300 | 0.8217 | 0.8217 | <= 3 | 0 |
-| offset_sigma | ff_cold | sigma of 300 | 0.7469 | 0.7469 | <= 3 | 0 |
+| dc_gain_mismatch | tt | 300 | 42.01 | 42.31 | >= 38 | 0 |
+| dc_gain_mismatch | ss_hot | 300 | 40.97 | 41.18 | >= 38 | 0 |
+| dc_gain_mismatch | ff_cold | 300 | 43.03 | 43.44 | >= 38 | 0 |
+| gbw_mismatch | tt | 300 | 31.71 | 35.08 | >= 20 | 0 |
+| gbw_mismatch | ss_hot | 300 | 25.31 | 27.51 | >= 20 | 0 |
+| gbw_mismatch | ff_cold | 300 | 39.42 | 44.23 | >= 20 | 0 |
+| phase_margin_mismatch | tt | 300 | 63.55 | 65.64 | >= 55 | 0 |
+| phase_margin_mismatch | ss_hot | 300 | 65.59 | 67.19 | >= 55 | 0 |
+| phase_margin_mismatch | ff_cold | 300 | 60.58 | 63.32 | >= 55 | 0 |
+| supply_current_mismatch | tt | 300 | 154.4 | 160.4 | <= 250 | 0 |
+| supply_current_mismatch | ss_hot | 300 | 158.2 | 163 | <= 250 | 0 |
+| supply_current_mismatch | ff_cold | 300 | 153.4 | 160.8 | <= 250 | 0 |
+| offset_sigma | tt | sigma of 300 | 0.6855 | 0.6855 | <= 3 | 0 |
+| offset_sigma | ss_hot | sigma of 300 | 0.7206 | 0.7206 | <= 3 | 0 |
+| offset_sigma | ff_cold | sigma of 300 | 0.6718 | 0.6718 | <= 3 | 0 |
 
 Misses: none.
