@@ -45,9 +45,18 @@ def binding_rows(limits_text):
 
 
 def netlist_kind(cells_texts):
-    """What the decks simulate: 'extracted' where Magic wrote the amplifier, else 'schematic'.
-    Decks that disagree are refused."""
-    kinds = {"extracted" if re.search(r"^\* \S+, extracted by Magic", text, re.M) else "schematic" for text in cells_texts}
+    """What the decks simulate: signoff heads the amplifier's cells with '* ota, extracted by
+    Magic' when it simulates the layout and '* ota' when it simulates the schematic. A deck with
+    neither, or decks that disagree, are refused."""
+    kinds = set()
+    for text in cells_texts:
+        lines = [line.strip() for line in text.splitlines()]
+        if "* ota, extracted by Magic" in lines:
+            kinds.add("extracted")
+        elif "* ota" in lines:
+            kinds.add("schematic")
+        else:
+            raise StudyError("a deck's cells.spice names neither the schematic nor the extracted ota")
     if len(kinds) != 1:
         raise StudyError(f"the decks simulate different netlists: {', '.join(sorted(kinds))}")
     return kinds.pop()

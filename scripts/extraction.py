@@ -5,6 +5,8 @@ simulated on the schematic with `signoff sim --schematic`, and `temvc extraction
 
 usage: extraction.py KIT [REPORT.md]   (default doc/extraction_KIT.md)
 """
+import hashlib
+import json
 import shutil
 import subprocess
 import sys
@@ -47,6 +49,24 @@ def benches_of_rows(config_path):
     return read
 
 
+def stale_inputs(report_json, root=Path(".")):
+    """The design files whose bytes differ from those that the signoff run read; the schematic
+    simulated now must be the design that was extracted."""
+    try:
+        inputs = json.loads(Path(report_json).read_text())["inputs"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ExtractionError(f"cannot read the inputs of {report_json}: {error!r}") from None
+    design = {path: digest for path, digest in inputs.items() if path.startswith(("designs/", "build/netlist/"))}
+    if not design:
+        raise ExtractionError(f"{report_json} names no design file among its inputs")
+    stale = []
+    for path, digest in sorted(design.items()):
+        file = root / path
+        if not file.is_file() or hashlib.sha256(file.read_bytes()).hexdigest() != digest:
+            stale.append(path)
+    return stale
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
@@ -59,9 +79,12 @@ def main(argv):
 
     # copies first, before any signoff command can empty the run folder
     values, netlist = run_dir / "spec/values.csv", run_dir / "netlists/ota.spice"
-    for path in (values, netlist):
+    for path in (values, netlist, run_dir / "report.json"):
         if not path.is_file():
             raise ExtractionError(f"no {path}: run `signoff run {config}` with the top cell's layout first")
+    stale = stale_inputs(run_dir / "report.json")
+    if stale:
+        raise ExtractionError(f"the last signoff run read other versions of {', '.join(stale)}: run it again first")
     shutil.rmtree(aside, ignore_errors=True)
     aside.mkdir(parents=True)
     shutil.copy2(values, aside / "extracted.csv")

@@ -65,6 +65,7 @@ def draw(gds, name, out, width, layer_props):
         width = max(1, round(greatest * box.width() / box.height()))
         height = greatest
     out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
     view.save_image_with_options(str(out), width, height, 0, 1, 0, box, False)
     if not out.is_file():
         raise InputError(f"KLayout wrote no {out}")

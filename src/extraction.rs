@@ -210,37 +210,19 @@ pub struct Sources<'a> {
     pub netlist: &'a Path,
 }
 
-fn kind(row: &SpecRow) -> &'static str {
-    if row.own {
-        "own"
-    } else if row.stretch {
-        "stretch"
-    } else {
-        "binding"
-    }
-}
-
-fn show(value: f64, unit: &str) -> String {
-    if value.is_finite() {
-        format!("{value:.4} {unit}")
-    } else {
-        "not a number".into()
-    }
-}
-
 /// The worst figure of a row and where it was taken; for a row without a limit, the span.
 fn worst_cells(row: &SpecRow, figures: &[&Measured], unit: &str) -> (String, String) {
     let pairs: Vec<(&str, f64)> = figures.iter().map(|figure| (figure.place.as_str(), figure.value)).collect();
     if row.min.is_none() && row.max.is_none() {
         return match (report::extreme(&pairs, false), report::extreme(&pairs, true)) {
             (Some(least), Some(greatest)) => {
-                (format!("{} to {}", show(least.1, unit), show(greatest.1, unit)), format!("{} to {}", least.0, greatest.0))
+                (format!("{} to {}", report::show_value(least.1, unit), report::show_value(greatest.1, unit)), format!("{} to {}", least.0, greatest.0))
             }
             _ => ("missing".into(), String::new()),
         };
     }
     match report::worst_figure(row, &pairs) {
-        Some((place, value)) => (show(value, unit), place.to_string()),
+        Some((place, value)) => (report::show_value(value, unit), place.to_string()),
         None => ("missing".into(), String::new()),
     }
 }
@@ -252,12 +234,8 @@ fn state(row: &SpecRow, figures: &[&Measured]) -> String {
     if row.min.is_none() && row.max.is_none() {
         return "no limit".into();
     }
-    let outside = figures.iter().filter(|figure| !row.met(figure.value)).count();
-    if outside == 0 {
-        "met".into()
-    } else {
-        format!("missed, {outside} of {} outside", figures.len())
-    }
+    let values: Vec<f64> = figures.iter().map(|figure| figure.value).collect();
+    report::limit_state(row, &values)
 }
 
 /// The page: binding rows first, then stretch and own rows, each with its worst figure on the
@@ -269,7 +247,7 @@ pub fn page(kit: &str, rows: &[SpecRow], schematic: &[Measured], extracted: &[Me
         }
     }
     let mut ordered: Vec<&SpecRow> = rows.iter().collect();
-    ordered.sort_by_key(|row| match kind(row) {
+    ordered.sort_by_key(|row| match report::row_kind(row) {
         "binding" => 0,
         "stretch" => 1,
         _ => 2,
@@ -300,7 +278,7 @@ pub fn page(kit: &str, rows: &[SpecRow], schematic: &[Measured], extracted: &[Me
             text,
             "| {} | {} | {limit} | {schematic_figure} | {schematic_place} | {extracted_figure} | {extracted_place} | {} |",
             row.name,
-            kind(row),
+            report::row_kind(row),
             state(row, &after)
         );
     }

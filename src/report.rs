@@ -339,6 +339,36 @@ pub fn read_measured(path: &Path) -> Result<Vec<Measured>> {
 /// Signoff's figures as one line a spec row: for a row with a limit its worst figure, where it
 /// was taken and whether every figure meets the limit; for a row without one the span of its
 /// figures. Every figure must belong to a row, and every row must have a figure.
+/// A row's kind in the reports: stretch, the project's own, or binding.
+pub fn row_kind(row: &SpecRow) -> &'static str {
+    if row.stretch {
+        "stretch"
+    } else if row.own {
+        "own"
+    } else {
+        "binding"
+    }
+}
+
+/// A figure with its unit, or "not a number".
+pub fn show_value(value: f64, unit: &str) -> String {
+    if value.is_finite() {
+        format!("{value:.4} {unit}")
+    } else {
+        "not a number".into()
+    }
+}
+
+/// "met", or how many of the figures fall outside a row with a limit.
+pub fn limit_state(row: &SpecRow, values: &[f64]) -> String {
+    let outside = values.iter().filter(|value| !row.met(**value)).count();
+    if outside == 0 {
+        "met".to_string()
+    } else {
+        format!("missed, {outside} of {} outside", values.len())
+    }
+}
+
 pub fn signoff_table(rows: &[SpecRow], measured: &[Measured]) -> Result<String> {
     for figure in measured {
         if !rows.iter().any(|row| row.name == figure.row) {
@@ -355,16 +385,9 @@ pub fn signoff_table(rows: &[SpecRow], measured: &[Measured]) -> Result<String> 
         let mut netlists: Vec<&str> = figures.iter().map(|figure| figure.netlist.as_str()).collect();
         netlists.sort_unstable();
         netlists.dedup();
-        let kind = if row.stretch {
-            "stretch"
-        } else if row.own {
-            "own"
-        } else {
-            "binding"
-        };
-        let kind = format!("{kind}, {}", netlists.join(" and "));
+        let kind = format!("{}, {}", row_kind(row), netlists.join(" and "));
         let pairs: Vec<(&str, f64)> = figures.iter().map(|figure| (figure.place.as_str(), figure.value)).collect();
-        let show = |value: f64| if value.is_finite() { format!("{value:.4} {unit}") } else { "not a number".into() };
+        let show = |value: f64| show_value(value, &unit);
         if row.min.is_none() && row.max.is_none() {
             let least = extreme(&pairs, false).context("a row with figures has a least one")?;
             let greatest = extreme(&pairs, true).context("a row with figures has a greatest one")?;
@@ -377,8 +400,8 @@ pub fn signoff_table(rows: &[SpecRow], measured: &[Measured]) -> Result<String> 
         }
         let (place, value) =
             extreme(&pairs, row.min.is_none() && row.max.is_some()).context("a row with figures has a worst one")?;
-        let outside = pairs.iter().filter(|(_, value)| !row.met(*value)).count();
-        let state = if outside == 0 { "met".to_string() } else { format!("missed, {outside} of {} outside", pairs.len()) };
+        let values: Vec<f64> = pairs.iter().map(|(_, value)| *value).collect();
+        let state = limit_state(row, &values);
         let _ = writeln!(
             text,
             "| {} | {kind} | {} {unit} | {} | {place} | {} | {state} |",

@@ -185,6 +185,9 @@ fn bad_floorplans_write_nothing() {
         ("gap_under_rule", "the gap under p1p0_row is 0.235 um, under the 0.24 um of NW.f"),
         ("band_too_wide", "wider than every row"),
         ("column_too_narrow", "Metal3 column width is 190 nm, under the 200 nm of M3.a"),
+        ("pin_without_column", "pin outt has no column"),
+        ("pin_on_both_edges", "pin vdd is at both the top and the bottom edge"),
+        ("pin_off_grid", "pin length = 1.0025 um is not a positive whole number of nm"),
         ("absent", "cannot read floorplan"),
     ];
     for (case, phrase) in cases {

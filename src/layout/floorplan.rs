@@ -3,7 +3,7 @@
 
 use crate::kit::Polarity;
 use crate::layout::arrays::{ArrayDef, ARRAYS};
-use crate::layout::rules::Rules;
+use crate::layout::rules::{to_nm, Rules};
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::fs;
@@ -62,14 +62,6 @@ pub fn gap_rule(upper: &ArrayDef, lower: &ArrayDef) -> (&'static str, String) {
     }
 }
 
-fn nm(um: f64, what: &str, grid: i64) -> Result<i64> {
-    let value = (um * 1000.0).round();
-    if !(um >= 0.0) || (um * 1000.0 - value).abs() > 1e-6 || value as i64 % grid != 0 {
-        bail!("{what} = {um} um is not a whole number of {grid} nm grid steps");
-    }
-    Ok(value as i64)
-}
-
 impl Floorplan {
     pub fn load(path: &Path) -> Result<Floorplan> {
         let text = fs::read_to_string(path).with_context(|| format!("cannot read floorplan {}", path.display()))?;
@@ -101,7 +93,7 @@ impl Floorplan {
                     if rule != name {
                         bail!("floorplan: the gap under {} is set by {name} ({why}), not by {rule}", entry.cell);
                     }
-                    let gap = nm(*gap_um, &format!("gap under {}", entry.cell), rules.grid)?;
+                    let gap = to_nm(*gap_um, &format!("gap under {}", entry.cell), rules.grid)?;
                     let least = rule_value(rules, key);
                     if gap < least {
                         bail!(
@@ -123,12 +115,31 @@ impl Floorplan {
         Ok(rows)
     }
 
+    /// Length of a pin at the column's end, in nm.
+    pub fn pin_length(&self, rules: &Rules) -> Result<i64> {
+        to_nm(self.columns.pin_length_um, "pin length", rules.grid)
+    }
+
+    /// Every pin names a column and stands in one list only.
+    pub fn check_pins(&self) -> Result<()> {
+        let columns: Vec<&String> = self.columns.pairs.iter().flatten().chain(&self.columns.axis).collect();
+        for net in self.pins.top.iter().chain(&self.pins.bottom) {
+            if !columns.contains(&net) {
+                bail!("floorplan: pin {net} has no column");
+            }
+        }
+        if let Some(net) = self.pins.top.iter().find(|net| self.pins.bottom.contains(net)) {
+            bail!("floorplan: pin {net} is at both the top and the bottom edge");
+        }
+        Ok(())
+    }
+
     /// Each column's net and centre in nm from the axis, left to right, with its width.
     pub fn column_slots(&self, rules: &Rules) -> Result<Vec<(String, i64, i64)>> {
         let columns = &self.columns;
         let grid = rules.grid;
-        let width = nm(columns.width_um, "column width", 2 * grid)?;
-        let supply_width = nm(columns.supply_width_um, "supply column width", 2 * grid)?;
+        let width = to_nm(columns.width_um, "column width", 2 * grid)?;
+        let supply_width = to_nm(columns.supply_width_um, "supply column width", 2 * grid)?;
         let width_of = |net: &str| if columns.supplies.iter().any(|supply| supply == net) { supply_width } else { width };
 
         // every column keeps the wide-metal space, which the supply columns need beside them

@@ -3,7 +3,7 @@
 
 use crate::layout::cell::{Cell, Label, Pin, Rect};
 use crate::layout::floorplan::Floorplan;
-use crate::layout::rules::Rules;
+use crate::layout::rules::{to_nm, Rules};
 use crate::layout::tiler::{snap_down, spread};
 use anyhow::{bail, Result};
 use std::collections::BTreeMap;
@@ -19,6 +19,7 @@ struct Track {
 pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> Result<Cell> {
     let r = rules;
     let placed = floorplan.rows(r)?;
+    floorplan.check_pins()?;
     check_choices(r, floorplan)?;
     let find_row = |cell: &str| rows.iter().find(|row| row.name == cell);
     let mut top = Cell::new(name);
@@ -59,7 +60,7 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
             outline.width() as f64 / 1000.0
         );
     }
-    let pin_length = (floorplan.columns.pin_length_um * 1000.0).round() as i64;
+    let pin_length = floorplan.pin_length(r)?;
     let is_pin = |net: &str| floorplan.pins.top.iter().chain(&floorplan.pins.bottom).any(|pin| pin == net);
     for (net, row_tracks) in &tracks {
         let rows_with: Vec<usize> = row_tracks.iter().map(|track| track.row).collect();
@@ -110,14 +111,14 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
     Ok(top)
 }
 
-/// Holds the columns and their Via2 to the rules that they must meet.
+/// Holds the columns' width and their Via2 enclosures to the rules; the space between columns
+/// is the wide-metal space by construction (Floorplan::column_slots).
 fn check_choices(r: &Rules, floorplan: &Floorplan) -> Result<()> {
     let columns = &floorplan.columns;
-    let narrowest = (columns.width_um.min(columns.supply_width_um) * 1000.0).round() as i64;
+    let narrowest = to_nm(columns.width_um.min(columns.supply_width_um), "column width", r.grid)?;
     let endcap = r.metal3_via2_endcap.max(r.metal2_via2_endcap);
     let choices = [
         ("Metal3 column width", narrowest, r.metal3_width, "M3.a"),
-        ("space between columns", r.metal3_wide_space, r.metal3_space, "M3.b"),
         ("Metal3 of a column round its Via2", (narrowest - r.via2_size) / 2, endcap.max(r.metal3_via2_enclosure), "M3.c1"),
         ("Metal2 of a track round its Via2", (r.track_width - r.via2_size) / 2, endcap.max(r.metal2_via2_enclosure), "V2.c1"),
     ];

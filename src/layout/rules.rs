@@ -99,7 +99,6 @@ pub struct Rules {
     pub metal2_via2_enclosure: i64,
     pub metal2_via2_endcap: i64,
     pub metal3_width: i64,
-    pub metal3_space: i64,
     pub metal3_wide_space: i64,
     pub metal3_via2_enclosure: i64,
     pub metal3_via2_endcap: i64,
@@ -123,7 +122,8 @@ pub struct Rules {
     pub ring_clearance: i64,
 }
 
-fn to_nm(um: f64, what: &str, grid: i64) -> Result<i64> {
+/// A positive length in um as whole nm on the grid (no grid check with grid 0).
+pub fn to_nm(um: f64, what: &str, grid: i64) -> Result<i64> {
     let nm = (um * 1000.0).round();
     if !(um > 0.0) || (um * 1000.0 - nm).abs() > 1e-6 {
         bail!("{what} = {um} um is not a positive whole number of nm");
@@ -239,7 +239,6 @@ impl Rules {
             metal2_via2_enclosure: rule("metal2_via2_enclosure")?,
             metal2_via2_endcap: rule("metal2_via2_endcap")?,
             metal3_width: rule("metal3_width")?,
-            metal3_space: rule("metal3_space")?,
             metal3_wide_space: rule("metal3_wide_space")?,
             metal3_via2_enclosure: rule("metal3_via2_enclosure")?,
             metal3_via2_endcap: rule("metal3_via2_endcap")?,

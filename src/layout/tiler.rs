@@ -449,7 +449,7 @@ mod tests {
             ("NW.c", |r, v| r.nwell_pdiff_enclosure = v),
             ("pSD.j", |r, v| r.pimplant_ngate_space = v),
         ];
-        let drawn = [300, 300, 55, 210, 880 - 210, 880 - 190, 400 + 240, 400 - 30];
+        let drawn = [300, 900, 55, 210, 880 - 210, 880 - 190, 400 + 240, 400 - 30];
         for ((rule, set), value) in cases.iter().zip(drawn) {
             let mut at = base.clone();
             set(&mut at, value);

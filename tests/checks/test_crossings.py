@@ -71,11 +71,16 @@ class RowsTest(unittest.TestCase):
 
 class NetlistKindTest(unittest.TestCase):
     EXTRACTED = "* The cells of bench ac\n* ota, extracted by Magic\n.subckt ota vdd vss\n.ends\n"
-    SCHEMATIC = "* The cells of bench ac\n.subckt ota vdd vss\n.ends\n"
+    SCHEMATIC = "* The cells of bench ac\n* ota\n.subckt ota vdd vss\n.ends\n"
+    NEITHER = "* The cells of bench ac\n* p2_row, extracted by Magic\n.subckt ota vdd vss\n.ends\n"
 
     def test_extracted_and_schematic(self):
         self.assertEqual(crossings.netlist_kind([self.EXTRACTED, self.EXTRACTED]), "extracted")
         self.assertEqual(crossings.netlist_kind([self.SCHEMATIC]), "schematic")
+
+    def test_deck_that_names_neither_fails(self):
+        with self.assertRaisesRegex(crossings.StudyError, "names neither"):
+            crossings.netlist_kind([self.NEITHER])
 
     def test_decks_that_disagree_fail_in_both_orders(self):
         for texts in ([self.EXTRACTED, self.SCHEMATIC], [self.SCHEMATIC, self.EXTRACTED]):

@@ -1,4 +1,4 @@
-# Test case: supply columns 40 um wide, a column band wider than every row.
+# Test case: supply columns 400 um wide, a column band wider than every row.
 # Top cell of the SG13G2 amplifier. Rows from top to bottom, each centred on the axis; gap_um is
 # the space from a row's box to the box of the row under it, at least the rule named.
 
@@ -34,7 +34,7 @@ cell = "n3_row"
 # The supplies are doubled, one column on each side.
 [columns]
 width_um = 0.30
-supply_width_um = 40.00
+supply_width_um = 400.00
 pin_length_um = 1.00
 axis = "t"
 pairs = [["xa", "xb"], ["da", "db"], ["inp", "inn"], ["ob", "out"], ["pbias", "ibias"], ["vss", "vss"], ["vdd", "vdd"]]
