@@ -114,6 +114,13 @@ The front at the limits
    limit and writes the non-dominated ones (front_limits.csv), so the trade of gain against FOM
    is still shown.
 
+An extraction margin read off runs
+   Until the model carries the wiring (Parasitics in the sizing), the phase margin's margin in
+   designs/KIT/search.toml is the loss measured between the schematic and the extracted top
+   cell, and is kept only where a signoff run after extraction meets the row with it (SG13G2:
+   5 deg, doc/optimiser.rst, Phase margin after extraction). Any re-sizing is extracted and run
+   again before its margin stands.
+
 Netlister and benches
 ---------------------
 
