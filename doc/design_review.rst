@@ -716,25 +716,29 @@ Timing of CI
 ------------
 
 One run of ``.ci/run`` on a clean clone of main with an empty HOME, on two cores
-(taskset -c 4,5), 2026-12-25, at commit 8cf17b2 (the sizing-speed step): 11 min 1 s in all. The
-run of the mirror-row step, at commit 9f6e5f9, took 24 min 8 s with the cores shared for part of
-it; the issue of this step timed the search at 303 s of a 17.5 min run at b64b259.
+(taskset -c 4,5), 2026-12-26, at commit d0b22f4 (the top-cell step): 44 min 31 s in all, green,
+with ota_sg13g2 at SIGNOFF PASS. The column "before" is the run at 8cf17b2 (the sizing-speed
+step), 11 min 1 s.
 
-==========================================  =====  ======  ================================
-part                                        time   before  budget on 2 cores
-==========================================  =====  ======  ================================
-install (packages present, crates cached)   1 s    1 s     6 min with the Rust build
-Rust build and gm/ID tables, both kits      150 s  266 s   6 min for the tables
-all tests (make test)                       123 s  187 s   3 min
-optimiser and netlister, both kits          22 s   431 s   5 min with layouts and views
-SG13G2 layouts, ring check, kit's LVS deck  20 s   32 s    counted with the optimiser
-signoff run and report, SG13G2              123 s  182 s   15 min, faults included
-signoff run and report, SKY130              100 s  157 s   20 min, faults included
-row variants                                122 s  192 s   3 min with the other own checks
-==========================================  =====  ======  ================================
+==========================================  ======  ======  ================================
+part                                        time    before  budget on 2 cores
+==========================================  ======  ======  ================================
+install (packages present, crates cached)   0 s     1 s     6 min with the Rust build
+Rust build and gm/ID tables, both kits      157 s   150 s   6 min for the tables
+all tests (make test)                       154 s   123 s   3 min
+optimiser and netlister, both kits          21 s    22 s    5 min with layouts and views
+SG13G2 layouts, checks, LEF read, LVS deck  29 s    20 s    counted with the optimiser
+signoff run and report, SG13G2              2065 s  123 s   15 min, faults included
+signoff run and report, SKY130              100 s   100 s   20 min, faults included
+row variants, with the top cell             145 s   122 s   3 min with the other own checks
+==========================================  ======  ======  ================================
 
-The search of both kits went from 303 s (and 431 s in the run before) to 22 s: 1.7 and 1.5 ms a
-candidate on one thread (doc/optimiser.rst, Speed), about 11 s a kit on the two cores with the
-table loading. The tests gained the solver comparison (about 15 s on two threads) and the step
-bench's test; the other parts gained no work in this step, and their times moved with the
-machine's load.
+The SG13G2 signoff is over its share: its spec check took 1966 s, because every row now runs on
+the extracted top cell (about 1,750 resistors and one device a finger, where the schematic has
+18 devices) over the same 528 bench runs, and the faults 99 s. The whole run stays under the
+60 minutes, and the shares of the plan are revised from here: SG13G2 signoff 35 min, SKY130 20
+min until its top cell is extracted, which will cost it as much again, so at today's speed both kits
+extracted would pass the 60 minutes; that stays open for the SKY130 top cell. No corner or sample was
+dropped. ngspice's KLU solver ran an extracted ac deck 2.7 times faster with the same figures to
+four digits, but on the range bench at tt and 1.1 V it failed gmin and source stepping and did
+not end in 15 min, so it is not used.
