@@ -8,13 +8,6 @@ use crate::layout::tiler::{snap_down, spread};
 use anyhow::{bail, Result};
 use std::collections::BTreeMap;
 
-/// A net's Metal2 track in a placed row, in the top cell's coordinates.
-#[derive(Debug, Clone)]
-struct Track {
-    row: usize,
-    rect: Rect,
-}
-
 /// Draws the top cell from the floorplan and the drawn rows.
 pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> Result<Cell> {
     let r = rules;
@@ -26,8 +19,9 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
 
     // rows from the top down, each centred on the axis x = 0
     let mut y_top = 0;
-    let mut tracks: BTreeMap<String, Vec<Track>> = BTreeMap::new();
-    for (index, entry) in placed.iter().enumerate() {
+    // each net's Metal2 track in every placed row that has it, in the top cell's coordinates
+    let mut tracks: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+    for entry in &placed {
         let Some(row) = find_row(entry.array.cell) else {
             bail!("{name}: row {} is not drawn", entry.array.cell);
         };
@@ -44,7 +38,7 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
             lowest.entry(pin.net.as_str()).and_modify(|kept| if rect.y0 < kept.y0 { *kept = rect }).or_insert(rect);
         }
         for (net, rect) in lowest {
-            tracks.entry(net.to_string()).or_default().push(Track { row: index, rect });
+            tracks.entry(net.to_string()).or_default().push(rect);
         }
     }
     let outline = top.bbox().expect("rows placed");
@@ -63,9 +57,8 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
     let pin_length = floorplan.pin_length(r)?;
     let is_pin = |net: &str| floorplan.pins.top.iter().chain(&floorplan.pins.bottom).any(|pin| pin == net);
     for (net, row_tracks) in &tracks {
-        let rows_with: Vec<usize> = row_tracks.iter().map(|track| track.row).collect();
         let has_column = slots.iter().any(|(slot, _, _)| slot == net);
-        if !has_column && (rows_with.len() > 1 || is_pin(net)) {
+        if !has_column && (row_tracks.len() > 1 || is_pin(net)) {
             bail!("{name}: net {net} leaves its row but the floorplan gives it no column");
         }
     }
@@ -78,8 +71,8 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
         if row_tracks.len() < 2 && !on_top && !on_bottom {
             bail!("{name}: the column of {net} would join nothing: one row has it and it is no pin");
         }
-        let mut y0 = row_tracks.iter().map(|track| track.rect.y0).min().expect("tracks");
-        let mut y1 = row_tracks.iter().map(|track| track.rect.y1).max().expect("tracks");
+        let mut y0 = row_tracks.iter().map(|track| track.y0).min().expect("tracks");
+        let mut y1 = row_tracks.iter().map(|track| track.y1).max().expect("tracks");
         if on_top {
             y1 = top_edge;
         }
@@ -90,7 +83,7 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
         top.add(r.layers.metal3, column);
 
         for track in row_tracks {
-            via2_array(&mut top, r, column, track.rect).map_err(|error| anyhow::anyhow!("{name}: column {net}: {error}"))?;
+            via2_array(&mut top, r, column, *track).map_err(|error| anyhow::anyhow!("{name}: column {net}: {error}"))?;
         }
 
         if on_top || on_bottom {
