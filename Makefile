@@ -17,7 +17,7 @@ ARRAYS := p2_row p3_row p1p0_row vc_row n2_row n3_row
 
 .SECONDEXPANSION:
 
-.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout lef-read picture extraction row-variants signoff test clean
+.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout lef-read picture extraction rows-ota row-variants signoff test clean
 
 all: tables charts
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -84,6 +84,12 @@ crossings:
 # capacitance, from the last signoff run of the kit, outside CI (doc/extraction_KIT.md)
 extraction: build
 	$(PYTHON) scripts/extraction.py $(KIT) doc/extraction_$(KIT).md
+
+# the amplifier composed of the last signoff run's extracted rows, and its extracted top cell,
+# against the model with its wiring at every corner (doc/rows_ota_KIT.md); CI runs it at ff_cold
+# and ss_hot with --check
+rows-ota: build
+	$(PYTHON) scripts/rows_ota.py $(KIT) --per-row --out doc/rows_ota_$(KIT).md
 
 # 300 mismatch samples at tt, ss_hot and ff_cold on the schematic, outside CI (doc/mc_KIT.md)
 mc-full: netlist

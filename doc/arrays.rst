@@ -63,39 +63,37 @@ From ``temvc tile --kit sg13g2`` on designs/sg13g2/sizing.toml (D is an end dumm
 
 .. code-block:: text
 
-   p2_row    D P2 P2 PB PB P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 | mirrored
-   p3_row    D P3a P3b P3b P3a P3a P3b P3b P3a P3a ... P3b P3b P3a D   (15 P3a and 15 P3b a half)
-   p1p0_row  D P0a P1a P1a P1b P1b P0b P0b P0a P0a P0b P0b P0a P0a P0b | mirrored
-   vc_row    D N0a N1a N1b N0b N0b N1b N1a N1a N1b N1b N1a N0a N0a N1a N1b N1b N1a N1a N1b N0b
-             | mirrored
-   n2_row    D N2b N2a N2a NB NB NP NP N2b N2b N2a N2a ... N2a N2a N2b | mirrored
-   n3_row    D N3a N3b N3b N3a N3a N3b N3b N3a ... N3b | mirrored
+   p2_row    D P2 P2 PB PB P2 P2 P2 P2 P2 P2 P2 P2 P2 | mirrored
+   p3_row    D P3a P3b P3b P3a P3a P3b P3b P3a P3a ... P3b P3b P3a D   (13 P3a and 13 P3b a half)
+   p1p0_row  D P1b P1a P1a P0a P0a P0b P0b P0a P0a P0b P0b P1b P1b P0a P0a P0b P0b P0a P0a P0b
+             P0b P1a | mirrored
+   vc_row    D N0a N0a N1a N1b N0b N0b N1b N1a N1a N1b N1b N1a N1a N1b | mirrored
+   n2_row    D N2a N2a NB NB NP NP N2b N2b N2a N2a ... N2b N2b | mirrored
+   n3_row    D N3a N3a N3b N3b N3a N3a N3b N3b | mirrored
 
 ================  ============================  =======  ======================================
 row               fingers a half                end net  why
 ================  ============================  =======  ======================================
-p2_row            P2 12, PB 2                   vdd      every net even; the rail comes first
-p3_row            P3a 15, P3b 15                xa       xa and xb odd
-p1p0_row          P1a 2, P0a 5, P1b 2, P0b 5    out      out and ob odd; out comes first
-vc_row            N0 3 each, N1 7 each          da       da and db odd
-n2_row            N2a 11, NB 2, NP 2, N2b 11    xb       xa and xb odd; opposite p3_row
-n3_row            N3a 9, N3b 9                  out      out and ob odd; out comes first
+p2_row            P2 11, PB 2                   vdd      every net even; the rail comes first
+p3_row            P3a 13, P3b 13                xa       xa and xb odd
+p1p0_row          P1a 3, P0a 8, P1b 3, P0b 8    db       da and db odd; db comes before da
+vc_row            N0 2 each, N1 5 each          xa       xa and xb odd
+n2_row            N2a 10, NB 2, NP 2, N2b 10    vss      every net even; the rail comes first
+n3_row            N3a 4, N3b 4                  vss      every net even; the rail comes first
 ================  ============================  =======  ======================================
 
 Each end dummy is one unit finger whose diffusions take the end net and whose gate goes to the
 off rail. A row that ends on its rail leaves both dummies wholly on the rail, where signoff and
-the kit's deck drop them; p2_row does so, and so does every mirror row whose half counts are all
-even. A row whose odd nets are a matched pair must end on one side of it, because the whole row
-doubles every count. Rows that meet the same pair therefore prefer opposite sides: with the
-committed counts vc_row puts both its dummies on da, and p1p0_row, whose odd nets are out and ob,
-ends on out, so db gets none; p3_row ends on xa and n2_row on xb. Each dummy adds one end
-diffusion (0.34 um by the finger width) and a gate overlap to its net, so the sides differ by the
-difference of the two rows' dummies (two NMOS fingers of 7.975 um on da against none on db, two
-PMOS fingers of 9.01 um on xa against two NMOS ones of 3.835 um on xb). No walk avoids this at
-those counts; even half counts for P3, N2 and N0 would, at the cost of the decode's freedom. The
-row schematics list every dummy that is not wholly on one net (designs/rows_spice.py, which
-states the end net a second time from the same rule), and the amplifier's subcircuit carries them
-in the row subcircuits that it places.
+the kit's deck drop them; p2_row, n2_row and n3_row do so with the committed counts. A row whose
+odd nets are a matched pair must end on one side of it, because the whole row doubles every
+count. Each dummy adds one end diffusion (0.34 um by the finger width) and a gate overlap to its
+net, so xa carries two PMOS fingers of 10 um and two NMOS ones of 8 um, db two PMOS ones of
+1.83 um, and xb and da none. No walk avoids this at those counts. A search that decoded every
+count to an even count a half-row, which puts every dummy on a rail, reached a front of 587 to
+600 of FOM at the limits against 953 for the same search without it (doc/optimiser.rst,
+Layout-aware sizing), so the decode keeps its freedom. The row schematics list every dummy that
+is not wholly on one net (designs/rows_spice.py, which states the end net a second time from the
+same rule), and the amplifier's subcircuit carries them in the row subcircuits that it places.
 
 Drawing
 -------
@@ -125,6 +123,81 @@ heads sit 0.21 um above the diffusion, where their straps clear the column strip
 space. Tracks are 0.3 um wide at a 1.2 um pitch, 0.9 um apart, because their side-wall coupling
 set most of the matched nodes' wiring (doc/optimiser.rst, Phase margin after extraction). The tiler checks its own widths and spaces against
 the kit's rules before it draws, and refuses a finger under 0.3 um wide (one contact).
+
+Tracks of the matched nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A row's tracks are stacked under it in the order its walk meets their nets, the rail last where
+it is no diffusion net. Each stripe drops from its column to its own track and crosses every
+track above it, so a net whose track lies deeper carries longer stripes, and two sides of a pair
+whose tracks lie next to each other couple along the whole row, which counts twice because they
+move against each other. The floorplan (designs/sg13g2/floorplan.toml) therefore gives each row
+a track order, nearest first (``tracks``), with the matched nets near the row, and names the pairs
+to balance (``balance``). Each row that carries such a pair is drawn in its order and with the
+two sides of every pair exchanged, and of all the choices over the rows the one that loads the
+sides of each pair most equally is kept, judged by the wiring estimate (below) of each row. The
+tiler and the estimate call the same function (``layout::draw_rows``), so the search sees what is
+drawn, and ``temvc tile`` prints each row's order. A row drawn without a floorplan keeps the
+walk's order.
+
+==========  ==================  ====================  ======================
+net         walk's order (fF)   floorplan order (fF)  balanced, drawn (fF)
+==========  ==================  ====================  ======================
+da          33.20               32.45                 33.76
+db          33.00               33.22                 32.22
+xa          93.53               99.95                 96.61
+xb          101.18              91.85                 95.28
+ob          46.83               40.28                 40.28
+==========  ==================  ====================  ======================
+
+Estimates of the rows and columns of the committed SG13G2 sizing (``temvc wiring``), with the
+tracks left out of the floorplan, with the floorplan's orders alone, and as drawn. Over the rows
+alone, which the composed amplifier and its check see, the drawn order takes da and db from
+10.7 % apart to 2.4 % and xa and xb from 8.0 % to 1.9 %, and puts 6.5 fF less on ob. It costs
+0.12 deg of the model's phase margin at ff_cold against the walk's order (56.15 against 56.28
+deg with the top cell's wiring), because da and db lie next to each other in p1p0_row and couple
+by 6.4 fF there against 3.5 fF.
+
+Wiring estimate
+~~~~~~~~~~~~~~~
+
+The search sees the layout through ``src/wiring.rs``. For each candidate it draws the six rows
+with the tiler and the top cell with the router, in memory, exactly as ``temvc tile`` does. Each
+shape the tiler and router draw for a net is kept with its net: gates with their heads, metal1
+stripes and straps, metal2 tracks and the metal3 columns. Diffusion is kept only as a shield,
+since its junctions belong to the devices. Each net's capacitance then follows the rules of
+Magic's extraction of the kit, with the coefficients of kits/sg13g2/capacitance.toml, which
+copies the extract section of ihp-sg13g2-extract.tech (style ngspice, nominal variant):
+
+=============================  ===============================================================
+term                           taken as
+=============================  ===============================================================
+area                           to the substrate, or to the nearest shape of another net under
+                               it (overlap), nothing over a shape of its own net
+side wall                      to the nearest shape on its layer within the 8 um halo,
+                               cap L / (s + offset)
+fringe onto other layers       onto each shape of another layer in front of an edge, up to the
+                               nearest shape of the edge's plane: sideoverlap cap L times
+                               (2 / pi) (atan(m b) - atan(m a)), m = 0.02 times the pair's
+                               overlap capacitance, a and b the shape's near and far distance
+fringe to the substrate        perimeter cap L, or the share (2 / pi) atan(m s) where a shape
+                               of its plane stands at s, less what the other layers take
+gate over diffusion            poly like any other: Magic's allpoly holds the transistors, so
+                               the extraction counts a gate's area and fringe on its net
+gate edge along diffusion      nothing: poly and diffusion share a plane, and the diffusion
+                               takes the edge
+=============================  ===============================================================
+
+A coupling between two nets counts on each.
+
+Against the extracted netlists of a signoff run of 2026-12-26 on the sizing of the top-cell
+step, each signal net summed over the rows was within 2.5 % (da 22.99 fF against 22.77, xb 98.88
+against 97.24, ob 46.91 against 46.12), and each signal net of the whole top cell within 1.1 %.
+The rails read 19 to 31 % under, because Magic ties the substrate to vss and the wells to their
+nets, so every other net's capacitance to the substrate lands on a rail there, which the model
+does not use. doc/rows_ota_sg13g2.md holds the same table for the committed sizing. The first
+form, with area, fringe and side wall of the drawn metal and of the poly outside the diffusion,
+read the gate nets 40 to 66 % under and the nets whose stripes run beside gates up to 47 % under.
 
 ``make row-variants`` draws the six rows at the counts in tests/cases/rows/, and the top cell from
 the committed floorplan, and runs signoff's drc and lvs and both passes of the kit's LVS deck on
@@ -184,15 +257,15 @@ centre      nets            width
 The matched columns are mirror images about the axis, and the supplies are doubled, so both
 halves of the amplifier see the same wiring. The band is 10.26 um wide. Where a row is narrower
 than the band, the top cell lengthens that row's tracks to the columns; with the committed sizing
-no row is, since the narrowest row (the P1/P0 row) has tracks 22.2 um long. vdd has its pins at the top edge, the
+no row is, since the narrowest row (the input row) is 28.76 um wide. vdd has its pins at the top edge, the
 other pins at the bottom edge, each the last 1 um of its column on the Metal3 pin layer with its
 label. Each inner net's column carries a Metal3 text label, which the ring check and probes read.
 
 The subcircuit that LVS compares against places the six row subcircuits, end dummies included
 (designs/sg13g2/ota.spice, and ota.cdl for the kit's deck), written by ``temvc netlist`` from the
-floorplan. With the committed sizing the cell is 237.53 um by 87.72 um (20836 um2, from signoff's
-report of the run on 2026-12-26). The N2 row (22 fingers a side of 3.835 um by 3.975 um, with NB and NP) sets
-the width.
+floorplan. With the committed sizing the cell is 214.61 um by 87.735 um (18829 um2, from signoff's
+report of the run on 2026-12-26). The N2 row (20 fingers a side of 4 um by 3.865 um, with NB and
+NP) sets the width.
 
 .. image:: ota_sg13g2.png
    :width: 100%

@@ -679,7 +679,8 @@ are of the sizing held 3 deg inside the phase margin, before this step's re-sizi
        allow; the search does not yet see them.
      - ``make extraction`` (doc/extraction_sg13g2.md, schematic column);
        temvc:miss:dummies_one_side
-     - open, for the layout-aware sizing
+     - open: with the sizing of the layout-aware step the dummies load xa and db; the search does
+       not see them
    * - T2
      - high
      - After extraction of the top cell the phase margin is 51.98 deg at ff_cold (55 of 150
@@ -690,8 +691,8 @@ are of the sizing held 3 deg inside the phase margin, before this step's re-sizi
        margin held 5 deg inside its row in the search, at 241 of worst-corner FOM.
      - signoff run of 2026-12-26: 58.53 deg at ff_cold after extraction, 57.62 deg on the worst
        of 150 samples, SIGNOFF PASS; doc/extraction_sg13g2.md
-     - closed on SG13G2; the margin is read off runs, and the layout-aware sizing is to replace
-       it with a model of the wiring
+     - closed on SG13G2; the margin read off runs is replaced by the model's wiring (Findings of
+       the layout-aware sizing)
    * - T3
      - medium
      - The wiring loads the matched nodes unequally: xa 120.1 fF against xb 104.9 fF (13.5 %),
@@ -700,8 +701,9 @@ are of the sizing held 3 deg inside the phase margin, before this step's re-sizi
        tracks of one side of a pair lie next to different neighbours. With the tracks 0.9 um
        apart and the new sizing, xa and xb differ by 1.1 % and da and db by 8.1 % (30.8 against
        33.4 fF).
-     - ``make extraction`` (doc/extraction_sg13g2.md, pairs table)
-     - open for da and db, for the layout-aware sizing
+     - ``make extraction`` (doc/extraction_sg13g2.md, pairs table); rows_ota --check in CI
+     - closed: the balanced track order of the layout-aware step leaves da and db 4.06 % and xa
+       and xb 0.85 % apart after extraction
    * - T4
      - low
      - The P3 and k faults named the items spec:dc_gain/schematic and spec:gbw/schematic, which
@@ -711,6 +713,206 @@ are of the sizing held 3 deg inside the phase margin, before this step's re-sizi
      - the faults check of signoff run (after extraction, on the sizing of this step: p3_shrunk
        37.16 dB and k_cut 5.87 MHz at ss_hot)
      - closed
+
+Findings of the layout-aware sizing
+-----------------------------------
+
+P1 and P2 come from the plan's review. W1 to W6 come from one review of this step's changes to
+the plan (doc/plan.rst), and B1 to B4 from a second review of its last two items, each given
+only the requirements and the plan. E1 to E5 were found by the runs of this step on 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - P1
+     - high
+     - ``make size`` compared the model with the schematic and the margins were set from that
+       table. With a wiring estimate in the model and none in the schematic, that table mixes two
+       errors, and the only check of the estimate ran outside CI.
+     - Two comparisons. doc/size_KIT.md holds the model without wiring against the schematic;
+       doc/rows_ota_KIT.md holds the model with the rows' wiring against the amplifier composed
+       of the extracted rows, and with the top cell's wiring against the extracted top cell. The
+       margins are set from the model's errors in both (doc/plan.rst, Margins from the extracted
+       amplifier).
+     - ``.ci/run`` runs scripts/rows_ota.py --check at ff_cold and ss_hot after the SG13G2
+       signoff run; tests/checks/test_rows_ota.py (each tolerance just inside and outside in
+       both directions, a listed miss, a missing or garbled input)
+     - runs in CI; the model misses the composed figures by 5.0 to 5.5 deg and 5.6 to 8.0 % at
+       every corner, a listed miss (temvc:miss:rows_ota_sg13g2)
+   * - P2
+     - high
+     - The routing was to come from the top cell, which is drawn from the sizing, so the search
+       could not see it, and SKY130 has no rules.
+     - src/wiring.rs draws each candidate's rows and top cell in memory with the tiler and router
+       (layout::draw_rows, router::draw), from kits/KIT/rules.toml, designs/KIT/floorplan.toml and
+       kits/KIT/capacitance.toml; SKY130 states a fixed allowance a net in its search.toml.
+     - each kit's [[rebuilt]] of sizing.toml in CI's signoff run; src/wiring.rs tests (a lone
+       track, two parallel tracks and a stripe beside a gate against hand figures within 1 %,
+       twice the fingers in both orders, a missing and a garbled coefficient)
+     - closed on SG13G2; SKY130 waits for its rules (temvc:optimiser:wiring_sky130)
+   * - W1
+     - high
+     - The model's own error and the estimate's error could cancel in the whole-amplifier
+       comparison, which also judged the estimate only through the phase margin and GBW, so a
+       missed 15 fF on da and db (1.5 deg) could hide a model reading 1.5 deg low.
+     - The check also holds each signal net's estimate over the rows within 10 % of its
+       extracted capacitance, and the page lists every net beside its extraction; margins cannot
+       go under zero (check_search). A combined margin rule over both errors at every corner is
+       not built.
+     - scripts/rows_ota.py net_misses and tests/checks/test_rows_ota.py NetChecks (10 % just
+       inside and outside both ways, a net missing on either side); src/size.rs
+       search_files_that_must_fail (negative_margin.toml)
+     - closed for the per-net check; open for the combined rule
+   * - W2
+     - medium
+     - The composition has no columns, so the model with the columns would read low against it;
+       CI runs two corners only, and at nominal conditions, while the search binds the phase
+       margin at 3.7 sigma of mirror error.
+     - ``--wiring rows`` (rows only) is held against the composition and ``--wiring top`` against
+       the extracted top cell. ``make rows-ota`` runs all five corners outside CI; CI keeps two.
+       The mirror-error cases are not simulated.
+     - doc/rows_ota_sg13g2.md (both tables, five corners); the CI step
+     - open for the mirror-error cases
+   * - W3
+     - medium
+     - The new margin rule contradicts the plan's sentences that set margins from the schematic
+       against extraction, margins could go negative, and nothing ties a margin to the sizing on
+       which it was measured.
+     - doc/plan.rst states the one rule; check_search refuses a negative margin. The sizing a
+       margin was measured on is named in the search file's comment only; no hash is checked.
+     - src/size.rs search_files_that_must_fail (negative_margin.toml)
+     - open for the hash and the stop rule
+   * - W4
+     - medium
+     - The xa pole and zero must be those of gm_N0 (1 + A(s)); the GBW takes the DC boost with no
+       guard on the xa pole; the source junctions of N0 and N1 on xa are not in the tables; no
+       own check holds the VC node against a simulation.
+     - The pole and zero are those of 1 + A(s) from the node equation (doc/model.rst). The GBW
+       guard, the source junctions and an own check of v(xa) are not built.
+     - doc/size_sg13g2.md and doc/size_sky130.md (model against schematic at every corner)
+     - open: the model reads the GBW 5 to 10 % under the schematic on SG13G2
+       (temvc:miss:model_pole_guard)
+   * - W5
+     - medium
+     - Adjacent tracks of a pair's two sides couple in antiphase, which acts as twice the
+       coupling in the half circuit; the estimate takes one set of coefficients while ss_hot and
+       ff_cold select the wcs and bcs capacitance corners; t is left out of the model.
+     - The model adds the capacitance between a pair's sides once more at the pair's node. The
+       corner point does not apply here: signoff's decks at ss_hot and ff_cold load the kit's
+       cap_wcs and cap_bcs libraries, which set the kit's capacitor devices, and every corner
+       reads the one extracted netlist (read in run.sp and cells.spice of both corners). t is a
+       common-mode node and stays out.
+     - src/wiring.rs (Estimate::wiring); the run folders of the signoff run
+     - closed
+   * - W6
+     - low
+     - Alternating the nearer side over an odd number of rows cannot balance xa and xb, the rows
+       carry unequal stripe counts, and nothing checked the balance.
+     - Each row carrying a pair is drawn in its floorplan order and with the pair's sides
+       exchanged, and the choice over all rows that loads both sides most equally is kept, in
+       the tiler's own drawing and in the estimate alike (layout::draw_rows). CI holds the
+       extracted sides of each pair in the rows within 5 %. The end dummies, which are devices,
+       are not counted (temvc:miss:dummies_one_side).
+     - src/layout/mod.rs picks_the_most_equal_sides_in_both_orders, the_worse_pair_decides;
+       scripts/rows_ota.py net_misses (pairs 4.8 % and 5.2 % both ways)
+     - closed for the wiring
+   * - B1
+     - high
+     - A hold on a stretch row (the gain at tt and 0.9 V) or a narrowed range (the bias and input
+       lengths for PSRR) can leave no point that meets the binding rows, and the search then
+       takes the point of least violation, which may miss a binding row while the step exits 0.
+     - Not built as a rule. The committed search has points inside every margin and hold (96 of
+       96 in its last population), and a binding row missed after extraction fails signoff.
+     - signoff run of 2026-12-26 (SIGNOFF PASS); CI's signoff run
+     - open
+   * - B2
+     - medium
+     - Nothing failed CI when a re-sizing lost a stretch row that a sizing had met, PSRR and CMRR
+       run without mismatch, the model's gain error at 0.9 V was not measured, and the item did
+       not say which rows it holds.
+     - checks/held_rows.py runs after each signoff run in CI and fails when a row of
+       signoff/held_rows_KIT.toml misses its limit (SG13G2: psrr, cmrr and five low-supply rows;
+       SKY130: psrr and cmrr, on the schematic). The model's gain at tt and 0.9 V read 0.04 to
+       0.63 dB under the schematic on three sizings. PSRR and CMRR on mismatch samples are not
+       run.
+     - tests/checks/test_held_rows.py (each limit just inside and outside, both orders, a
+       missing or garbled report, a row without a limit)
+     - closed for the check; open for PSRR and CMRR under mismatch
+   * - B3
+     - medium
+     - The exchange only equalises the sides, the model sees a pair's mean, any residual passed,
+       and the choice had no stated tie-break.
+     - The floorplan's orders put the matched nets nearest; the model adds the coupling between a
+       pair's sides twice; CI holds the extracted sides of da/db and xa/xb in the rows within
+       5 %; equal choices keep the floorplan's order (fewest exchanged rows). Scoring the choice by
+       the phase margin is not built.
+     - scripts/rows_ota.py net_misses; src/layout/mod.rs equal_choices_keep_the_floorplan_order
+     - closed for the tolerance and the tie-break
+   * - B4
+     - medium
+     - Capacitance corners could undo the balance, and a user's metal above Metal3 over the
+       columns can load one side of a pair.
+     - Every corner reads the one extracted netlist (W5). The metal above the cell is not
+       blocked or stated yet; it belongs in the datasheet and the LEF of the hand-over views.
+     - none
+     - open, for the hand-over views
+   * - E1
+     - high
+     - The first layout-aware search with the track order of attempt 2 chose N0 at 8 and N1 at 2
+       fingers, where eq. 3 read the phase margin 7.4 deg high (65.17 against 57.74 deg on the
+       schematic at ff_cold); after extraction it had 52.39 deg, and signoff failed.
+     - The pole and zero of xa come from the node equation with N0's gate capacitance, and a
+       diode's own cgd is left out of C_da and C_ob (doc/model.rst).
+     - doc/size_sg13g2.md and doc/size_sky130.md: the model reads SG13G2 3.3 to 4.1 deg low and
+       SKY130 0.1 deg low to 1.4 deg high; src/model.rs phase_margin_by_hand
+     - closed; the two old failing points are not run again (temvc:miss:model_sky130_phase_margin_wide_p3)
+   * - E2
+     - medium
+     - The first estimate counted the poly outside the diffusion only and read the gate nets 40 to
+       66 % under Magic's extraction (inp 7.5 against 22.1 fF in vc_row, ibias 79 against 177 fF).
+       The kit's Magic rules put the transistors in allpoly, so the extraction counts each gate's
+       area and fringe to the substrate on its net, beside the gate capacitance of the device
+       model.
+     - The estimate counts gate poly as Magic does, and takes a gate's edges along its diffusion
+       as the diffusion's (doc/arrays.rst, Wiring estimate).
+     - doc/rows_ota_sg13g2.md: every signal net within 2 %; rows_ota --check at 10 %
+     - closed for the estimate; the gate nets are heavier in signoff's runs than on silicon
+   * - E3
+     - medium
+     - With the two sides of each pair on neighbouring tracks, da and db coupled by 7.2 fF and xa
+       and xb by 13.6 fF in the rows, in antiphase.
+     - The coupling between a pair's sides counts twice in the model, the floorplan's orders keep
+       quiet nets between them where that balances, and the tiler picks each row's side.
+     - src/wiring.rs, src/layout/mod.rs tests; doc/extraction_sg13g2.md (between them: da and db
+       6.4 fF, xa and xb 3.5 fF)
+     - closed
+   * - E4
+     - high
+     - The balanced search of attempt 6 met every binding row, but on its schematic psrr fell to
+       57.6 dB and the gain at tt and 0.9 V to 37.1 dB, two stretch rows that the sizing before
+       met by 0.006 and 0.05 dB; the model holds neither, and 20 further searches met both in
+       none.
+     - The gain at tt and 0.9 V is held by the search as a low-supply case; the bias and input
+       lengths start at 3.5 and 0.4 um, from the searches that met psrr; seed 6 of 1 to 8.
+     - signoff run of 2026-12-26: psrr 61.76 dB at fs, gain at 0.9 V 38.45 dB after extraction;
+       src/size.rs low_supply_gain_just_inside_and_outside, low_supply_holds_that_must_fail
+     - closed by the run; psrr has no model (temvc:miss:model_psrr)
+   * - E5
+     - medium
+     - With a model that reads the phase margin 4 to 5 deg low on SG13G2, the search at the limit
+       found a feasible point in 2 of 8 seeds, so a small change of the estimate or of the model
+       moves the committed point and can leave a seed with none.
+     - Seed 6 is committed; the seeds and settings tried are in doc/optimiser.rst (Layout-aware
+       sizing). The model's own error is open.
+     - CI's [[rebuilt]] of sizing.toml
+     - open (temvc:miss:rows_ota_sg13g2)
 
 Timing of CI
 ------------

@@ -106,10 +106,25 @@ eq. 6, DC gain              k gm_N0 (1 + A) / (gds_P0a + gds_N3a)
 GBW                         k gm_N0 (1 + A) / (2 pi (CL + Cout)), CL = 5 pF
 Cout                        cdb + cgd of P0a and N3a
 poles at da and ob          gm_P1 / (2 pi C_da), gm_N3 / (2 pi C_ob), from the tables' capacitances
-phase margin                90 - atan(f/p_da) - atan(f/p_ob) + atan(f/2p_ob) - atan(f/p_xa) + atan(f/((1 + A) p_xa)), at f = GBW
+C_da, C_ob                  cgg of the diode less its cgd, cgg of the mirror's gate, and the drain junctions
+                            and cgd on the node
+pole at xa                  G_xa / (2 pi (C_xa + cgs_N0)), C_xa the sum of eq. 3
+zero at xa                  (1 + A) G_xa / (2 pi (C_xa + cgs_N0 - C_f)), C_f = cgs_N0 - cgs_N1 + cgd_P3
+phase margin                90 - atan(f/p_da) - atan(f/p_ob) + atan(f/2p_ob) - atan(f/p_xa) + atan(f/z_xa), at f = GBW
 supply current              ibias + I_PB + I_P2 + 2 I_N1 + 2 I_P1 + I_P0a + I_P0b
 FOM                         GBW CL / (vdd I_supply), in MHz pF/mW
 ==========================  ===============================================================
+
+Each node also carries the wiring of the layout when the search file asks for it ([wiring] in
+designs/KIT/search.toml): C_xa takes the mean of the xa and xb wiring, C_da the mean of da and
+db, each with the capacitance between the pair's two sides once more, since the sides move
+against each other, and C_ob and Cout take their own. On SG13G2 the wiring is the estimate of the rows as the tiler draws
+the candidate and of the top cell's columns (doc/arrays.rst, Wiring estimate); on SKY130, which
+has no drawing rules yet, it is a fixed allowance a net. ``temvc model --wiring none|rows|top``
+prints the figures without it, with the rows' wiring, or with the rows' and the columns'. The
+schematic keeps the devices alone, so doc/size_KIT.md holds the model without wiring against
+the schematic, and doc/rows_ota_KIT.md the model with wiring against the composed and extracted
+amplifier.
 
 The loaded gain comes from the node equation of xa with inp = v and inn = -v. The sources of N0
 and N1 move with xa while their bulk stays on vss, so each gmb adds to the conductance at xa
@@ -118,7 +133,13 @@ and the model reports the magnitude. The N0 current at a side is then gm_N0 (1 +
 output takes k times the difference of the two sides.
 
 The mirror path (side b through ob) gives the ob pole with a zero at twice its frequency. The
-VC node gives a pole at p_xa with a zero at (1 + A) p_xa, because only the boost rolls off.
+VC node gives a pole and a zero, from its node equation with the gate capacitances that tie xa to
+the inputs: N0's and P3's gates sit on inp, N1's on inn. The boost rolls off at the pole, and the
+zero lies where the boost and that feed-forward cancel. Eq. 3 as printed divides gm_N1 + gm_P3
+by a capacitance without N0's gate, and read the phase margin 7.4 deg high on an SG13G2 point
+with a large N0 and a small N1, and up to 17 deg high on a SKY130 one, where the node form read
+both within 5 deg of the schematic and on one side of it for each kit (doc/optimiser.rst,
+Layout-aware sizing). eq. 3 is still printed as a figure of its own.
 
 The output range follows the range bench. Out is swept from the least to the greatest table
 VDS; at each point the split of the input pair's current that balances P0a against N3a is found

@@ -125,43 +125,39 @@ The study is run again after every ``make size`` to measure that error anew.
 Results
 -------
 
-From ``make size`` (population 96, 120 generations; seed 3 on SG13G2, seed 1 on SKY130): SG13G2
-on 2026-12-26 at the top-cell step, with the phase margin held 5 deg inside its row (Phase margin
-after extraction, below), SKY130 on 2026-12-25 at the sizing-speed step (SKY130 sizing of the
-speed step, below). With the boxes of the mirror-row step, seeds 1 and 2 on SG13G2 ended with no
-point inside the margins (least violation 0.0691 and 0.0412 with vcm from 0.42 to 0.66 V) and
-seed 3 with 96; seed 3 is kept. On SKY130 the phase margin is held 9 deg inside the row,
-because the model reads it 3.9 to 7.3 deg high on the committed point (doc/size_sky130.md).
+From ``make size`` on 2026-12-26 (population 96, 120 generations; seed 6 on SG13G2, seed 1 on
+SKY130), both with the wiring in the model (Layout-aware sizing, below): SG13G2 with the phase
+margin held at its limit and the gain 1 dB inside, and at 0.9 V; SKY130 with the phase margin
+held 3 deg inside. Of seeds 1 to 8 on SG13G2, 2 and 6 ended with points inside the margins.
 
 ============================  ======================  =====================
 worst case, chosen point      SG13G2                  SKY130
 ============================  ======================  =====================
-dc_gain (dB)                  39.54, ss_hot -50 mV    42.71, ff_cold +50 mV
-gbw (MHz)                     23.93, ss_hot -50 mV    33.97, ss_hot -50 mV
-phase_margin (deg)            60.06, ff_cold -50 mV   64.62, fs -50 mV
-supply_current (uA)           166.4, fs +50 mV        151.5, sf +50 mV
-offset_sigma (mV)             0.77, ss_hot            2.21, ff_cold
+dc_gain (dB)                  39.45, ss_hot -50 mV    44.43, ss_hot +50 mV
+gbw (MHz)                     21.47, ss_hot -50 mV    25.42, ss_hot -50 mV
+phase_margin (deg)            55.09, ff_cold -50 mV   58.96, sf -50 mV
+supply_current (uA)           151.3, fs +50 mV        131.4, ss_hot +50 mV
+offset_sigma (mV)             0.84, ss_hot            2.09, ss_hot
 output_range (VDD)            0.626, ss_hot           0.630, ss_hot
 crossing output range (VDD)   0.590, ff 125 C 1.08 V  not held
-least mirror pole / GBW       3.26                    24.34
-least saturation margin (mV)  35.5, NB at ff 125 C    169.1, N0 at sf
+gain at tt and 0.9 V (dB)     38.00                   not held
+least mirror pole / GBW       4.05                    7.51
+least saturation margin (mV)  31.6, N2 at sf          132.3, N0 at sf
 ============================  ======================  =====================
 
 ================================  ======  ======  ==============  ==============
 front                             kit     points  gain (dB)       FOM
 ================================  ======  ======  ==============  ==============
-last population (front.csv)       SG13G2  36      39.74 to 40.74  621.9 to 644.3
-last population (front.csv)       SKY130  93      43.59 to 48.10  565.2 to 686.6
-at the limits (front_limits.csv)  SG13G2  23      38.99 to 42.21  600.6 to 737.4
-at the limits (front_limits.csv)  SKY130  13      43.43 to 49.73  620.0 to 687.9
+last population (front.csv)       SG13G2  96      39.70 to 39.74  636.8 to 638.2
+last population (front.csv)       SKY130  62      45.12 to 47.48  533.1 to 589.1
+at the limits (front_limits.csv)  SG13G2  15      39.70 to 39.83  635.9 to 638.2
+at the limits (front_limits.csv)  SKY130  9       40.40 to 48.86  502.8 to 611.0
 ================================  ======  ======  ==============  ==============
 
 Every point of the last population meets every margin on both kits.
 
-FOM is the worst-corner figure in MHz pF/mW. The sizings before the mirror-row step had a
-worst-corner FOM of 691 (SG13G2) and 476 (SKY130) in the model, the SKY130 sizing of the
-mirror-row step 588.7, and the SG13G2 sizing of that step, with the phase margin held 3 deg
-inside, 885.1. The 2 deg more of phase margin cost SG13G2 241 of FOM.
+FOM is the worst-corner figure in MHz pF/mW, in the model with its wiring. The sizings of the
+top-cell step, without wiring in the model, had 644 (SG13G2) and 686.6 (SKY130).
 
 Variables on an edge of their box in the chosen points, and why the box stops there:
 
@@ -264,6 +260,84 @@ below was run through ``signoff run --only drc,lvs,pex,spec`` on a copy of the p
 The third is committed: kits/sg13g2/rules.toml spaces the tracks 0.9 um and
 designs/sg13g2/search.toml holds the phase margin 5 deg inside. The search still sees no wiring,
 so the margin is a figure read off these runs, not a model of the layout.
+
+Layout-aware sizing
+-------------------
+
+The search now carries the wiring of each candidate (doc/arrays.rst, Wiring estimate; doc/model.rst).
+On SG13G2 it draws the rows and the top cell of every candidate and adds each net's estimate at
+the model's nodes; on SKY130, which has no drawing rules yet, it adds a fixed allowance a net
+(designs/sky130/search.toml). Each step below was run with ``temvc size`` on 2026-12-26, seed 3
+unless named, population 96 and 120 generations, and the points that reached the layout went
+through ``signoff run`` after extraction.
+
+==  ==============================================  ================================================
+#   search                                          result
+==  ==============================================  ================================================
+1   rows and columns estimated, tracks in the       model FOM 724; after extraction 59.40 deg at
+    walk's order, phase margin held 1 deg inside,   ff_cold and every row met (SIGNOFF PASS)
+    pole at xa from eq. 3
+2   the matched nets' tracks nearest the row, the   model FOM 953; after extraction 52.39 deg at
+    two sides of a pair next to each other          ff_cold (SIGNOFF FAIL): eq. 3 read the phase
+                                                    margin 7.4 deg high with N0 at 8 and N1 at 2
+                                                    fingers (65.17 against 57.74 on the schematic)
+3   every count even a half-row, so that every      front at the limits 587 to 600 against 953;
+    end dummy sits on a rail                        not kept
+4   the pole and zero of xa from its node           no feasible point (gain 37.88 dB at ss_hot);
+    equation, with N0's gate capacitance            with gain and phase margin held at their
+                                                    limits, feasible
+5   the coupling between a pair's sides counted     1 of 7 seeds feasible; with a diode's own cgd
+    twice, a quiet track between the sides          left out of C_da and C_ob, 5 of 8
+6   each row's sides exchanged where that           feasible, front 616 to 651; on the schematic
+    balances the pairs                              psrr 57.6 dB at fs and the gain at tt and
+                                                    0.9 V 37.1 dB, two stretch rows that the sizing
+                                                    before met by 0.006 and 0.05 dB
+7   gain, output range and saturation held at tt    no feasible point in 8 seeds
+    and 0.9 V (a crossing)
+8   20 searches over seeds 1 to 8 and gain          psrr 57.0 to 61.8 dB, gain at 0.9 V 36.0 to
+    margins of 0 to 1.25 dB                         38.1 dB on the schematic, neither met together
+9   bias L from 3.5 um, input L from 0.4 um, gain   seeds 2 and 6 of 1 to 8 feasible: psrr 61.6
+    held 1 dB inside and at 0.9 V alone             and 61.7 dB, gain at 0.9 V 38.45 and 38.50 dB
+                                                    on the schematic; seed 6 committed
+==  ==============================================  ================================================
+
+Step 9 is committed. Its ranges come from the table of step 8: each of its points at 60 dB of
+PSRR or more had bias L of 3.9 to 4 um and input L of 0.41 to 0.5 um, and no model of PSRR is
+written (a first one, from the output stage's drain conductances, read 70 to 105 dB where the
+schematic gave 57 to 60). With the P1/P0 row on a quiet supply in the psrr bench, the committed
+sizing of step 6 rose from 57.6 to 74.9 dB, with the input row on it 56.3 dB and with the P2 row
+60.7 dB, so the mirror row's supply path sets it. Seed 3 found no feasible point in step 9; seed
+6 is kept over seed 2 for its FOM.
+
+The model held against the schematic (doc/size_KIT.md, model without wiring) and against the
+extracted amplifier (doc/rows_ota_sg13g2.md, model with wiring):
+
+=============================  ===========================  =============================
+model against                  SG13G2                       SKY130
+=============================  ===========================  =============================
+schematic, phase margin        3.3 to 4.1 deg low           0.1 deg low to 1.4 deg high
+schematic, GBW                 7.5 to 10.4 % low            2.6 to 4.8 % low
+schematic, gain                1.1 to 1.8 dB low            0.9 to 1.3 dB low
+=============================  ===========================  =============================
+
+The fronts of the points that meet every row at its limit, before this step (the model without
+wiring and with eq. 3, the margins of the top-cell step) and after it:
+
+======================================  ======  ======  ==============  ==============
+front at the limits                     kit     points  gain (dB)       FOM
+======================================  ======  ======  ==============  ==============
+before                                  SG13G2  23      38.99 to 42.21  600.6 to 737.4
+after, with the estimate                SG13G2  15      39.70 to 39.83  635.9 to 638.2
+before                                  SKY130  13      43.43 to 49.73  620.0 to 687.9
+after, with the allowance               SKY130  9       40.40 to 48.86  502.8 to 611.0
+======================================  ======  ======  ==============  ==============
+
+In the model the wiring costs the committed SG13G2 point 6.1 deg of phase margin at ff_cold
+(62.22 to 56.15 deg) and 0.6 % of its FOM directly. What it costs through the search is inside
+the spread of the seeds: the committed search without the estimate reached 603.6 to 604.9
+(seed 6) and 608.5 to 620.0 (seed 2), against 635.9 to 638.2 and 584.3 to 597.9 with it. On
+SKY130 the allowance, larger than SG13G2's estimate, takes the front from 656.8 to 826.6 without
+it to 502.8 to 611.0 (seed 1, the committed margins).
 
 Speed
 -----

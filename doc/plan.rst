@@ -53,6 +53,14 @@ Abstracts and layer names
    (build/gds/KIT/layers.toml) that names the drawn layers for the own layout checks, so that
    only the tiler reads rules.toml.
 
+Tracks of the matched nets
+   The floorplan gives each row an order of its Metal2 tracks, nearest first, with the matched
+   nets near the row, and names the pairs to balance. Each row that carries such a pair is drawn
+   in its order and with the two sides of every pair exchanged, and the choice over all rows
+   whose wiring estimate loads the two sides of every pair most equally is kept. The tiler and the
+   wiring estimate call one function for this, so the search sees what is drawn. Rows drawn
+   without a floorplan keep the walk's order.
+
 Model
 -----
 
@@ -62,6 +70,21 @@ Body effect in the loaded VC gain
    gmb_N0 and gmb_N1 to the conductance at xa (the denominator) and leaves the numerator as
    the three gate transconductances, gm_N1 + gm_P3 - gm_N0. Adding gmb to the numerator as well
    would raise the gain for a term that carries no signal from the inputs.
+
+Wiring at the nodes
+   The wiring estimate follows the kit's own extraction rules, Magic's on both kits: area, side
+   wall, fringe onto the shapes of other layers with Magic's (2/pi) atan share, and fringe to the
+   substrate, over every shape that the tiler and router draw for a candidate. Magic counts a
+   gate's poly over the diffusion like any other poly (its allpoly holds the transistors), so the
+   estimate does too, though the device model already holds the gate's own capacitance; the
+   extracted amplifier that signoff judges carries both. The model adds the mean of each pair's
+   wiring at its one node (da and db, xa and xb), ob's at ob and out's beside the load.
+
+The pole at xa from the node
+   The phase margin takes the pole and zero of xa from its node equation, with N0's gate
+   capacitance at xa and the gates' feed-forward from the inputs, not from eq. 3 as printed,
+   which left N0's gate out and read the phase margin high where N0 is large against N1. Eq. 3 is
+   still printed.
 
 Optimiser
 ---------
@@ -114,12 +137,21 @@ The front at the limits
    limit and writes the non-dominated ones (front_limits.csv), so the trade of gain against FOM
    is still shown.
 
-An extraction margin read off runs
-   Until the model carries the wiring (Parasitics in the sizing), the phase margin's margin in
-   designs/KIT/search.toml is the loss measured between the schematic and the extracted top
-   cell, and is kept only where a signoff run after extraction meets the row with it (SG13G2:
-   5 deg, doc/optimiser.rst, Phase margin after extraction). Any re-sizing is extracted and run
-   again before its margin stands.
+Stretch rows that the model does not hold
+   A stretch row that a sizing met is held by the next one too. Where the model can work it out,
+   the search holds it: the gain at tt and 0.9 V is held as a low-supply case, without the
+   saturation margins of the nominal supply, which no sizing met there. Where it cannot (PSRR),
+   the search file's ranges keep the sizing where that row was met, with the searches that show
+   it, and signoff's run confirms it.
+
+Margins from the extracted amplifier
+   The model carries the wiring (Parasitics in the sizing), so a phase-margin or GBW margin in
+   designs/KIT/search.toml covers only what the model itself misses. Each margin is set from the
+   model with its wiring against the amplifier composed of the extracted rows and against the
+   extracted top cell (``make rows-ota``, doc/rows_ota_KIT.md), and from the model without
+   wiring against the schematic (doc/size_KIT.md) for the model's own error; never from the
+   schematic against the extraction. Any re-sizing is extracted and run again before its margins
+   stand.
 
 Netlister and benches
 ---------------------

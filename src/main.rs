@@ -15,6 +15,7 @@ mod sizing;
 mod spice;
 mod sweep;
 mod table;
+mod wiring;
 
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
@@ -103,6 +104,37 @@ enum Command {
         /// Print row,corner,value lines of every modelled row instead of the table
         #[arg(long)]
         csv: bool,
+        /// Wiring at the nodes: none, rows (the drawn rows) or top (the rows and the top cell's
+        /// columns)
+        #[arg(long, default_value = "none")]
+        wiring: String,
+        /// Default: designs/KIT/floorplan.toml
+        #[arg(long)]
+        floorplan: Option<PathBuf>,
+        /// Read the tables at this supply instead of each corner's own, V
+        #[arg(long)]
+        vdd: Option<f64>,
+    },
+    /// Each net's estimated wiring capacitance in the drawn rows and the top cell's columns
+    Wiring {
+        #[arg(long)]
+        kit: String,
+        /// Default: designs/KIT/sizing.toml
+        #[arg(long)]
+        sizing: Option<PathBuf>,
+        /// Default: designs/KIT/floorplan.toml
+        #[arg(long)]
+        floorplan: Option<PathBuf>,
+        /// Print net,cell,cap_ff lines instead of the table
+        #[arg(long)]
+        csv: bool,
+        /// Print part,net,other,cap_ff lines: a net's capacitance to each other net and to the
+        /// substrate, summed over the rows and in the top cell's columns
+        #[arg(long)]
+        pairs: bool,
+        /// Draw with this kit's rules and capacitances (a kit without rules yet, drawn as another)
+        #[arg(long)]
+        drawn_as: Option<String>,
     },
     /// Search the sizings with NSGA-II and write the front and the chosen sizing
     Size {
@@ -286,17 +318,46 @@ fn pelgrom_run(kits: &Path, kit_name: &str, seed: u64, out: &Path) -> Result<()>
     Ok(())
 }
 
-fn model_run(kits: &Path, kit_name: &str, sizing_path: &Path, only: &[String], limits: &Path, tables_dir: &Path, csv: bool) -> Result<()> {
+struct ModelRequest<'a> {
+    kit: &'a str,
+    sizing: &'a Path,
+    only: &'a [String],
+    limits: &'a Path,
+    tables: &'a Path,
+    csv: bool,
+    wiring: &'a str,
+    floorplan: &'a Path,
+    vdd: Option<f64>,
+}
+
+fn model_run(kits: &Path, request: &ModelRequest) -> Result<()> {
+    let ModelRequest { kit: kit_name, sizing: sizing_path, only, limits, tables: tables_dir, csv, wiring, floorplan, vdd } = *request;
     let kit = kit::open(kits, kit_name)?;
     let sizing = sizing::load(sizing_path, &kit)?;
-    let model = model::Model::new(&kit, &sizing).with_context(|| format!("sizing file {}", sizing_path.display()))?;
+    let part = match wiring {
+        "none" => None,
+        "rows" => Some(wiring::Part::Rows),
+        "top" => Some(wiring::Part::Top),
+        other => bail!("--wiring {other}: give none, rows or top"),
+    };
+    let mut model = model::Model::new(&kit, &sizing).with_context(|| format!("sizing file {}", sizing_path.display()))?;
+    if let Some(part) = part {
+        let drawing = wiring::Drawing::load(&kit.dir, Some(floorplan))?;
+        model = model.with_wiring(wiring::estimate_sizing(&kit, &sizing, &drawing)?.wiring(part));
+    }
     let corners = model::select_corners(sweep::corners(limits)?, only, limits)?;
     let rows = report::spec_rows(limits)?;
     let pelgrom_path = tables_dir.join("pelgrom.tsv");
     let coefficients = pelgrom::load(&pelgrom_path).with_context(|| "run make tables first".to_string())?;
     let mut figures = Vec::new();
     for corner in &corners {
-        let tables = model::CornerTables::load(tables_dir, corner, &model.models())?;
+        let mut tables = model::CornerTables::load(tables_dir, corner, &model.models())?;
+        if let Some(vdd) = vdd {
+            if !(vdd.is_finite() && vdd > 0.0 && vdd <= kit.devices.supply_v) {
+                bail!("--vdd {vdd} must be above 0 and at most {} V", kit.devices.supply_v);
+            }
+            tables.corner.vdd = vdd;
+        }
         figures.push(model.figures(&tables, &coefficients)?);
     }
     if csv {
@@ -304,13 +365,57 @@ fn model_run(kits: &Path, kit_name: &str, sizing_path: &Path, only: &[String], l
         return Ok(());
     }
     println!(
-        "temvc model: kit {}, sizing {}, limits {}, tables {} (Pelgrom coefficients of tt)",
+        "temvc model: kit {}, sizing {}, limits {}, tables {} (Pelgrom coefficients of tt), wiring {wiring}",
         kit.name,
         sizing_path.display(),
         limits.display(),
         tables_dir.display()
     );
     print!("{}", report::model_table(&figures, &rows));
+    Ok(())
+}
+
+fn wiring_run(kits: &Path, kit_name: &str, sizing_path: &Path, floorplan: &Path, drawn_as: Option<&str>, (csv, pairs): (bool, bool)) -> Result<()> {
+    let kit = kit::open(kits, kit_name)?;
+    let sizing = sizing::load(sizing_path, &kit)?;
+    let drawing_dir = match drawn_as {
+        Some(other) => kit::open(kits, other)?.dir,
+        None => kit.dir.clone(),
+    };
+    let drawing = wiring::Drawing::load(&drawing_dir, Some(floorplan))?;
+    let estimate = wiring::estimate_sizing(&kit, &sizing, &drawing)?;
+    if pairs {
+        println!("part,net,other,cap_ff");
+        for ((net, other), value) in &estimate.rows_between {
+            println!("rows,{net},{other},{:.3}", value * 1e-3);
+        }
+        for ((net, other), value) in &estimate.columns_between {
+            println!("{},{net},{other},{:.3}", layout::TOP, value * 1e-3);
+        }
+        return Ok(());
+    }
+    let mut nets: Vec<&String> = estimate.rows.values().flat_map(|nets| nets.keys()).chain(estimate.columns.keys()).collect();
+    nets.sort();
+    nets.dedup();
+    if csv {
+        println!("net,cell,cap_ff");
+        for net in &nets {
+            for (cell, values) in estimate.rows.iter().map(|(cell, values)| (cell.as_str(), values)).chain([(layout::TOP, &estimate.columns)]) {
+                if let Some(value) = values.get(*net) {
+                    println!("{net},{cell},{:.3}", value * 1e-3);
+                }
+            }
+        }
+        return Ok(());
+    }
+    println!("temvc wiring: kit {}, sizing {}, floorplan {}; fF", kit.name, sizing_path.display(), floorplan.display());
+    println!("| net | rows | columns | top cell |");
+    println!("|---|---|---|---|");
+    for net in nets {
+        let rows = estimate.net(net, wiring::Part::Rows);
+        let top = estimate.net(net, wiring::Part::Top);
+        println!("| {net} | {:.2} | {:.2} | {:.2} |", rows * 1e-3, (top - rows) * 1e-3, top * 1e-3);
+    }
     Ok(())
 }
 
@@ -349,11 +454,18 @@ fn main() {
             let out = out.clone().unwrap_or_else(|| PathBuf::from(format!("build/tables/{kit}")));
             pelgrom_run(&cli.kits, kit, *seed, &out)
         }
-        Command::Model { kit, sizing, corner, limits, tables, csv } => {
+        Command::Model { kit, sizing, corner, limits, tables, csv, wiring, floorplan, vdd } => {
             let sizing = sizing.clone().unwrap_or_else(|| PathBuf::from(format!("designs/{kit}/sizing.toml")));
             let limits = limits.clone().unwrap_or_else(|| PathBuf::from(format!("signoff/ota_{kit}.limits.toml")));
             let tables = tables.clone().unwrap_or_else(|| PathBuf::from(format!("build/tables/{kit}")));
-            model_run(&cli.kits, kit, &sizing, corner, &limits, &tables, *csv)
+            let floorplan = floorplan.clone().unwrap_or_else(|| PathBuf::from(format!("designs/{kit}/floorplan.toml")));
+            let request = ModelRequest { kit, sizing: &sizing, only: corner, limits: &limits, tables: &tables, csv: *csv, wiring, floorplan: &floorplan, vdd: *vdd };
+            model_run(&cli.kits, &request)
+        }
+        Command::Wiring { kit, sizing, floorplan, csv, pairs, drawn_as } => {
+            let sizing = sizing.clone().unwrap_or_else(|| PathBuf::from(format!("designs/{kit}/sizing.toml")));
+            let floorplan = floorplan.clone().unwrap_or_else(|| PathBuf::from(format!("designs/{kit}/floorplan.toml")));
+            wiring_run(&cli.kits, kit, &sizing, &floorplan, drawn_as.as_deref(), (*csv, *pairs))
         }
         Command::Size { kit, search, limits, tables, out, threads } => {
             let search = search.clone().unwrap_or_else(|| PathBuf::from(format!("designs/{kit}/search.toml")));

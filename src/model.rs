@@ -6,6 +6,7 @@ use crate::pelgrom::Coefficients;
 use crate::sizing::{Amplifier, DeviceSize, Sizing};
 use crate::sweep::{table_name, Corner};
 use crate::table::{Axis, Current, Row, Span, Table, GDS};
+use crate::wiring::Wiring;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
@@ -493,6 +494,7 @@ pub struct Model {
     groups: BTreeMap<&'static str, DeviceSize>,
     case: Case,
     method: Method,
+    wiring: Wiring,
 }
 
 impl Model {
@@ -514,7 +516,7 @@ impl Model {
                 bail!("{name}: {} has the wrong polarity for this group", size.model);
             }
         }
-        Ok(Model { amplifier, groups, case: Case::default(), method: Method::Newton })
+        Ok(Model { amplifier, groups, case: Case::default(), method: Method::Newton, wiring: Wiring::default() })
     }
 
     /// Mirror ratio of P0 to P1.
@@ -525,6 +527,11 @@ impl Model {
     /// The same sizing in one of the optimiser's cases.
     pub fn with_case(&self, case: Case) -> Model {
         Model { case, ..self.clone() }
+    }
+
+    /// The same sizing with its wiring at the nodes.
+    pub fn with_wiring(&self, wiring: Wiring) -> Model {
+        Model { wiring, ..self.clone() }
     }
 
     /// The same sizing solved by another method.
@@ -730,8 +737,18 @@ impl Model {
         let eq2_avc = eq2(&n1, &p3);
         let g_xa = conductance_at_xa(&n0, &n1, &p3, &n2);
         let loaded_avc = loaded(&n0, &n1, &p3, &n2);
-        let c_xa = p3.cdb + p3.cgd + n1.cgs + n2.cgd + n2.cdb;
+        // each side's wiring; the model has one node a pair, so it takes their mean, and the
+        // coupling between the sides once more, since they move against each other
+        let wiring = &self.wiring;
+        let c_xa = p3.cdb + p3.cgd + n1.cgs + n2.cgd + n2.cdb + (wiring.xa + wiring.xb) / 2.0 + wiring.xa_xb;
         let eq3_pole_hz = (n1.gm + p3.gm) / (2.0 * PI * c_xa);
+        // The node equation of xa, with N0's gate-source capacitance, which eq. 3 leaves out:
+        // the pole is G_xa over all the capacitance at xa, and the zero sits where the boost
+        // and the feed-forward through the gate capacitances to the inputs cancel.
+        let c_total = c_xa + n0.cgs;
+        let c_forward = n0.cgs - n1.cgs + p3.cgd;
+        let pole_xa_hz = g_xa / (2.0 * PI * c_total);
+        let zero_xa_hz = (1.0 + loaded_avc) * g_xa / (2.0 * PI * (c_total - c_forward));
         let eq4_vn2 = (n1.sth + p3.sth + n2.sth) / (p3.gm * p3.gm);
 
         // gain and bandwidth
@@ -739,13 +756,14 @@ impl Model {
         let g_out = p0a.gds + n3a.gds;
         let eq6_gain = k * gm_half / g_out;
         let gain_db = 20.0 * eq6_gain.abs().log10();
-        let c_out = p0a.cdb + p0a.cgd + n3a.cdb + n3a.cgd;
+        let c_out = p0a.cdb + p0a.cgd + n3a.cdb + n3a.cgd + wiring.out;
         let gbw_hz = k * gm_half / (2.0 * PI * (CLOAD + c_out));
-        let c_da = p1.cgg + p0a.cgg + p1.cdb + n0.cdb + n0.cgd;
-        let c_ob = n3b.cgg + n3a.cgg + n3b.cdb + p0b.cdb + p0b.cgd;
+        // a diode's own gate-drain capacitance joins one node to itself
+        let c_da = p1.cgg - p1.cgd + p0a.cgg + p1.cdb + n0.cdb + n0.cgd + (wiring.da + wiring.db) / 2.0 + wiring.da_db;
+        let c_ob = n3b.cgg - n3b.cgd + n3a.cgg + n3b.cdb + p0b.cdb + p0b.cgd + wiring.ob;
         let pole_da_hz = p1.gm / (2.0 * PI * c_da);
         let pole_ob_hz = n3b.gm / (2.0 * PI * c_ob);
-        let pm_deg = phase_margin(gbw_hz, pole_da_hz, pole_ob_hz, eq3_pole_hz, loaded_avc);
+        let pm_deg = phase_margin(gbw_hz, pole_da_hz, pole_ob_hz, pole_xa_hz, zero_xa_hz);
 
         // supply current: reference, PB, P2, N1, P1 and P0 from vdd
         let idd = self.amplifier.ibias_ua * 1e-6 + d("PB").id + p2.id + 2.0 * n1.id + 2.0 * p1.id + p0a.id + p0b.id;
@@ -953,11 +971,10 @@ impl Model {
 }
 
 /// Phase margin in degrees at f = GBW: the pole at da, the mirror pole at ob with its zero at
-/// twice its frequency, and the pole at xa with its zero at (1 + A) times its frequency.
-pub fn phase_margin(gbw_hz: f64, pole_da_hz: f64, pole_ob_hz: f64, pole_xa_hz: f64, loaded_avc: f64) -> f64 {
+/// twice its frequency, and the pole and zero of the VC node xa.
+pub fn phase_margin(gbw_hz: f64, pole_da_hz: f64, pole_ob_hz: f64, pole_xa_hz: f64, zero_xa_hz: f64) -> f64 {
     let phase = |frequency: f64| (gbw_hz / frequency).atan().to_degrees();
-    90.0 - phase(pole_da_hz) - phase(pole_ob_hz) + phase(2.0 * pole_ob_hz) - phase(pole_xa_hz)
-        + phase(pole_xa_hz * (1.0 + loaded_avc))
+    90.0 - phase(pole_da_hz) - phase(pole_ob_hz) + phase(2.0 * pole_ob_hz) - phase(pole_xa_hz) + phase(zero_xa_hz)
 }
 
 /// Noise power of one density sth + sfl / f^fexp over the noise band, in its unit times Hz.
@@ -1236,15 +1253,16 @@ mod tests {
     #[test]
     fn phase_margin_by_hand() {
         // poles far away leave 90 degrees
-        assert!((phase_margin(20e6, 1e15, 1e15, 1e15, 2.0) - 90.0).abs() < 1e-5);
+        assert!((phase_margin(20e6, 1e15, 1e15, 1e15, 1e15) - 90.0).abs() < 1e-5);
         // da pole at GBW: 45 degrees lost
-        assert!((phase_margin(20e6, 20e6, 1e15, 1e15, 2.0) - 45.0).abs() < 1e-5);
+        assert!((phase_margin(20e6, 20e6, 1e15, 1e15, 1e15) - 45.0).abs() < 1e-5);
         // ob pole at GBW and its zero at 2 GBW: 45 - atan(0.5) = 45 - 26.565 degrees
-        assert!((phase_margin(20e6, 1e15, 20e6, 1e15, 2.0) - (90.0 - 45.0 + 26.565_051)).abs() < 1e-5);
-        // xa pole at GBW and zero at 3 GBW with A = 2: 90 - 45 + 18.435 degrees
-        assert!((phase_margin(20e6, 1e15, 1e15, 20e6, 2.0) - (90.0 - 45.0 + 18.434_949)).abs() < 1e-5);
-        // a lower pole costs more
-        assert!(phase_margin(20e6, 40e6, 1e15, 1e15, 1.0) < phase_margin(20e6, 80e6, 1e15, 1e15, 1.0));
+        assert!((phase_margin(20e6, 1e15, 20e6, 1e15, 1e15) - (90.0 - 45.0 + 26.565_051)).abs() < 1e-5);
+        // xa pole at GBW and its zero at 3 GBW: 90 - 45 + 18.435 degrees
+        assert!((phase_margin(20e6, 1e15, 1e15, 20e6, 60e6) - (90.0 - 45.0 + 18.434_949)).abs() < 1e-5);
+        // a lower pole costs more, a lower zero gives back more, in both orders
+        assert!(phase_margin(20e6, 40e6, 1e15, 1e15, 1e15) < phase_margin(20e6, 80e6, 1e15, 1e15, 1e15));
+        assert!(phase_margin(20e6, 1e15, 1e15, 20e6, 40e6) > phase_margin(20e6, 1e15, 1e15, 20e6, 80e6));
     }
 
     #[test]

@@ -13,7 +13,8 @@ use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
-use std::path::Path;
+use crate::wiring::{estimate_sizing, Drawing, Part, Wiring};
+use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 
 /// Binding rows that the search holds, by name in the limits file, with the model's figure.
@@ -100,6 +101,100 @@ pub struct Search {
     /// Crossing corners of the kit's tables at which the output range is held too
     #[serde(default)]
     pub crossing: Vec<CrossingHold>,
+    /// Wiring that the model adds at its nodes; none without this section
+    pub wiring: Option<WiringHold>,
+    /// Gains held at a lower supply than a corner's own
+    #[serde(default)]
+    pub low_supply: Vec<LowSupplyHold>,
+}
+
+/// A row of the specification that holds the gain at a corner's process and temperature and a
+/// lower supply; only the gain is held there, not the saturation margins of the nominal supply.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LowSupplyHold {
+    /// A corner of the limits file
+    pub corner: String,
+    pub vdd: f64,
+    pub dc_gain_db: f64,
+}
+
+/// The model's wiring: estimated from the drawn rows (and the top cell's columns), or a fixed
+/// allowance a net where the kit has no drawing rules.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct WiringHold {
+    /// "rows" or "top"
+    pub estimate: Option<String>,
+    /// Top cell's floorplan, for the estimate of "top"
+    pub floorplan: Option<PathBuf>,
+    /// fF at each of da, db, xa, xb, ob and out
+    pub allowance_ff: Option<BTreeMap<String, f64>>,
+}
+
+/// Nets that the model's nodes carry.
+pub const WIRING_NETS: [&str; 6] = ["da", "db", "xa", "xb", "ob", "out"];
+
+pub enum WiringSource {
+    None,
+    Allowance(Wiring),
+    Drawn(Drawing, Part),
+}
+
+impl WiringSource {
+    pub fn of(hold: Option<&WiringHold>, kit: &Kit) -> Result<WiringSource> {
+        let Some(hold) = hold else { return Ok(WiringSource::None) };
+        match (&hold.estimate, &hold.allowance_ff) {
+            (Some(_), Some(_)) => bail!("[wiring] gives both an estimate and an allowance"),
+            (None, None) => bail!("[wiring] gives neither an estimate nor an allowance_ff"),
+            (None, Some(allowance)) => {
+                for name in allowance.keys() {
+                    if !WIRING_NETS.contains(&name.as_str()) {
+                        bail!("[wiring] allowance_ff has {name}, which is none of {}", WIRING_NETS.join(", "));
+                    }
+                }
+                let mut farads = [0.0; 6];
+                for (index, net) in WIRING_NETS.iter().enumerate() {
+                    let value = *allowance.get(*net).with_context(|| format!("[wiring] allowance_ff has no {net}"))?;
+                    if !(value.is_finite() && value >= 0.0) {
+                        bail!("[wiring] allowance_ff {net} = {value} must be zero or positive");
+                    }
+                    farads[index] = value * 1e-15;
+                }
+                let [da, db, xa, xb, ob, out] = farads;
+                Ok(WiringSource::Allowance(Wiring { da, db, xa, xb, ob, out, ..Wiring::default() }))
+            }
+            (Some(estimate), None) => {
+                let part = match estimate.as_str() {
+                    "rows" => Part::Rows,
+                    "top" => Part::Top,
+                    other => bail!("[wiring] estimate = '{other}' is neither rows nor top"),
+                };
+                if part == Part::Top && hold.floorplan.is_none() {
+                    bail!("[wiring] estimate = 'top' needs the floorplan");
+                }
+                let drawing = Drawing::load(&kit.dir, hold.floorplan.as_deref()).context("[wiring] estimate")?;
+                Ok(WiringSource::Drawn(drawing, part))
+            }
+        }
+    }
+
+    pub fn wiring(&self, kit: &Kit, sizing: &Sizing) -> Result<Wiring> {
+        match self {
+            WiringSource::None => Ok(Wiring::default()),
+            WiringSource::Allowance(wiring) => Ok(*wiring),
+            WiringSource::Drawn(drawing, part) => Ok(estimate_sizing(kit, sizing, drawing)?.wiring(*part)),
+        }
+    }
+
+    pub fn describe(&self) -> String {
+        match self {
+            WiringSource::None => "no wiring".to_string(),
+            WiringSource::Allowance(_) => "the wiring allowance of the search file".to_string(),
+            WiringSource::Drawn(_, Part::Rows) => "the estimated wiring of the drawn rows".to_string(),
+            WiringSource::Drawn(_, Part::Top) => "the estimated wiring of the drawn rows and the top cell's columns".to_string(),
+        }
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -137,6 +232,19 @@ fn check_search(search: &Search, kit: &Kit) -> Result<()> {
     ] {
         if !(value.is_finite() && value > 0.0) {
             bail!("{name} = {value} must be a positive number");
+        }
+    }
+    let margin = &search.margin;
+    for (name, value) in [
+        ("dc_gain_db", margin.dc_gain_db),
+        ("gbw_fraction", margin.gbw_fraction),
+        ("phase_margin_deg", margin.phase_margin_deg),
+        ("supply_current_fraction", margin.supply_current_fraction),
+        ("output_range_vdd", margin.output_range_vdd),
+    ] {
+        // a negative margin would hold a row outside its limit
+        if !(value.is_finite() && value >= 0.0) {
+            bail!("[margin] {name} = {value} must be zero or positive");
         }
     }
     for (name, value) in [("dvcm_v", search.dvcm_v), ("saturation_v", search.saturation_v)] {
@@ -227,6 +335,14 @@ fn check_search(search: &Search, kit: &Kit) -> Result<()> {
         }
         if hold.vdd.is_empty() || hold.vdd.iter().any(|&vdd| !(vdd.is_finite() && vdd > 0.0 && vdd <= kit.devices.supply_v)) {
             bail!("[[crossing]] {}: vdd = {:?} must be supplies above 0 and at most {} V", hold.corner, hold.vdd, kit.devices.supply_v);
+        }
+    }
+    for hold in &search.low_supply {
+        if !(hold.vdd.is_finite() && hold.vdd > 0.0 && hold.vdd <= kit.devices.supply_v) {
+            bail!("[[low_supply]] {}: vdd = {} must be above 0 and at most {} V", hold.corner, hold.vdd, kit.devices.supply_v);
+        }
+        if !(hold.dc_gain_db.is_finite() && hold.dc_gain_db > 0.0) {
+            bail!("[[low_supply]] {}: dc_gain_db = {} must be a positive number", hold.corner, hold.dc_gain_db);
         }
     }
     let [k_least, _] = search.variables["k"];
@@ -464,7 +580,7 @@ fn least(op: &OperatingPoint) -> (&'static str, f64) {
 /// and offset are worked out in the nominal case of each corner only). Equal values go to
 /// the label that sorts first, so the order of the cases does not matter.
 pub fn worst_cases<'a>(rows: &[SpecRow], cases: &'a [CaseFigures]) -> Vec<(String, Option<&'a CaseFigures>)> {
-    let cases: Vec<&CaseFigures> = cases.iter().filter(|case| !case.label.ends_with(CROSSING)).collect();
+    let cases: Vec<&CaseFigures> = cases.iter().filter(|case| !case.label.ends_with(CROSSING) && !case.label.ends_with(LOW_SUPPLY)).collect();
     rows.iter()
         .map(|row| {
             let figure = row.figure.rsplit('.').next().unwrap_or_default();
@@ -483,12 +599,15 @@ pub fn worst_cases<'a>(rows: &[SpecRow], cases: &'a [CaseFigures]) -> Vec<(Strin
 /// left out of every other row.
 pub const CROSSING: &str = " crossing";
 
+/// Label ending of a case at a lower supply, which holds the gain alone.
+pub const LOW_SUPPLY: &str = " low supply";
+
 /// The least ratio of the mirror pole to the GBW over the cases that have a GBW; a ratio that
 /// is not a number wins.
 fn least_pole_ratio(cases: &[CaseFigures]) -> f64 {
     cases
         .iter()
-        .filter(|case| !case.label.ends_with(CROSSING))
+        .filter(|case| !case.label.ends_with(CROSSING) && !case.label.ends_with(LOW_SUPPLY))
         .map(|case| case.ob_pole_ratio)
         .fold(f64::INFINITY, |least, ratio| if least.is_nan() || ratio.is_nan() { f64::NAN } else { least.min(ratio) })
 }
@@ -508,7 +627,10 @@ pub struct SizeProblem {
     pub corners: Vec<CornerTables>,
     /// Tables of each held crossing at each of its supplies
     pub crossings: Vec<CrossingTables>,
+    /// Tables of each low-supply hold at its supply, with the gain held there
+    pub low_supply: Vec<(CornerTables, f64)>,
     pub pelgrom: Vec<Coefficients>,
+    pub wiring: WiringSource,
     /// Every evaluated genome that meets each binding row at its limit, with its worst-corner
     /// gain and FOM. Evaluations push from several threads, so the order is not kept.
     pub at_limits: Mutex<Vec<(Vec<f64>, f64, f64)>>,
@@ -565,7 +687,8 @@ impl SizeProblem {
     }
 
     fn cases(&self, sizing: &Sizing, method: Method) -> Result<Vec<CaseFigures>> {
-        let model = Model::new(&self.kit, sizing)?.with_method(method);
+        let wiring = self.wiring.wiring(&self.kit, sizing).context("wiring estimate")?;
+        let model = Model::new(&self.kit, sizing)?.with_method(method).with_wiring(wiring);
         let search = &self.search;
         let mut cases = Vec::new();
         for tables in &self.corners {
@@ -603,6 +726,15 @@ impl SizeProblem {
             let figures = model.evaluate(tables, &self.pelgrom, Detail { vc_only: false, output_range: true, flicker_corner: false })?;
             let mut case = CaseFigures::from(format!("{}{CROSSING}", tables.corner.name), &figures);
             (case.gain_db, case.gbw_mhz, case.pm_deg, case.idd_ua, case.vos_mv, case.fom) = (f64::NAN, f64::NAN, f64::NAN, f64::NAN, f64::NAN, f64::NAN);
+            cases.push(case);
+        }
+
+        // the gain alone at the lower supplies
+        for (tables, _) in &self.low_supply {
+            let figures = model.evaluate(tables, &self.pelgrom, Detail { vc_only: false, output_range: false, flicker_corner: false })?;
+            let mut case = CaseFigures::from(format!("{}{LOW_SUPPLY}", tables.corner.name), &figures);
+            (case.gbw_mhz, case.pm_deg, case.idd_ua, case.vos_mv, case.out_range_vdd, case.fom, case.ob_pole_ratio) = (f64::NAN, f64::NAN, f64::NAN, f64::NAN, f64::NAN, f64::NAN, f64::NAN);
+            case.least_margin_v = f64::INFINITY;
             cases.push(case);
         }
         Ok(cases)
@@ -655,7 +787,9 @@ impl SizeProblem {
         // a figure that every case must have, or that a nominal case must have, and that is not
         // a number counts as a miss; min and max below would pass over it
         for case in cases {
-            let missing = if case.label.ends_with(CROSSING) {
+            let missing = if case.label.ends_with(LOW_SUPPLY) {
+                !case.gain_db.is_finite()
+            } else if case.label.ends_with(CROSSING) {
                 !(case.out_range_vdd.is_finite() && case.least_margin_v.is_finite())
             } else {
                 let nominal = case.label.ends_with(" nominal");
@@ -665,6 +799,13 @@ impl SizeProblem {
             };
             if missing {
                 violation += 1.0;
+            }
+        }
+        for (case, target) in self.low_supply_gains(cases) {
+            if !case.gain_db.is_finite() {
+                violation += 1.0;
+            } else if case.gain_db < target {
+                violation += (target - case.gain_db) / target;
             }
         }
         let least_margin = cases.iter().map(|case| case.least_margin_v).fold(f64::INFINITY, f64::min);
@@ -696,6 +837,11 @@ impl SizeProblem {
                 (case, limit - low)
             })
             .collect()
+    }
+
+    /// Each low-supply case with the gain that it holds; the cases come in the order of the holds.
+    pub fn low_supply_gains<'a>(&self, cases: &'a [CaseFigures]) -> Vec<(&'a CaseFigures, f64)> {
+        cases.iter().filter(|case| case.label.ends_with(LOW_SUPPLY)).zip(self.low_supply.iter().map(|(_, gain)| *gain)).collect()
     }
 
     /// A row's limit moved inward by its extraction margin; offset is held at offset_hold_mv.
@@ -765,7 +911,7 @@ pub fn settings(search: &Search, threads: usize) -> Settings {
 
 /// The chosen sizing as the file that the tiler and the model read, with a header that names
 /// the command, the seed and the predicted figures.
-pub fn sizing_text(kit: &Kit, search_path: &Path, search: &Search, sizing: &Sizing, summary: &[String]) -> String {
+pub fn sizing_text(kit: &Kit, search_path: &Path, search: &Search, sizing: &Sizing, summary: &[String], wiring: &str) -> String {
     let mut text = String::new();
     let _ = writeln!(
         text,
@@ -776,7 +922,7 @@ pub fn sizing_text(kit: &Kit, search_path: &Path, search: &Search, sizing: &Sizi
         search.population,
         search.generations
     );
-    let _ = writeln!(text, "# Predicted by the equation model, worst case over corners, input offsets and mirror errors:");
+    let _ = writeln!(text, "# Predicted by the equation model with {}, worst case over corners, input offsets and mirror errors:", wiring);
     for line in summary {
         let _ = writeln!(text, "#   {line}");
     }
@@ -845,6 +991,14 @@ pub fn summary(problem: &SizeProblem, outcome: &Outcome) -> (Vec<String>, Vec<St
             }
         }
     }
+    for (case, target) in problem.low_supply_gains(&outcome.cases) {
+        let value = case.gain_db;
+        let verdict = if value >= target { "met" } else { "miss" };
+        lines.push(format!("dc_gain = {value:.3} dB at {} (held at {target:.3}), {verdict}", case.label));
+        if !(value >= target) {
+            misses.push(format!("dc_gain = {value:.3} dB at {}, held at {target:.3}", case.label));
+        }
+    }
     let ratio = least_pole_ratio(&outcome.cases);
     lines.push(format!("least mirror pole over GBW = {ratio:.2} (held at {:.2})", problem.search.mirror_pole_gbw));
     if !(ratio >= problem.search.mirror_pole_gbw) {
@@ -884,9 +1038,22 @@ impl SizeProblem {
                 crossings.push(CrossingTables { tables, model_low_vdd: hold.model_low_vdd });
             }
         }
+        let mut low_supply = Vec::new();
+        let limit_corners = sweep::corners(limits)?;
+        for hold in &search.low_supply {
+            let Some(corner) = limit_corners.iter().find(|corner| corner.name == hold.corner) else {
+                let known: Vec<&str> = limit_corners.iter().map(|corner| corner.name.as_str()).collect();
+                bail!("{}: [[low_supply]] {} is not a corner of {} (it has: {})", search_path.display(), hold.corner, limits.display(), known.join(", "));
+            };
+            let mut tables = CornerTables::load(tables_dir, corner, &models)?;
+            tables.corner.vdd = hold.vdd;
+            tables.corner.name = format!("{} {}V", hold.corner, hold.vdd);
+            low_supply.push((tables, hold.dc_gain_db));
+        }
         let pelgrom_path = tables_dir.join("pelgrom.tsv");
         let pelgrom = crate::pelgrom::load(&pelgrom_path).context("run make tables first")?;
-        Ok(SizeProblem { kit, search, rows, corners, crossings, pelgrom, at_limits: Mutex::new(Vec::new()) })
+        let wiring = WiringSource::of(search.wiring.as_ref(), &kit).with_context(|| format!("search file {}", search_path.display()))?;
+        Ok(SizeProblem { kit, search, rows, corners, crossings, low_supply, pelgrom, wiring, at_limits: Mutex::new(Vec::new()) })
     }
 }
 
@@ -949,7 +1116,7 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
         .collect();
     let limits_csv = front_csv(&problem, &limit_rows, "model figures of every evaluated point that meets each binding row at its own limit, with no margin, and every saturation margin, crossing and the mirror pole held");
     let svg = front_svg(&problem, &population, chosen_index, &at_limits)?;
-    let text = sizing_text(&problem.kit, search_path, &problem.search, &chosen, &lines);
+    let text = sizing_text(&problem.kit, search_path, &problem.search, &chosen, &lines, &problem.wiring.describe());
     crate::sizing::parse_text(&text, &problem.kit).context("the chosen sizing does not read back")?;
 
     std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
@@ -1206,7 +1373,7 @@ mod tests {
                 let genome: Vec<f64> = bounds.iter().map(|(low, high)| random.random_range(*low..*high)).collect();
                 let sizing = decode(&genome, &search, &kit);
                 drawable(&sizing, &kit).unwrap_or_else(|error| panic!("{name}: {error:#} for {genome:?}"));
-                let text = sizing_text(&kit, Path::new("search.toml"), &search, &sizing, &[]);
+                let text = sizing_text(&kit, Path::new("search.toml"), &search, &sizing, &[], "no wiring");
                 crate::sizing::parse_text(&text, &kit).unwrap_or_else(|error| panic!("{name}: {error:#}\n{text}"));
             }
             // the corners of the box
@@ -1257,6 +1424,54 @@ mod tests {
         assert_eq!(least_pole_ratio(&reversed), 3.5);
         let with_nan = vec![with("tt nominal", 4.0), with("fs nominal", f64::NAN), with("sf nominal", 2.0)];
         assert!(least_pole_ratio(&with_nan).is_nan());
+    }
+
+    fn problem_with_low_supply(hold: &str) -> Result<SizeProblem> {
+        let text = std::fs::read_to_string(root().join("designs/sg13g2/search.toml")).unwrap() + hold;
+        let folder = std::env::temp_dir().join(format!("temvc_low_supply_{}_{}", std::process::id(), hold.len()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("search.toml");
+        std::fs::write(&path, text).unwrap();
+        let limits = root().join("signoff/ota_sg13g2.limits.toml");
+        let problem = SizeProblem::load(&root().join("kits"), "sg13g2", &path, &limits, &root().join("build/tables/sg13g2"));
+        std::fs::remove_dir_all(&folder).unwrap();
+        problem
+    }
+
+    #[test]
+    fn low_supply_gain_just_inside_and_outside() {
+        let sizing = crate::sizing::load(&root().join("designs/sg13g2/sizing.toml"), &kit("sg13g2")).unwrap();
+        let free = problem_with_low_supply("").unwrap().outcome(&sizing);
+        let probe = problem_with_low_supply("\n[[low_supply]]\ncorner = \"tt\"\nvdd = 0.9\ndc_gain_db = 30.0\n").unwrap();
+        let outcome = probe.outcome(&sizing);
+        let (case, _) = *probe.low_supply_gains(&outcome.cases).last().unwrap();
+        assert_eq!(case.label, "tt 0.9V low supply");
+        let gain = case.gain_db;
+        assert!(gain > 30.0 && gain < 45.0, "{gain}");
+        // held a hair under and over the gain that the model finds there
+        for (held, adds) in [(gain - 0.01, false), (gain + 0.01, true)] {
+            let problem = problem_with_low_supply(&format!("\n[[low_supply]]\ncorner = \"tt\"\nvdd = 0.9\ndc_gain_db = {held}\n")).unwrap();
+            let violation = problem.outcome(&sizing).violation;
+            assert_eq!(violation > free.violation, adds, "held at {held} against {gain}: {violation} against {}", free.violation);
+        }
+        // the low-supply case stays out of the binding rows' worst cases
+        assert!(worst_cases(&probe.rows, &outcome.cases).iter().all(|(_, worst)| !worst.unwrap().label.ends_with(LOW_SUPPLY)));
+    }
+
+    #[test]
+    fn low_supply_holds_that_must_fail() {
+        for (hold, phrase) in [
+            ("corner = \"nokit\"\nvdd = 0.9\ndc_gain_db = 38.0", "[[low_supply]] nokit is not a corner of"),
+            ("corner = \"tt\"\nvdd = 1.3\ndc_gain_db = 38.0", "vdd = 1.3 must be above 0 and at most 1.2 V"),
+            ("corner = \"tt\"\nvdd = 0.9\ndc_gain_db = -1.0", "dc_gain_db = -1 must be a positive number"),
+            ("corner = \"tt\"\nvdd = 0.9", "missing field `dc_gain_db`"),
+        ] {
+            let error = match problem_with_low_supply(&format!("\n[[low_supply]]\n{hold}\n")) {
+                Ok(_) => panic!("{hold} was taken"),
+                Err(error) => format!("{error:#}"),
+            };
+            assert!(error.contains(phrase), "{hold}: {error}");
+        }
     }
 
     #[test]
@@ -1401,10 +1616,64 @@ mod tests {
             ("odd_population.toml", "population = 47 must be even"),
             ("wide_row.toml", "fingers in vc_row, over row_fingers_max"),
             ("unknown_model.toml", "[models] P3 = 'nokit_pmos' is not a device of sg13g2"),
+            ("negative_margin.toml", "[margin] phase_margin_deg = -0.5 must be zero or positive"),
         ] {
             let error = format!("{:#}", load_search(&root().join("tests/cases/size").join(file), &kit).unwrap_err());
             assert!(error.contains(phrase), "{file}: {error}");
         }
+    }
+
+    fn wiring_refusal(text: &str) -> String {
+        let hold: WiringHold = toml::from_str(text).unwrap();
+        match WiringSource::of(Some(&hold), &kit("sg13g2")) {
+            Ok(_) => panic!("{text} was taken"),
+            Err(error) => format!("{error:#}"),
+        }
+    }
+
+    #[test]
+    fn wiring_sections_that_must_fail() {
+        let full = "allowance_ff = { da = 41, db = 47, xa = 107, xb = 117, ob = 50, out = 40 }";
+        let WiringSource::Allowance(wiring) = WiringSource::of(Some(&toml::from_str(full).unwrap()), &kit("sg13g2")).unwrap() else {
+            panic!("an allowance is an allowance");
+        };
+        assert!((wiring.db - 47e-15).abs() < 1e-20 && (wiring.out - 40e-15).abs() < 1e-20);
+        for (text, phrase) in [
+            ("allowance_ff = { da = 41, db = 47, xa = 107, xb = 117, ob = 50 }", "allowance_ff has no out"),
+            ("allowance_ff = { da = 41, db = 47, xa = 107, xb = 117, ob = 50, out = 40, t = 3 }", "allowance_ff has t"),
+            ("allowance_ff = { da = -1, db = 47, xa = 107, xb = 117, ob = 50, out = 40 }", "da = -1 must be zero or positive"),
+            ("estimate = \"rows\"\nallowance_ff = { da = 1 }", "both an estimate and an allowance"),
+            ("", "neither an estimate nor an allowance_ff"),
+            ("estimate = \"routes\"", "estimate = 'routes' is neither rows nor top"),
+            ("estimate = \"top\"", "needs the floorplan"),
+        ] {
+            let error = wiring_refusal(text);
+            assert!(error.contains(phrase), "{text}: {error}");
+        }
+        // a kit without drawing rules cannot estimate
+        let hold: WiringHold = toml::from_str("estimate = \"rows\"").unwrap();
+        let error = format!("{:#}", WiringSource::of(Some(&hold), &kit("sky130")).err().unwrap());
+        assert!(error.contains("rules.toml"), "{error}");
+    }
+
+    #[test]
+    fn wiring_at_da_costs_phase_margin() {
+        let kit = kit("sg13g2");
+        let limits = root().join("signoff/ota_sg13g2.limits.toml");
+        let corner = crate::sweep::corners(&limits).unwrap().into_iter().find(|corner| corner.name == "ff_cold").unwrap();
+        let sizing = crate::sizing::load(&root().join("designs/sg13g2/sizing.toml"), &kit).unwrap();
+        let model = Model::new(&kit, &sizing).unwrap();
+        let tables = CornerTables::load(&root().join("build/tables/sg13g2"), &corner, &model.models()).unwrap();
+        let pelgrom = crate::pelgrom::load(&root().join("build/tables/sg13g2/pelgrom.tsv")).unwrap();
+        let pm = |wiring: Wiring| model.with_wiring(wiring).figures(&tables, &pelgrom).unwrap().pm_deg;
+        let bare = pm(Wiring::default());
+        // 20 fF on each of da and db, as the schematic probe of the issue: about 2 deg
+        let loaded = pm(Wiring { da: 20e-15, db: 20e-15, ..Wiring::default() });
+        assert!(loaded < bare - 0.5 && loaded > bare - 4.0, "{bare} deg bare, {loaded} deg with 20 fF at da and db");
+        // the mean of the pair: both orders of an unequal pair give one figure
+        let one = pm(Wiring { da: 30e-15, db: 10e-15, ..Wiring::default() });
+        let other = pm(Wiring { da: 10e-15, db: 30e-15, ..Wiring::default() });
+        assert!((one - other).abs() < 1e-9 && (one - loaded).abs() < 1e-9);
     }
 
     #[test]

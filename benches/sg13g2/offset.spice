@@ -1,6 +1,6 @@
 * temvc offset bench: unity-gain follower with the inputs at vcm, sg13g2
 * Typed out by temvc netlist from benches/templates/offset.spice and designs/sg13g2/sizing.toml.
-.param vcm=0.507
+.param vcm=0.478
 .param dvcm=0
 vdd vdd 0 {vdd}
 vss vss 0 0

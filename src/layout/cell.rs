@@ -58,6 +58,14 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// A drawn shape of one net, which the wiring estimate reads; the GDS is written from `shapes`.
+#[derive(Debug, Clone)]
+pub struct Wire {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
 /// A placement of another cell, unrotated, with its box in this cell's coordinates.
 #[derive(Debug, Clone)]
 pub struct Instance {
@@ -76,6 +84,12 @@ pub struct Cell {
     pub instances: Vec<Instance>,
     /// The region inside the guard ring.
     pub inside: Option<Rect>,
+    /// Shapes of this cell with their nets
+    pub wires: Vec<Wire>,
+    /// The wires of the placed cells, in this cell's coordinates
+    pub placed_wires: Vec<Wire>,
+    /// Nets of the Metal2 tracks under a row, nearest first
+    pub tracks: Vec<String>,
 }
 
 impl Cell {
@@ -87,6 +101,12 @@ impl Cell {
         self.shapes.push((layer, rect));
     }
 
+    /// A shape that belongs to a net.
+    pub fn add_wire(&mut self, net: &str, layer: Layer, rect: Rect) {
+        self.shapes.push((layer, rect));
+        self.wires.push(Wire { net: net.to_string(), layer, rect });
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes.iter().map(|(_, rect)| *rect).chain(self.instances.iter().map(|instance| instance.bbox)).reduce(|a, b| a.union(&b))
     }
@@ -95,11 +115,17 @@ impl Cell {
     pub fn place(&mut self, cell: &Cell, x: i64, y: i64) {
         let bbox = cell.bbox().unwrap_or(Rect::new(0, 0, 0, 0)).shift(x, y);
         self.instances.push(Instance { cell: cell.name.clone(), x, y, bbox });
+        for wire in cell.wires.iter().chain(&cell.placed_wires) {
+            self.placed_wires.push(Wire { rect: wire.rect.shift(x, y), ..wire.clone() });
+        }
     }
 
     pub fn shift(&mut self, dx: i64, dy: i64) {
         for (_, rect) in &mut self.shapes {
             *rect = rect.shift(dx, dy);
+        }
+        for wire in self.wires.iter_mut().chain(self.placed_wires.iter_mut()) {
+            wire.rect = wire.rect.shift(dx, dy);
         }
         for label in &mut self.labels {
             label.x += dx;

@@ -16,6 +16,9 @@ pub struct RowEntry {
     /// Space from this row's box to the next row's box; none under the last row
     pub gap_um: Option<f64>,
     pub rule: Option<String>,
+    /// Nets whose Metal2 tracks lie nearest under the row, nearest first
+    #[serde(default)]
+    pub tracks: Vec<String>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -43,6 +46,9 @@ pub struct Floorplan {
     pub row: Vec<RowEntry>,
     pub columns: Columns,
     pub pins: Pins,
+    /// Pairs whose two sides the rows' track orders are chosen to load equally
+    #[serde(default)]
+    pub balance: Vec<[String; 2]>,
 }
 
 /// A row of the floorplan with its gap in nm.
@@ -63,6 +69,22 @@ pub fn gap_rule(upper: &ArrayDef, lower: &ArrayDef) -> (&'static str, String) {
 }
 
 impl Floorplan {
+    /// A row's track order with the two sides of every balanced pair exchanged.
+    pub fn swapped_tracks_of(&self, cell: &str) -> Vec<String> {
+        self.tracks_of(cell)
+            .iter()
+            .map(|net| {
+                let other = self.balance.iter().find_map(|[a, b]| if net == a { Some(b) } else if net == b { Some(a) } else { None });
+                other.unwrap_or(net).clone()
+            })
+            .collect()
+    }
+
+    /// The nets that the floorplan puts nearest under a row, nearest first.
+    pub fn tracks_of(&self, cell: &str) -> &[String] {
+        self.row.iter().find(|entry| entry.cell == cell).map(|entry| entry.tracks.as_slice()).unwrap_or(&[])
+    }
+
     pub fn load(path: &Path) -> Result<Floorplan> {
         let text = fs::read_to_string(path).with_context(|| format!("cannot read floorplan {}", path.display()))?;
         toml::from_str(&text).with_context(|| format!("cannot parse floorplan {}", path.display()))
@@ -236,6 +258,15 @@ mod tests {
         assert_eq!(gap_rule(find("p1p0_row"), find("vc_row")).0, "nwell_ptap_space");
         assert_eq!(gap_rule(find("vc_row"), find("p1p0_row")).0, "nwell_ptap_space");
         assert_eq!(gap_rule(find("vc_row"), find("n2_row")).0, "pimplant_space");
+    }
+
+    #[test]
+    fn swapped_tracks_exchange_each_balanced_pair() {
+        let floorplan: Floorplan = toml::from_str(&committed()).unwrap();
+        assert_eq!(floorplan.tracks_of("vc_row"), ["da", "db", "xb", "vdd", "xa", "vss"].map(String::from));
+        assert_eq!(floorplan.swapped_tracks_of("vc_row"), ["db", "da", "xa", "vdd", "xb", "vss"].map(String::from));
+        assert_eq!(floorplan.swapped_tracks_of("n3_row"), floorplan.tracks_of("n3_row"));
+        assert!(floorplan.tracks_of("no_row").is_empty());
     }
 
     #[test]

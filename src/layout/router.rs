@@ -80,10 +80,10 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
             y0 = bottom_edge;
         }
         let column = Rect::new(x - width / 2, y0, x + width / 2, y1);
-        top.add(r.layers.metal3, column);
+        top.add_wire(net, r.layers.metal3, column);
 
         for track in row_tracks {
-            via2_array(&mut top, r, column, *track).map_err(|error| anyhow::anyhow!("{name}: column {net}: {error}"))?;
+            via2_array(&mut top, r, net, column, *track).map_err(|error| anyhow::anyhow!("{name}: column {net}: {error}"))?;
         }
 
         if on_top || on_bottom {
@@ -124,7 +124,7 @@ fn check_choices(r: &Rules, floorplan: &Floorplan) -> Result<()> {
 }
 
 /// Via2 cuts where a column crosses a track, with the track lengthened where it stops short.
-fn via2_array(top: &mut Cell, r: &Rules, column: Rect, track: Rect) -> Result<()> {
+fn via2_array(top: &mut Cell, r: &Rules, net: &str, column: Rect, track: Rect) -> Result<()> {
     let endcap = r.metal3_via2_endcap.max(r.metal2_via2_endcap);
     let xs = spread(column.x0 + endcap, column.x1 - endcap, r.via2_size, r.via2_space, r.grid);
     let ys = spread(track.y0 + endcap, track.y1 - endcap, r.via2_size, r.via2_space, r.grid);
@@ -136,10 +136,10 @@ fn via2_array(top: &mut Cell, r: &Rules, column: Rect, track: Rect) -> Result<()
     }
     let needed = Rect::new(first - endcap, track.y0, last + r.via2_size + endcap, track.y1);
     if needed.x0 < track.x0 {
-        top.add(r.layers.metal2, Rect::new(needed.x0, track.y0, track.x0, track.y1));
+        top.add_wire(net, r.layers.metal2, Rect::new(needed.x0, track.y0, track.x0, track.y1));
     }
     if needed.x1 > track.x1 {
-        top.add(r.layers.metal2, Rect::new(track.x1, track.y0, needed.x1, track.y1));
+        top.add_wire(net, r.layers.metal2, Rect::new(track.x1, track.y0, needed.x1, track.y1));
     }
     for &x0 in &xs {
         for &y0 in &ys {

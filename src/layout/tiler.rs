@@ -8,7 +8,7 @@
 
 use crate::layout::arrays::{diode_columns, ArrayDef, Finger};
 use crate::kit::Polarity;
-use crate::layout::cell::{Cell, Label, Pin, Rect};
+use crate::layout::cell::{Cell, Label, Pin, Rect, Wire};
 use crate::layout::rules::{Layer, Rules};
 use anyhow::{bail, Result};
 
@@ -147,6 +147,15 @@ impl Drawing<'_> {
         self.cell.add(layer, rect);
     }
 
+    fn wire(&mut self, net: &str, layer: Layer, rect: Rect) {
+        self.cell.add_wire(net, layer, rect);
+    }
+
+    /// A net's part of a shape drawn whole, for the wiring estimate only.
+    fn tag(&mut self, net: &str, layer: Layer, rect: Rect) {
+        self.cell.wires.push(Wire { net: net.to_string(), layer, rect });
+    }
+
     fn via1(&mut self, x: i64, y: i64) {
         let via = Rect::centred(x, y, self.rules.via1_size);
         self.add(self.rules.layers.via1, via);
@@ -163,7 +172,15 @@ impl Drawing<'_> {
 }
 
 /// Draws one array cell from its finger order.
+#[cfg(test)]
 pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> Result<Cell> {
+    draw_with_tracks(array, fingers, unit, rules, &[])
+}
+
+/// As `draw`, with the Metal2 tracks of `nearest` closest under the row, in that order; the
+/// other diffusion nets follow in the row's order, and the off rail comes last unless the
+/// devices use it.
+pub fn draw_with_tracks(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules, nearest: &[String]) -> Result<Cell> {
     let r = rules;
     let layers = &r.layers;
     let row = RowGeometry::new(r, unit, fingers.len())?;
@@ -176,6 +193,9 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
     let contacts = row.column_contacts();
     for column in 0..columns.len() {
         let x0 = row.column_x(column);
+        let left = if column == 0 { diff.x0 } else { row.gate_x(column - 1) + unit.l };
+        let right = if column == fingers.len() { diff.x1 } else { row.gate_x(column) };
+        drawing.tag(columns[column], layers.diff, Rect::new(left, diff.y0, right, diff.y1));
         for &y0 in &contacts {
             drawing.add(layers.contact, Rect::new(x0, y0, x0 + r.contact_size, y0 + r.contact_size));
         }
@@ -183,8 +203,10 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
 
     // gates and their heads
     for finger in 0..fingers.len() {
-        drawing.add(layers.poly, row.gate(finger));
-        drawing.add(layers.poly, row.head_pad(finger));
+        let (gate, net) = (row.gate(finger), fingers[finger].gate);
+        // the gate over diffusion too: Magic's extraction counts all poly, fets included
+        drawing.wire(net, layers.poly, gate);
+        drawing.wire(net, layers.poly, row.head_pad(finger));
         drawing.add(layers.contact, row.head_contact(finger));
     }
 
@@ -195,8 +217,17 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
     let track_x1 = diff.x1 + r.track_width;
     let diffusion_nets = first_seen(columns.iter().copied());
     let gate_nets = first_seen(fingers.iter().map(|finger| finger.gate).filter(|&gate| gate != array.rail));
-    // the off rail gets a track too, outermost under the row, where it is no diffusion net
-    let mut lower_nets = diffusion_nets.clone();
+    let mut lower_nets: Vec<&str> = Vec::new();
+    for net in nearest {
+        let known = diffusion_nets.contains(&net.as_str()) || net == array.rail;
+        if !known || lower_nets.contains(&net.as_str()) {
+            bail!("{}: track {net} is neither a diffusion net of the row nor its rail, or is named twice", array.cell);
+        }
+        lower_nets.push(net);
+    }
+    lower_nets.extend(diffusion_nets.iter().filter(|net| !nearest.iter().any(|near| near == *net)));
+    // the off rail gets a track too, outermost under the row unless named, where it is no
+    // diffusion net
     if !lower_nets.contains(&array.rail) {
         lower_nets.push(array.rail);
     }
@@ -228,7 +259,7 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
         let y = (track.y0 + track.y1) / 2;
         let bottom = y - r.via1_size / 2 - r.metal1_via1_endcap;
         let top = if joins.contains(&column) { strap_y1 } else { row.stripe_top() };
-        drawing.add(layers.metal1, Rect::new(x - stripe_width / 2, bottom, x - stripe_width / 2 + stripe_width, top));
+        drawing.wire(net, layers.metal1, Rect::new(x - stripe_width / 2, bottom, x - stripe_width / 2 + stripe_width, top));
         drawing.via1(x, y);
     }
 
@@ -252,17 +283,18 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
             dummy_straps.push((first, strap));
             continue;
         }
-        drawing.add(layers.metal1, strap);
+        let net = fingers[first].gate;
+        drawing.wire(net, layers.metal1, strap);
         let middle = row.head_contact((first + last) / 2);
         let x = (middle.x0 + middle.x1) / 2;
         let track = upper_of(fingers[first].gate);
         let y = (track.y0 + track.y1) / 2;
         let top = y + r.via1_size / 2 + r.metal1_via1_endcap;
-        drawing.add(layers.metal1, Rect::new(x - stripe_width / 2, strap_y0, x - stripe_width / 2 + stripe_width, top));
+        drawing.wire(net, layers.metal1, Rect::new(x - stripe_width / 2, strap_y0, x - stripe_width / 2 + stripe_width, top));
         drawing.via1(x, y);
     }
-    for (_, track) in &tracks {
-        drawing.add(layers.metal2, *track);
+    for (net, track) in &tracks {
+        drawing.wire(net, layers.metal2, *track);
     }
 
     // implant of the devices
@@ -294,12 +326,12 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
     // end dummies' gates to the ring
     for (finger, strap) in dummy_straps {
         let strap = if finger == 0 { Rect::new(outside.x0, strap.y0, strap.x1, strap.y1) } else { Rect::new(strap.x0, strap.y0, outside.x1, strap.y1) };
-        drawing.add(layers.metal1, strap);
+        drawing.wire(array.rail, layers.metal1, strap);
     }
 
     // the rail's track meets the ring at both ends
     let track = lower_of(array.rail);
-    drawing.add(layers.metal2, Rect::new(outside.x0, track.y0, outside.x1, track.y1));
+    drawing.wire(array.rail, layers.metal2, Rect::new(outside.x0, track.y0, outside.x1, track.y1));
     let y = (track.y0 + track.y1) / 2;
     drawing.via1(outside.x0 + ring_width / 2, y);
     drawing.via1(inside.x1 + ring_width / 2, y);
@@ -320,6 +352,7 @@ pub fn draw(array: &ArrayDef, fingers: &[Finger], unit: Unit, rules: &Rules) -> 
         drawing.cell.pins.push(Pin { net: array.rail.to_string(), layer: layers.metal1, rect: *side });
     }
     drawing.cell.inside = Some(inside);
+    drawing.cell.tracks = lower_nets.iter().map(|net| net.to_string()).collect();
 
     let mut cell = drawing.cell;
     let bbox = cell.bbox().expect("cell has shapes");
@@ -373,7 +406,7 @@ fn draw_ring(drawing: &mut Drawing, array: &ArrayDef, sides: &[Rect; 4], inside:
     let layers = &r.layers;
     for side in sides {
         drawing.add(layers.diff, *side);
-        drawing.add(layers.metal1, *side);
+        drawing.wire(array.rail, layers.metal1, *side);
         if array.polarity == Polarity::N {
             let enclosure = r.pimplant_tap_enclosure;
             drawing.add(layers.pimplant, side.grow(enclosure, enclosure));
@@ -492,6 +525,35 @@ mod tests {
             for net in diodes {
                 assert_eq!(tracks.iter().filter(|pin| pin.net == net).count(), 2, "{cell}: {net}");
             }
+        }
+    }
+
+    #[test]
+    fn tracks_nearest_in_the_order_given() {
+        let rules = rules();
+        let array = crate::layout::arrays::find("vc_row").unwrap();
+        let per_side = [("N0", 4), ("N1", 4)].into_iter().collect();
+        let fingers = crate::layout::arrays::row(array, &per_side).unwrap();
+        let unit = Unit { w: 2000, l: 500 };
+        let top_of = |cell: &Cell, net: &str| cell.pins.iter().find(|pin| pin.net == net && pin.layer == rules.layers.metal2).unwrap().rect.y1;
+        for order in [["db", "da"], ["da", "db"]] {
+            let nearest: Vec<String> = order.iter().map(|net| net.to_string()).collect();
+            let drawn = draw_with_tracks(array, &fingers, unit, &rules, &nearest).unwrap();
+            // under the row, the nearer track is the higher one
+            assert!(top_of(&drawn, order[0]) > top_of(&drawn, order[1]), "{order:?}");
+            let below_pair = drawn.pins.iter().filter(|pin| pin.layer == rules.layers.metal2 && ["vdd", "xa", "xb", "vss"].contains(&pin.net.as_str())).map(|pin| pin.rect.y1);
+            for y in below_pair {
+                assert!(y < top_of(&drawn, order[1]), "{order:?}: a track of another net lies nearer than {}", order[1]);
+            }
+        }
+        // the rail may be named, to stand between two tracks
+        let shielded: Vec<String> = ["da", "vss", "db"].iter().map(|net| net.to_string()).collect();
+        let drawn = draw_with_tracks(array, &fingers, unit, &rules, &shielded).unwrap();
+        assert!(top_of(&drawn, "da") > top_of(&drawn, "vss") && top_of(&drawn, "vss") > top_of(&drawn, "db"));
+        for bad in [vec!["vdd", "inp"], vec!["xc"], vec!["da", "da"]] {
+            let nearest: Vec<String> = bad.iter().map(|net| net.to_string()).collect();
+            let error = format!("{:#}", draw_with_tracks(array, &fingers, unit, &rules, &nearest).unwrap_err());
+            assert!(error.contains("is neither a diffusion net of the row nor its rail, or is named twice"), "{bad:?}: {error}");
         }
     }
 

@@ -24,7 +24,9 @@ draws each device's gm/ID chart from its typical-corner table into doc/gmid_KIT_
 
 `temvc model --kit KIT --sizing FILE` solves the amplifier's operating point from the tables and
 prints every figure at every corner, with the worst corner of each binding row marked and the
-predicted misses (doc/model.rst). `make size KIT=sg13g2` runs the NSGA-II search
+predicted misses (doc/model.rst); `--wiring rows` or `--wiring top` adds the estimated wiring of
+the drawn rows, or of the rows and the top cell's columns, at the model's nodes. `temvc wiring
+--kit sg13g2` prints that estimate net by net (doc/arrays.rst, Wiring estimate). `make size KIT=sg13g2` runs the NSGA-II search
 (designs/KIT/search.toml, doc/optimiser.rst) into build/size/KIT/ (front.csv, front_limits.csv, front.svg and
 sizing.toml) and copies the chosen sizing to designs/KIT/sizing.toml; `make search KIT=...` runs
 the search alone, as CI does. `make netlist KIT=...` writes the amplifier's subcircuit and its
@@ -39,6 +41,11 @@ mismatch samples at tt, ss_hot and ff_cold (doc/mc_KIT.md); both run outside CI.
 slow and cold and at fast and hot, at the full and 90 % supply (doc/crossings_KIT.md), outside CI.
 `make report KIT=...` (run by `make signoff`) writes each spec row's worst figure of the last
 signoff run into doc/signoff_KIT.md, and CI prints the same table after each signoff run.
+After each signoff run CI also holds the stretch rows that a committed sizing met
+(signoff/held_rows_KIT.toml) with checks/held_rows.py, since signoff reports a stretch row and
+does not fail on it. `make rows-ota KIT=sg13g2` composes the amplifier from the last signoff run's extracted rows,
+simulates it at every corner, and holds the model with its wiring to it and to the extracted top
+cell (doc/rows_ota_sg13g2.md); CI runs it at ff_cold and ss_hot with its check.
 
 `make layout KIT=sg13g2` draws the six rows of one kit and the top cell `ota` into
 build/gds/sg13g2/ (one cell per file, the rows merged into arrays.gds, and ota.gds with the rows
@@ -52,8 +59,8 @@ and lvs and the kit's LVS deck on each. `make extraction KIT=sg13g2` sets every 
 figure on the schematic beside the extracted one of the last signoff run, with the wiring
 capacitance of xa, xb, da, db, inp and inn (doc/extraction_sg13g2.md), and `make picture
 KIT=sg13g2` draws doc/ota_sg13g2.png from the GDS. CI (.ci/run) runs the tests, the optimiser and
-netlister on both kits, the SG13G2 layouts with their checks, a whole signoff run on each kit and
-the row variants. The tables are built before `make test`.
+netlister on both kits, the SG13G2 layouts with their checks, a whole signoff run on each kit, the
+model's check against the composed amplifier after the SG13G2 run, and the row variants. The tables are built before `make test`.
 
 The project needs these tools on PATH: Rust (cargo), make, patch, ngspice, Magic, Netgen, KLayout
 with its Python module ($PYTHON_EXE), the process kits under $PDK_ROOT, and `signoff`, the
@@ -86,7 +93,8 @@ run.
 | own checks | guard ring with the ring-to-rail path in the top cell (checks/guard_ring.py), the kit's LVS deck on SG13G2 by device and by finger (checks/lvs_klayout.py), OpenROAD's read of every LEF (checks/lef_read.py) |
 | gm/ID tables | both kits, every device and corner, with Pelgrom coefficients and charts (doc/tables.rst) |
 | equation model | operating point, eqs. 1 to 6, the loaded VC gain and every binding row, held against ngspice (doc/model.rst) |
-| optimiser | NSGA-II over the model, every binding row held at every corner, vcm +-50 mV and +-3.7 sigma of mirror error, the SG13G2 output range at fast and 125 C, every count decoded to drawable rows; sizings of both kits (doc/optimiser.rst) |
+| optimiser | NSGA-II over the model with the estimated wiring of each candidate's drawn rows and top cell (SKY130: a fixed allowance), every binding row held at every corner, vcm +-50 mV and +-3.7 sigma of mirror error, the SG13G2 output range at fast and 125 C and its gain at tt and 0.9 V, every count decoded to drawable rows; sizings of both kits (doc/optimiser.rst) |
+| wiring estimate | each net's capacitance from the tiler's and router's shapes with Magic's extraction rules of the kit, held against the extracted rows and top cell in CI (doc/arrays.rst, doc/rows_ota_sg13g2.md) |
 | netlister and benches | subcircuit and every bench (ac, loop, offset, range, cmrr, psrr, noise, step, thd) on both kits; every row measured on the schematic; input common-mode sweep and mc-full outside CI (doc/netlist.rst, doc/size_KIT.md, doc/input_range_KIT.md, doc/mc_KIT.md) |
 | signoff report | each spec row's worst figure, where it was taken and its state (`temvc report`, doc/signoff_KIT.md) |
 | SG13G2 top cell | the six rows on one axis, Metal3 columns, pins and LEF, judged by signoff after extraction: SIGNOFF PASS (doc/extraction_sg13g2.md) |
@@ -102,17 +110,17 @@ what changed in the plan, and doc/design_review.rst the review findings and thei
 From `signoff run signoff/ota_sg13g2.toml` on 2026-12-26 (build/signoff/ota_sg13g2/report.json),
 verdict SIGNOFF PASS: lock, drc, lvs, pex, lef, spec (every binding and own row after
 extraction, at every corner and on every mismatch sample), rebuilt and faults (all five caught). Fingers are
-counted a side (P3a has 30, and P3b as many); each row has two end dummies.
+counted a side (P3a has 26, and P3b as many); each row has two end dummies.
 
 | cell | devices | unit finger (um) | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|
-| p2_row | P2 24, PB 4 | 3.835 / 3.975 | 133.43 x 11.045 | 1473.7 | 111.5 |
-| p3_row | P3a, P3b 30 | 9.01 / 0.175 | 37.19 x 17.42 | 647.85 | 112.8 |
-| p1p0_row | P1a, P1b 4, P0a, P0b 10 (k = 2.5) | 3.705 / 0.33 | 24.08 x 14.58 | 351.09 | 38.75 |
-| vc_row | N0a, N0b 6, N1a, N1b 14 | 7.975 / 0.495 | 39.11 x 19.565 | 765.19 | 86.10 |
-| n2_row | N2a, N2b 22, NB 4, NP 4 | 3.835 / 3.975 | 237.53 x 13.025 | 3093.8 | 233.2 |
-| n3_row | N3a, N3b 18 | 0.835 / 1.495 | 73.61 x 7.625 | 561.28 | 44.15 |
-| ota | the six rows | | 237.53 x 87.72 | 20836 | 701.4 |
+| p2_row | P2 22, PB 4 | 4.0 / 3.865 | 121.64 x 11.21 | 1363.6 | 102.4 |
+| p3_row | P3a, P3b 26 | 10.0 / 0.195 | 33.83 x 18.41 | 622.81 | 104.1 |
+| p1p0_row | P1a, P1b 6, P0a, P0b 16 (k = 2.67) | 1.83 / 0.36 | 36.82 x 12.64 | 465.40 | 51.95 |
+| vc_row | N0a, N0b 4, N1a, N1b 10 | 8.0 / 0.5 | 28.76 x 19.59 | 563.41 | 63.54 |
+| n2_row | N2a, N2b 20, NB 4, NP 4 | 4.0 / 3.865 | 214.61 x 13.19 | 2830.7 | 204.6 |
+| n3_row | N3a, N3b 8 | 1.435 / 1.28 | 32.24 x 8.235 | 265.50 | 18.00 |
+| ota | the six rows | | 214.61 x 87.735 | 18829 | 620.0 |
 
 ## Layout of the repository
 

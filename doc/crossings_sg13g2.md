@@ -7,10 +7,10 @@ the full 1.2 V and at 90 % of it. Outside CI; a row missed here is listed in sig
 
 | row | limit | ss_cold 100 % | ss_cold 90 % | ff_hot 100 % | ff_hot 90 % |
 |---|---|---|---|---|---|
-| dc_gain | >= 38 | 43.35 | 41.77 | 41.19 | 40.58 |
-| gbw | >= 20 | 37.13 | 36.57 | 28.04 | 27.11 |
-| phase_margin | >= 55 | 59.67 | 62.76 | 62.02 | 63.1 |
-| supply_current | <= 250 | 145.5 | 148.1 | 170.8 | 170.2 |
-| output_range | >= 0.6 | 0.7362 | 0.7171 | 0.6303 | 0.6075 |
+| dc_gain | >= 38 | 43.23 | 42.11 | 40.9 | 40.34 |
+| gbw | >= 20 | 34.04 | 32.99 | 26.05 | 25.23 |
+| phase_margin | >= 55 | 62.53 | 64.8 | 65.01 | 66.03 |
+| supply_current | <= 250 | 131.4 | 132.2 | 155.9 | 155.4 |
+| output_range | >= 0.6 | 0.7396 | 0.7277 | 0.6288 | 0.6075 |
 
 Misses: none.

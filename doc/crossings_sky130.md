@@ -7,10 +7,10 @@ the full 1.8 V and at 90 % of it. Outside CI; a row missed here is listed in sig
 
 | row | limit | ss_cold 100 % | ss_cold 90 % | ff_hot 100 % | ff_hot 90 % |
 |---|---|---|---|---|---|
-| dc_gain | >= 38 | 44.51 | 42.61 | 43.13 | 42.33 |
-| gbw | >= 20 | 45.57 | 44.21 | 36.14 | 35.36 |
-| phase_margin | >= 55 | 62.57 | 66.66 | 60.97 | 62.58 |
-| supply_current | <= 250 | 134.9 | 143.2 | 143.8 | 144.7 |
-| output_range | >= 0.6 | 0.732 | 0.6996 | 0.6806 | 0.6568 |
+| dc_gain | >= 38 | 47.48 | 46.39 | 45.1 | 44.2 |
+| gbw | >= 20 | 36.91 | 35.22 | 26.86 | 26.24 |
+| phase_margin | >= 55 | 68.04 | 69.34 | 69.88 | 70.82 |
+| supply_current | <= 250 | 116.6 | 117.2 | 125.4 | 125.6 |
+| output_range | >= 0.6 | 0.7 | 0.6813 | 0.6533 | 0.632 |
 
 Misses: none.
