@@ -918,29 +918,33 @@ Timing of CI
 ------------
 
 One run of ``.ci/run`` on a clean clone of main with an empty HOME, on two cores
-(taskset -c 4,5), 2026-12-26, at commit d0b22f4 (the top-cell step): 44 min 31 s in all, green,
-with ota_sg13g2 at SIGNOFF PASS. The column "before" is the run at 8cf17b2 (the sizing-speed
-step), 11 min 1 s.
+(taskset -c 4,5), 2026-12-26, at commit 11a3524 (the layout-aware sizing): 29 min 2 s in all,
+green, with ota_sg13g2 at SIGNOFF PASS. The column "before" is the run at d0b22f4 (the top-cell
+step), 44 min 31 s.
 
 ==========================================  ======  ======  ================================
 part                                        time    before  budget on 2 cores
 ==========================================  ======  ======  ================================
-install (packages present, crates cached)   0 s     1 s     6 min with the Rust build
-Rust build and gm/ID tables, both kits      157 s   150 s   6 min for the tables
-all tests (make test)                       154 s   123 s   3 min
-optimiser and netlister, both kits          21 s    22 s    5 min with layouts and views
-SG13G2 layouts, checks, LEF read, LVS deck  29 s    20 s    counted with the optimiser
-signoff run and report, SG13G2              2065 s  123 s   15 min, faults included
-signoff run and report, SKY130              100 s   100 s   20 min, faults included
-row variants, with the top cell             145 s   122 s   3 min with the other own checks
+install (packages present, crates cached)   1 s     0 s     6 min with the Rust build
+Rust build and gm/ID tables, both kits      139 s   157 s   6 min for the tables
+all tests (make test)                       265 s   154 s   3 min
+optimiser and netlister, both kits          170 s   21 s    5 min with layouts and views
+SG13G2 layouts, checks, LEF read, LVS deck  28 s    29 s    counted with the optimiser
+signoff run, report and held rows, SG13G2   917 s   2065 s  35 min, faults included
+rows-ota check, SG13G2                      6 s             counted with the signoff run
+signoff run, report and held rows, SKY130   89 s    100 s   20 min, faults included
+row variants, with the top cell             127 s   145 s   3 min with the other own checks
 ==========================================  ======  ======  ================================
 
-The SG13G2 signoff is over its share: its spec check took 1966 s, because every row now runs on
-the extracted top cell (about 1,750 resistors and one device a finger, where the schematic has
-18 devices) over the same 528 bench runs, and the faults 99 s. The whole run stays under the
-60 minutes, and the shares of the plan are revised from here: SG13G2 signoff 35 min, SKY130 20
-min until its top cell is extracted, which will cost it as much again, so at today's speed both kits
-extracted would pass the 60 minutes; that stays open for the SKY130 top cell. No corner or sample was
-dropped. ngspice's KLU solver ran an extracted ac deck 2.7 times faster with the same figures to
-four digits, but on the range bench at tt and 1.1 V it failed gmin and source stepping and did
-not end in 15 min, so it is not used.
+The search grew from 21 to 170 s, because each candidate now draws and estimates its rows (the
+four with a pair twice) and its top cell, and is solved once more at tt and 0.9 V. The tests grew
+by 111 s and pass their 3-minute share; the new ones that load a search problem account for most
+of it. The SG13G2 signoff fell from 2065 to 917 s (its spec check from 1966 to 822 s) on the
+smaller top cell of this sizing (28 fingers in the input row against 40, 20 a side in the N2 row
+against 22). The rows-ota check used the schematic figures of doc/size_sg13g2.md, which were
+current, and simulated only the composed amplifier at ff_cold and ss_hot. No corner or sample
+was dropped. Both kits extracted would still need the SKY130 top cell's spec time, about as much
+again as SG13G2's, which at today's figures stays under the 60 minutes. ngspice's KLU solver ran
+an extracted ac deck 2.7 times faster with the same figures to four digits at the top-cell step,
+but on the range bench at tt and 1.1 V it failed gmin and source stepping and did not end in
+15 min, so it is not used.

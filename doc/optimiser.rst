@@ -370,6 +370,12 @@ output sweep starts each point from the two before it, and the flicker corner, w
 does not read, is worked out only for ``temvc model``. The lookup alone took the time from 15.5
 to 8.7 ms a candidate; the rest came from the solve.
 
+The wiring estimate and the low-supply case cost the most. With them, the committed SG13G2 search
+file at population 32 and 10 generations took 21.9 ms a candidate on one thread (2026-12-26),
+against 1.609 ms for tests/cases/size/bench_sg13g2.toml, which has neither: each candidate draws
+and estimates the four rows that carry a pair twice (for the balanced track order), the other two
+once and the top cell once.
+
 One whole ``temvc size`` on one core (``taskset``, ``--threads 1``), 2026-12-25: 22.9 s on SG13G2
 and 19.8 s on SKY130, both writing the committed sizing byte for byte. The search before this
 step took 145 s and 187 s (before the mirror rows) on the same count of candidates.
