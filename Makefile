@@ -57,8 +57,8 @@ size: search
 	mkdir -p benches/$(KIT)
 	cp build/netlist/$(KIT)/ota.spice designs/$(KIT)/ota.spice
 	if [ -f build/netlist/$(KIT)/ota.cdl ]; then cp build/netlist/$(KIT)/ota.cdl designs/$(KIT)/ota.cdl; fi
-	if [ -n "$(FLOORPLAN)" ]; then $(MAKE) --no-print-directory KIT=$(KIT) schematics && \
-		cp build/designs/$(KIT)/*_row.spice build/designs/$(KIT)/*_row.cdl designs/$(KIT)/; fi
+	$(MAKE) --no-print-directory KIT=$(KIT) schematics
+	cp build/designs/$(KIT)/*_row.spice build/designs/$(KIT)/*_row.cdl designs/$(KIT)/
 	cp build/netlist/$(KIT)/benches/*.spice benches/$(KIT)/
 	$(PYTHON) scripts/confirm_size.py $(KIT) doc/size_$(KIT).md
 
@@ -109,13 +109,14 @@ check-rings: layout
 	$(PYTHON) checks/guard_ring.py --layers $(GDS)/layers.toml --rings checks/rings.toml \
 		$(if $(FLOORPLAN),--gds $(GDS)/ota.gds --top ota,--gds $(GDS)/arrays.gds)
 
-# the kit's own LVS deck, which signoff does not run (SG13G2 only)
+# the kit's own LVS deck, which signoff does not run
 lvs-klayout: layout
-	@[ "$(KIT)" = sg13g2 ] || { echo "lvs-klayout: the kit's KLayout LVS deck is run on sg13g2, not on $(KIT)"; exit 2; }
-	$(PYTHON) checks/lvs_klayout.py --gds-dir $(GDS) --cdl-dir designs/$(KIT) --run-dir build/lvs_klayout/$(KIT) $(ARRAYS) $(if $(FLOORPLAN),ota)
+	$(PYTHON) checks/lvs_klayout.py --kit $(KIT) --gds-dir $(GDS) --cdl-dir designs/$(KIT) --run-dir build/lvs_klayout/$(KIT) $(ARRAYS) $(if $(FLOORPLAN),ota)
 
 # every LEF abstract read by OpenROAD beside the kit's technology LEF
-TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+TECH_LEF_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+TECH_LEF_sky130 := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+TECH_LEF := $(TECH_LEF_$(KIT))
 lef-read: layout
 	$(PYTHON) checks/lef_read.py --tech $(TECH_LEF) build/lef/$(KIT)
 
@@ -125,11 +126,10 @@ picture: layout
 
 # the rows at other finger counts than the sizing's, through signoff's drc and lvs and the kit's LVS deck
 row-variants: build
-	scripts/row_variants.sh $(KIT) "$(ARRAYS)" tests/cases/rows/*.toml
+	scripts/row_variants.sh $(KIT) "$(ARRAYS)" tests/cases/rows/$(KIT)/*.toml
 
-# signoff holds the committed sizing, netlist and benches to the ones rebuilt here; only SG13G2
-# has drawn arrays so far
-signoff: search netlist $(if $(filter sg13g2,$(KIT)),layout check-rings)
+# signoff holds the committed sizing, netlist, benches and row schematics to the ones rebuilt here
+signoff: search netlist layout check-rings
 	signoff run signoff/ota_$(KIT).toml
 	$(MAKE) --no-print-directory KIT=$(KIT) report
 

@@ -9,6 +9,9 @@ NEEDED_ROLES = ("activ", "gatpoly", "cont", "metal1", "psd", "nwell")
 LABEL_ROLES = ("metal1_pin", "metal1_text")
 TAP_KINDS = ("p", "n")
 
+# Local interconnect between the contacts and metal1 (li1 and mcon on SKY130)
+LOCAL_ROLES = ("li1", "mcon")
+
 # Routing stack of the top cell, via k joins metal k and metal k + 1
 METALS = ("metal1", "metal2", "metal3")
 VIAS = ("via1", "via2")
@@ -58,7 +61,12 @@ def read_layers(path, top=False):
     if not any(role in table for role in LABEL_ROLES):
         raise InputError(f"layers file {path} lacks a label role ({' or '.join(LABEL_ROLES)})")
 
-    used = NEEDED_ROLES + LABEL_ROLES + ("nsd",)
+    local = [role for role in LOCAL_ROLES if role in table]
+    if len(local) == 1:
+        absent = next(role for role in LOCAL_ROLES if role not in table)
+        raise InputError(f"layers file {path} has {local[0]} but no {absent}, the ring contacts cannot reach metal1")
+
+    used = NEEDED_ROLES + LABEL_ROLES + LOCAL_ROLES + ("tap", "nsd")
     if top:
         missing = [role for role in TOP_ROLES if role not in table]
         if missing:
@@ -139,14 +147,21 @@ def flat_texts(layout, cell, layers):
     return texts
 
 
-def tap_region(layout, cell, layers, tap):
-    def layer(role):
-        return flat_region(layout, cell, layers, role)
+def tap_role(layers):
+    # Layers files written before the tap role draw taps on activ
+    return "tap" if "tap" in layers else "activ"
 
+
+def tap_region(layout, cell, layers, tap, role=None):
+    def layer(name):
+        return flat_region(layout, cell, layers, name)
+
+    diffusion = layer(role or tap_role(layers))
     if tap == "p":
-        region = (layer("activ") & layer("psd")) - layer("nwell")
+        region = (diffusion & layer("psd")) - layer("nwell")
     else:
-        region = (layer("activ") & layer("nwell")) - layer("psd")
+        # Where the kit draws an n implant, an n-tap must sit under it
+        region = (diffusion & layer("nwell")) - layer("psd")
         if "nsd" in layers:
             region &= layer("nsd")
 
@@ -163,6 +178,15 @@ def enclosing_ring(tap, gates):
     return None
 
 
+def ring_on_activ(layout, cell, layers, tap, gates):
+    # A ring drawn on activ where the kit has its own tap layer is a common slip, so we name it
+    if tap_role(layers) != "tap" or layers["tap"] == layers["activ"]:
+        return ""
+    if enclosing_ring(tap_region(layout, cell, layers, tap, role="activ"), gates) is None:
+        return ""
+    return f", a {tap}-tap ring is drawn on activ {list(layers['activ'])} instead of tap {list(layers['tap'])}"
+
+
 def find_gaps(tap, gates, dbu):
     for probe in GAP_PROBES:
         distance = round(probe / dbu)
@@ -174,6 +198,21 @@ def find_gaps(tap, gates, dbu):
 
 
 # one array
+
+def local_interconnect(layer, contacts, ring, dbu):
+    bare = list((contacts - layer("li1")).each_merged())
+    if bare:
+        return f"{ring} has {counted(len(bare), 'contact')} without li1, one at {to_um(bare[0].bbox(), dbu)}", None
+
+    # Every li1 island on the ring needs its own mcon, else its contacts reach metal1 only through the tap
+    islands = layer("li1").merged().interacting(contacts)
+    cuts = layer("mcon").interacting(islands)
+    lone = [island for island in islands.each() if cuts.interacting(db.Region(island)).is_empty()]
+    if lone:
+        more = f" and {len(lone) - 1} more" if len(lone) > 1 else ""
+        return f"{ring} has li1 with no mcon to metal1 at {to_um(lone[0].bbox(), dbu)}{more}", None
+    return None, cuts
+
 
 def check_array(layout, layers, entry):
     name, tap_kind, rail = entry["cell"], entry["tap"], entry["rail"]
@@ -193,7 +232,8 @@ def check_array(layout, layers, entry):
     # closed ring around every gate
     tap = tap_region(layout, cell, layers, tap_kind)
     if tap.is_empty():
-        return False, f"no ring, the cell has no {tap_kind}-tap diffusion", None
+        hint = ring_on_activ(layout, cell, layers, tap_kind, gates)
+        return False, f"no ring, the cell has no {tap_kind}-tap diffusion{hint}", None
 
     ring_polygon = enclosing_ring(tap, gates)
     if ring_polygon is None:
@@ -202,7 +242,8 @@ def check_array(layout, layers, entry):
             places = ", ".join(to_um(gap.bbox(), dbu) for gap in gaps[:3])
             more = f" and {len(gaps) - 3} more" if len(gaps) > 3 else ""
             return False, f"{tap_kind}-tap ring is open, gap at {places}{more}", None
-        return False, f"no closed {tap_kind}-tap ring around the gates at {to_um(gates.bbox(), dbu)}", None
+        hint = ring_on_activ(layout, cell, layers, tap_kind, gates)
+        return False, f"no closed {tap_kind}-tap ring around the gates at {to_um(gates.bbox(), dbu)}{hint}", None
     ring = db.Region(ring_polygon)
     ring_place = to_um(ring.bbox(), dbu)
 
@@ -212,13 +253,21 @@ def check_array(layout, layers, entry):
         return False, f"{tap_kind}-tap ring at {ring_place} has no contacts", None
 
     metal = layer("metal1")
-    bare = list((contacts - metal).each_merged())
+    if all(role in layers for role in LOCAL_ROLES):
+        failure, cuts = local_interconnect(layer, contacts, f"{tap_kind}-tap ring at {ring_place}", dbu)
+        if failure:
+            return False, failure, None
+    else:
+        cuts = contacts
+
+    bare = list((cuts - metal).each_merged())
     if bare:
+        what = "contact" if cuts is contacts else "mcon"
         return False, (
-            f"{tap_kind}-tap ring at {ring_place} has {len(bare)} contacts without metal1, "
+            f"{tap_kind}-tap ring at {ring_place} has {counted(len(bare), what)} without metal1, "
             f"one at {to_um(bare[0].bbox(), dbu)}"
         ), None
-    ring_metal = metal.interacting(contacts)
+    ring_metal = metal.interacting(cuts)
 
     # rail label
     texts = flat_texts(layout, cell, layers)
@@ -236,9 +285,10 @@ def check_array(layout, layers, entry):
             hint = f", a '{rail}' label sits off it at ({point.x:.3f}, {point.y:.3f}) um"
         return False, f"no '{rail}' label on the ring metal1 (ring at {ring_place}){hint}", ring_metal
 
+    mcons = "" if cuts is contacts else f", {cuts.merged().count()} mcons"
     return True, (
         f"{tap_kind}-tap ring at {ring_place} around {gate_count} gates, "
-        f"{contacts.merged().count()} contacts, labelled {rail}"
+        f"{contacts.merged().count()} contacts{mcons}, labelled {rail}"
     ), ring_metal
 
 

@@ -1,13 +1,13 @@
-"""LVS of SG13G2 cells with the kit's own KLayout deck. Exit 0 when every cell matches,
+"""LVS of a kit's cells with the kit's own KLayout deck. Exit 0 when every cell matches,
 1 when a cell does not, 2 when a cell can't be checked.
 
 Each cell is compared twice: once as the deck runs by default, which combines parallel fingers
 and so compares only each device's total W and L, and once finger by finger, with the deck's
-simplify step (and with it the combining) off and the CDL's ng written out as one device line a
-finger (CELL.fingers.cdl in the run folder). The second pass catches a finger count changed at
-the same total width.
+simplify step (and with it the combining) off and the CDL's finger count (ng on SG13G2, nf on
+SKY130) written out as one device line a finger (CELL.fingers.cdl in the run folder). The second
+pass catches a finger count changed at the same total width.
 
-usage: lvs_klayout.py --gds-dir DIR --cdl-dir DIR --run-dir DIR [--deck run_lvs.py] CELL...
+usage: lvs_klayout.py [--kit KIT] --gds-dir DIR --cdl-dir DIR --run-dir DIR [--deck run_lvs.py] CELL...
 """
 import argparse
 import os
@@ -29,19 +29,65 @@ class InputError(Exception):
     pass
 
 
-SCALE = {"": 1e6, "u": 1.0, "n": 1e-3}
-VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([un]?)$")
+# Deck, switches and CDL dialect of each kit. Deck arguments are formatted with gds, cdl, cell
+# and run_dir; "units" turns a length's suffix into um and "written" is the suffix we write.
+KITS = {
+    "sg13g2": {
+        "deck": "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py",
+        "inputs": ["--layout={gds}", "--netlist={cdl}", "--topcell={cell}", "--run_dir={run_dir}"],
+        "devices": [],
+        "fingers": ["--no_simplify"],
+        "log": "{cell}.log",
+        "mismatch_exit": 0,
+        "unset": [],
+        "finger_count": "ng",
+        "units": {"": 1e6, "u": 1.0, "n": 1e-3},
+        "written": "u",
+    },
+    "sky130": {
+        "deck": "sky130A/libs.tech/klayout/lvs/run_lvs.py",
+        # --set_scale scales the extracted W and L by 1e6, to meet the CDL's bare um that the
+        # reader takes as metres. The deck puts every NMOS body on one global substrate net,
+        # which --lvs_sub names after our ground so that it joins vss.
+        "inputs": ["--design={gds}", "--net={cdl}", "--report={run_dir}/{cell}",
+                   "--output_netlist={run_dir}/{cell}.cir", "--thr=1", "--set_scale", "--lvs_sub=vss"],
+        # the layout's parallel end dummies are combined, so the CDL's must be as well
+        "devices": ["--set_schematic_simplify"],
+        # The deck has no switch for simplify alone. Any of these turns it off, and together
+        # they run its steps except the combining.
+        "fingers": ["--set_top_lvl_pins", "--set_purge", "--set_purge_nets"],
+        "log": "deck.out",
+        "mismatch_exit": 1,
+        # With PDK_ROOT set, run_lvs.py looks for sky130.lvs in $PDK_ROOT/$PDK, where the kit
+        # does not install it. Without both it takes its own folder.
+        "unset": ["PDK_ROOT", "PDK"],
+        "finger_count": "nf",
+        "units": {"": 1.0},
+        "written": "",
+    },
+}
+
+# the kit of callers that give no --kit (scripts/row_variants.sh)
+DEFAULT_KIT = "sg13g2"
+
+VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-z]?)$")
+
+# SKY130's run_lvs.py hands its paths to a shell unquoted
+PLAIN_PATH = re.compile(r"^[\w./+-]+$")
 
 
-def length_um(text, where):
+def length_um(text, where, kit=DEFAULT_KIT):
     found = VALUE.match(text.lower())
-    if not found:
+    units = KITS[kit]["units"]
+    if not found or found.group(2) not in units:
         raise InputError(f"{where}: can't read the length '{text}'")
-    return float(found.group(1)) * SCALE[found.group(2)]
+    return float(found.group(1)) * units[found.group(2)]
 
 
-def expand_fingers(cdl_text, where):
-    """The CDL with every M line of ng fingers written as ng lines of one finger each."""
+def expand_fingers(cdl_text, where, kit=DEFAULT_KIT):
+    """The CDL with every M line of n fingers written as n lines of one finger each."""
+    dialect = KITS[kit]
+    count = dialect["finger_count"]
     out = []
     for number, line in enumerate(cdl_text.splitlines(), 1):
         at = f"{where}:{number}"
@@ -65,27 +111,28 @@ def expand_fingers(cdl_text, where):
             if not sep or not value or key.lower() in params:
                 raise InputError(f"{at}: can't read the parameter '{field}'")
             params[key.lower()] = value
-        unknown = set(params) - {"w", "l", "ng"}
+        unknown = set(params) - {"w", "l", count}
         if unknown or "w" not in params or "l" not in params:
-            raise InputError(f"{at}: parameters must be w, l and optional ng, got {sorted(params)}")
-        w_um = length_um(params["w"], at)
-        fingers = params.get("ng", "1")
+            raise InputError(f"{at}: parameters must be w, l and optional {count}, got {sorted(params)}")
+        w_um = length_um(params["w"], at, kit)
+        fingers = params.get(count, "1")
         if not fingers.isdigit() or int(fingers) < 1:
-            raise InputError(f"{at}: ng must be a whole count of at least 1, got '{fingers}'")
+            raise InputError(f"{at}: {count} must be a whole count of at least 1, got '{fingers}'")
         fingers = int(fingers)
-        if w_um <= 0:
-            raise InputError(f"{at}: w must be positive, got '{params['w']}'")
+        for name in ("w", "l"):
+            if length_um(params[name], at, kit) <= 0:
+                raise InputError(f"{at}: {name} must be positive, got '{params[name]}'")
         for finger in range(fingers):
             out.append(f"{fields[0]}_f{finger} {' '.join(fields[1:6])} "
-                       f"w={w_um / fingers:.6g}u l={params['l']} ng=1")
+                       f"w={w_um / fingers:.6g}{dialect['written']} l={params['l']} {count}=1")
     return "\n".join(out) + "\n"
 
 
-def default_deck():
+def default_deck(kit):
     root = os.environ.get("PDK_ROOT")
     if not root:
         return None
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    return Path(root) / KITS[kit]["deck"]
 
 
 def read_outcome(log):
@@ -100,22 +147,32 @@ def read_outcome(log):
     return matched
 
 
-def run_deck(deck, cell, gds, cdl, run_dir, extra=()):
+def run_deck(kit, deck, cell, gds, cdl, run_dir, switches):
     run_dir.mkdir(parents=True)
-    command = [
-        sys.executable, str(deck), f"--layout={gds}", f"--netlist={cdl}",
-        f"--topcell={cell}", f"--run_dir={run_dir}", *extra,
-    ]
+    dialect = KITS[kit]
+    paths = {"gds": gds.resolve(), "cdl": cdl.resolve(), "cell": cell, "run_dir": run_dir.resolve()}
+    for name, value in {**paths, "deck": deck.resolve()}.items():
+        if not PLAIN_PATH.match(str(value)):
+            raise InputError(f"{cell}: the {name} '{value}' holds a character that the deck can't take")
+    command = [sys.executable, str(deck.resolve())]
+    command += [argument.format(**paths) for argument in dialect["inputs"]] + list(switches)
+    environment = {key: value for key, value in os.environ.items() if key not in dialect["unset"]}
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=DECK_TIMEOUT_S)
+        result = subprocess.run(command, capture_output=True, text=True, timeout=DECK_TIMEOUT_S,
+                                cwd=run_dir, env=environment)
     except subprocess.TimeoutExpired:
         raise InputError(f"{cell}: the deck ran over {DECK_TIMEOUT_S} s")
-    (run_dir / "deck.out").write_text(result.stdout + result.stderr)
+    out = run_dir / "deck.out"
+    out.write_text(result.stdout + result.stderr)
 
-    # run_lvs.py exits 0 on a mismatch too, so only its log decides
-    if result.returncode != 0:
-        raise InputError(f"{cell}: the deck exited with {result.returncode}, see {run_dir / 'deck.out'}")
-    return read_outcome(run_dir / f"{cell}.log")
+    # SG13G2's run_lvs.py exits 0 on a mismatch and SKY130's exits 1, so only the log decides
+    if result.returncode not in (0, dialect["mismatch_exit"]):
+        raise InputError(f"{cell}: the deck exited with {result.returncode}, see {out}")
+    matched = read_outcome(run_dir / dialect["log"].format(cell=cell))
+    if result.returncode != (0 if matched else dialect["mismatch_exit"]):
+        outcome = "match" if matched else "mismatch"
+        raise InputError(f"{cell}: the deck exited with {result.returncode} on a {outcome}, see {out}")
+    return matched
 
 
 def placed_cells(cdl_text):
@@ -144,36 +201,41 @@ def with_subcells(cdl, cdl_dir):
     return "\n".join(parts + [text])
 
 
-def check_cell(deck, cell, gds, cdl, run_dir):
+def check_cell(kit, deck, cell, gds, cdl, run_dir):
     """(devices matched, fingers matched); the finger pass runs only after a device match."""
     for path, what in ((gds, "GDS"), (cdl, "CDL")):
         if not path.is_file():
             raise InputError(f"{cell}: {what} file {path} not found")
     whole = with_subcells(cdl, cdl.parent)
-    fingers_cdl = expand_fingers(whole, str(cdl))
+    fingers_cdl = expand_fingers(whole, str(cdl), kit)
 
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     cdl = run_dir / f"{cell}.cdl"
     cdl.write_text(whole)
-    if not run_deck(deck, cell, gds, cdl, run_dir / "devices"):
+    if not run_deck(kit, deck, cell, gds, cdl, run_dir / "devices", KITS[kit]["devices"]):
         return False, False
     (run_dir / "fingers").mkdir(parents=True)
     expanded = run_dir / "fingers" / f"{cell}.fingers.cdl"
     expanded.write_text(fingers_cdl)
-    return True, run_deck(deck, cell, gds, expanded, run_dir / "fingers" / "deck", ["--no_simplify"])
+    return True, run_deck(kit, deck, cell, gds, expanded, run_dir / "fingers" / "deck", KITS[kit]["fingers"])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--kit", default=DEFAULT_KIT)
     parser.add_argument("--gds-dir", type=Path, required=True)
     parser.add_argument("--cdl-dir", type=Path, required=True)
     parser.add_argument("--run-dir", type=Path, required=True)
-    parser.add_argument("--deck", type=Path, default=default_deck())
+    parser.add_argument("--deck", type=Path)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("cells", nargs="+")
     options = parser.parse_args()
 
+    if options.kit not in KITS:
+        print(f"lvs_klayout: no deck is known for the kit '{options.kit}'; known: {', '.join(sorted(KITS))}")
+        return 2
+    options.deck = options.deck or default_deck(options.kit)
     if options.deck is None:
         print("lvs_klayout: PDK_ROOT is not set and no --deck was given")
         return 2
@@ -185,7 +247,7 @@ def main():
         run_dir = options.run_dir / cell
         try:
             devices, fingers = check_cell(
-                options.deck, cell,
+                options.kit, options.deck, cell,
                 options.gds_dir / f"{cell}.gds", options.cdl_dir / f"{cell}.cdl", run_dir,
             )
         except (InputError, OSError) as error:

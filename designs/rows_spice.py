@@ -76,8 +76,20 @@ class RowError(Exception):
     pass
 
 
-def um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
+def number(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def instance_template(kit, kits=Path("kits")):
+    """The kit's device line, as its devices.toml gives it for the netlister."""
+    path = kits / kit / "devices.toml"
+    try:
+        template = tomllib.loads(path.read_text())["spice"]["instance"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise RowError(f"cannot read the device line of {path}: {error!r}")
+    if not template.startswith("X{name} "):
+        raise RowError(f"{path}: the device line must start with X{{name}}: {template}")
+    return template
 
 
 def diffusion_nets(row):
@@ -158,20 +170,31 @@ def header(cell, row, kit, sizing_path):
     ]
 
 
-def device_line(prefix, device):
+def device_line(prefix, device, template):
     name, drain, gate, source, body, model, w, l, fingers = device
-    return f"{prefix}{name} {drain} {gate} {source} {body} {model} w={um(w)} l={um(l)} ng={fingers}"
+    line = template.format(name=name, d=drain, g=gate, s=source, b=body, model=model, w_um=number(w), l_um=number(l), fingers=fingers)
+    return prefix + line[1:]
 
 
-def spice_lines(cell, row, devices, kit, sizing_path):
+def spice_lines(cell, row, devices, kit, sizing_path, template):
     lines = header(cell, row, kit, sizing_path) + [f".subckt {cell} {row['ports']}"]
-    lines += [device_line("X", device) for device in devices]
+    lines += [device_line("X", device, template) for device in devices]
     return lines + [f".ends {cell}"]
 
 
-def cdl_lines(cell, row, devices, kit, sizing_path):
+# Whether the kit's KLayout LVS deck drops a device with every terminal on one net from the
+# extracted layout (SG13G2's purge_devices); SKY130's deck keeps it, so its CDL must list it.
+DECK_PURGES_SHORTED = {"sg13g2": True, "sky130": False}
+
+
+def cdl_lines(cell, row, devices, kit, sizing_path, template):
+    if kit not in DECK_PURGES_SHORTED:
+        raise RowError(f"no CDL dialect for kit '{kit}'; known: {', '.join(DECK_PURGES_SHORTED)}")
     lines = header(cell, row, kit, sizing_path)
-    kept = [device for device in devices if len(set(device[1:5])) > 1]
+    if DECK_PURGES_SHORTED[kit]:
+        kept = [device for device in devices if len(set(device[1:5])) > 1]
+    else:
+        kept = devices
     if len(kept) < len(devices):
         left_out = ", ".join(device[0] for device in devices if device not in kept)
         lines += [
@@ -179,17 +202,18 @@ def cdl_lines(cell, row, devices, kit, sizing_path):
             "* from the extracted layout, so listing it here would fail the compare.",
         ]
     lines.append(f".SUBCKT {cell} {row['ports']}")
-    lines += [device_line("M", device) for device in kept]
+    lines += [device_line("M", device, template) for device in kept]
     return lines + [f".ENDS {cell}"]
 
 
-def views(kit, sizing, sizing_path):
+def views(kit, sizing, sizing_path, kits=Path("kits")):
     """File name and text of every view; raises RowError before any is written."""
+    template = instance_template(kit, kits)
     files = {}
     for cell, row in ROWS.items():
         devices = row_devices(cell, row, sizing)
         for suffix, lines in (("spice", spice_lines), ("cdl", cdl_lines)):
-            files[f"{cell}.{suffix}"] = "\n".join(lines(cell, row, devices, kit, sizing_path)) + "\n"
+            files[f"{cell}.{suffix}"] = "\n".join(lines(cell, row, devices, kit, sizing_path, template)) + "\n"
     return files
 
 

@@ -199,9 +199,11 @@ does not use. doc/rows_ota_sg13g2.md holds the same table for the committed sizi
 form, with area, fringe and side wall of the drawn metal and of the poly outside the diffusion,
 read the gate nets 40 to 66 % under and the nets whose stripes run beside gates up to 47 % under.
 
-``make row-variants`` draws the six rows at the counts in tests/cases/rows/, and the top cell from
-the committed floorplan, and runs signoff's drc and lvs and both passes of the kit's LVS deck on
-each. Their rows are narrower than the committed ones, so the top cell lengthens tracks to the
+``make row-variants KIT=...`` draws the six rows at the counts in tests/cases/rows/KIT/, and on
+SG13G2 the top cell from the committed floorplan, and runs signoff's drc and lvs and both passes
+of the kit's LVS deck on each. The SKY130 cases are the SG13G2 ones with the SKY130 devices,
+wide.toml on the SKY130 sizing's unit fingers, and limits.toml with every row at the widest
+finger and the least gate that the decode allows; all five pass both DRC decks and both LVS. Their rows are narrower than the committed ones, so the top cell lengthens tracks to the
 columns (the P3 row of odd.toml has tracks 6.18 um long under a 10.26 um band):
 
 ================  ==================================================================
@@ -211,7 +213,79 @@ even.toml         every row closed (even half counts), P1/P0 at k = 3
 odd.toml          open trails: P2, P1, N2 and N3 odd a half-row, P1/P0 at k = 2
 p0_odd.toml       P0 odd a half-row with P1 even (k = 1.5), so p1p0_row ends on out
 wide.toml         wider fingers, P1/P0 at k = 1, P2 and N3 odd a half-row
+limits.toml       SKY130 only: each row at its widest finger (LU.2, LU.3) and least gate
 ================  ==================================================================
+
+SKY130
+------
+
+One tiler draws both kits. kits/KIT/rules.toml gives the stack as data: the routing metals with
+the via above each, and the contact that lands on the first of them. On SG13G2 the contact lands
+on Metal1. On SKY130 licon lands on li1 and mcon takes li1 to met1, so every column, gate head
+and ring carries one more level: a li1 stripe over the licons of each column, with mcons spread
+along it under the met1 stripe, and a li1 strap over each run of gate heads under its met1 strap.
+The file also names what SKY130 draws and SG13G2 does not: nsdm over the NMOS devices and the
+n-tap rings (beside psdm over the PMOS devices and the p-tap rings), npc around the poly
+contacts (one band over all heads of a row), and lvtn over the LVT rows, from a map of device
+model to marker. The tap is its own layer (65/44) on SKY130 and Activ on SG13G2. Each layer must
+be in the kit's KLayout layer map, and every value carries its rule name and section
+(SKY130's Periphery Rules). No kit name enters the code.
+
+==================================  ===========  ===========  ===================================
+drawn                               SG13G2 (um)  SKY130 (um)  SKY130 rule
+==================================  ===========  ===========  ===================================
+contacted pitch                     L + 0.38     L + 0.28     licon.1, licon.11 (0.055 to a gate)
+end diffusion                       0.34         0.285        licon.5c, licon.1, licon.11
+head contact above the diffusion    0.21         0.19 to      licon.14, npc.4, licon.9 (PMOS), and
+                                                 0.27         li.3 and m1.2 to the column stripes
+ring width                          0.30         0.32         via.5a, m2.5 (the rail track's via)
+least gate that the heads allow     0.13         0.20         poly.2 between heads (licon.8)
+widest finger of a row              not held     18.645 to    LU.2 and LU.3, 15 um to the ring
+                                                 23.455
+==================================  ===========  ===========  ===================================
+
+Three rules of SKY130 shaped the drawing. Magic's full rules ask 0.12 um of tap beyond a licon
+in one direction (licon.7), which a ring 0.32 um wide gives only along a side, so the ring's
+contacts keep out of the corners. Magic also holds every device diffusion within 15 um of a
+tap's licon (LU.2 for n-type, LU.3 for p-type). With the tracks above and below a row the ring
+lies farther from the middle of a wide finger than that: the first drawing of the committed
+SKY130 sizing, whose bias fingers were 22.76 um wide, put n2_row's diffusion 15.86 um from the
+ring, and Magic flagged it. The tiler now measures that distance (along and across the row) and
+refuses a row past it, and the decode holds each width gene to the widest finger that the rule
+allows across its rows (n2_row 21.035 um for the bias gene, vc_row 18.645, p1p0_row 19.865,
+p3_row 22.265, n3_row 23.455). The heads of neighbouring gates are 0.27 um wide (licon.8 and
+licon.8a), so under 0.20 um of gate their poly comes closer than poly.2, and the decode holds
+every length gene at 0.20 um or more. With both limits in the decode the SKY130 sizing was made
+again (doc/size_sky130.md). SG13G2's rules.toml states no latch-up distance (its LU.b waits for
+an own check), its heads allow its least poly width, and its rows are the same bytes as before.
+
+From ``temvc tile --kit sky130`` on designs/sky130/sizing.toml (D is an end dummy), with the
+areas of signoff's report (signoff run of 2026-12-26):
+
+.. code-block:: text
+
+   p2_row    D P2 P2 PB PB P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 P2 | mirrored
+   p3_row    D P3a P3a P3b P3b P3a P3a ... P3b P3b P3b P3b P3a P3a ... P3a P3a D   (14 P3a and 14 P3b a half)
+   p1p0_row  D P1a P1a P0a P0a P1b P1b P0b P0b P0a P0a P0b P0b P0a P0a P0b P0b | mirrored
+   vc_row    D N0a N1a N1b N0b N0b N1b N1a N0a N0a N0a N0a N1a N1b N0b N0b N0b | mirrored
+   n2_row    D N2a N2a NB NB NP NP N2b N2b N2a N2a N2b N2b ... N2b N2b N2a N2a N2b N2b | mirrored
+   n3_row    D N3a N3a N3b N3b | mirrored
+
+================  ============================  =======  =================  ============
+row               fingers a half                end net  size (um)          area (um2)
+================  ============================  =======  =================  ============
+p2_row            P2 13, PB 2                   vdd      137.730 x 12.995   1789.8
+p3_row            P3a 14, P3b 14                t        39.230 x 18.385    721.24
+p1p0_row          P1a 2, P0a 6, P1b 2, P0b 6    vdd      23.600 x 13.875    327.45
+vc_row            N0 5 each, N1 3 each          da       27.910 x 19.790    552.34
+n2_row            N2a 10, NB 2, NP 2, N2b 10    vss      213.580 x 15.285   3264.6
+n3_row            N3a 2, N3b 2                  vss      11.780 x 10.730    126.40
+================  ============================  =======  =================  ============
+
+vc_row ends on da (N0 and N1 both odd a half-row), so both of its dummies load da, as on SG13G2
+(temvc:miss:dummies_one_side); the other five rows end on their rails. Every row passes the
+kit's KLayout deck and Magic's full rules, signoff's LVS, extraction and LEF check, and the ring
+check (``make check-rings KIT=sky130``). The SKY130 top cell is not drawn yet.
 
 Top cell
 --------

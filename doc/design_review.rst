@@ -68,15 +68,17 @@ for ordinary operation, once for limits, errors and mode changes, once for the b
      - N0 and N1 share one common-centroid row whose junctions are all shared nets; P3 shares t;
        dummies take the neighbouring net with their gate on the off rail.
      - vc_row and p3_row as cells of signoff/ota_sg13g2.toml, LVS clean; make row-variants
-     - closed for SG13G2 (signoff run of 2026-12-25); SKY130 open (temvc:tiler:sky130)
+     - closed for SG13G2 (signoff run of 2026-12-25) and for the SKY130 rows (signoff run of
+       2026-12-26, LVS clean, row variants too)
    * - R6
      - medium
      - Lowering the poly space in the kit file changes no shape, because the contact rules set
        the gap between gates (0.38 um against 0.18 um on SG13G2).
      - The fault patches a copy of the tiler to draw one named gap (the left dummy's gate head
        to its neighbour's) one grid under Gat.b.
-     - fault poly_gap_cut, caught by drc (Gat.b on both arrays)
-     - closed for SG13G2; SKY130 open (temvc:tiler:sky130)
+     - fault poly_gap_cut, caught by drc (Gat.b on both arrays; on SKY130 poly.2)
+     - closed on both kits (SKY130: caught in signoff run of 2026-12-26 by the KLayout deck's
+       poly.2 in n2_row)
    * - R7
      - medium
      - A patch to the kit file rebuilt 20 table sweeps for one fault, about 9.5 minutes.
@@ -318,7 +320,11 @@ Two findings on the landed SG13G2 arrays, each checked by a run here before it w
        'tool:' row (temvc:checks:lvs_fingers); the finger pass stands in on SG13G2.
      - tests/checks/test_lvs_klayout.py: the three-finger case fails as a finger mismatch, the
        committed views and the row variants match in both passes, a garbled CDL line fails
-     - closed on SG13G2; SKY130 has no layout yet
+     - closed on SG13G2; on SKY130 the kit's deck (libs.tech/klayout/lvs/run_lvs.py, with
+       --set_scale, --lvs_sub=vss and --set_schematic_simplify, and for the finger pass the
+       same steps without the combining) matches all six rows in both passes, and the planted
+       three-finger p3_row fails (tests/checks/test_lvs_klayout.py); SKY130's deck keeps a
+       device wholly on one net, so its CDLs list every dummy
    * - L3
      - medium
      - A sizing had lower bounds only. P3 w_um = 1e9 ran the tiler out of memory, P3 fingers =
@@ -424,8 +430,9 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
      - closed on SG13G2: the amplifier's subcircuit places the six row subcircuits, dummies
        included (designs/sg13g2/ota.spice), and the top cell matches it in signoff's LVS (30
        devices) and in the kit's deck (both passes). At the committed counts vc_row ends on da,
-       p1p0_row on db, p3_row on xa and n2_row on xb (temvc:miss:dummies_one_side). SKY130 waits
-       for its rows.
+       p1p0_row on db, p3_row on xa and n2_row on xb (temvc:miss:dummies_one_side). On SKY130
+       the six row schematics list their dummies and match in signoff's LVS; the amplifier's
+       subcircuit from the rows waits for the SKY130 top cell.
    * - V2
      - high
      - The k fault cut k from 2 to 1 with P1 at 6 fingers a side, so the P1/P0 half-row was 3, 3,
@@ -436,6 +443,20 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
        tests/faults to a copy and runs the tiler's count check on it.
      - src/size.rs every_sizing_fault_can_be_drawn; the k_cut faults of both kits in signoff run
      - closed
+   * - V4
+     - medium
+     - On SKY130 every diffusion column, gate head and ring carries li1. signoff's lef check
+       counts li1 as a metal, and the tiler's LEF blocked only the metals of SG13G2's stack, so
+       every SKY130 row and the top cell would fail their cover item.
+     - The stack is data in kits/KIT/rules.toml (li1, met1, met2, met3 with mcon, via and via2
+       between them on SKY130), and every LEF blocks each of its metals that the cell draws on:
+       the inside of the cell, and whatever is drawn outside it and is no pin (the ring's li1,
+       which a first drawing left uncovered).
+     - src/layout/lef.rs committed_cells_block_every_drawn_metal on both kits (each metal and via
+       with shapes is under a PIN or OBS, each metal shape wholly); signoff's lef on the six
+       SKY130 rows; OpenROAD reads every SKY130 row LEF beside sky130_fd_sc_hd__nom.tlef
+       (``make lef-read KIT=sky130``, tests/checks/test_lef_read.py)
+     - closed for the rows; the SKY130 top cell's LEF comes with its top cell
    * - V5
      - medium
      - vc_row's ring and dummy gates reached vss through metal1 only, with no track for the top
@@ -446,7 +467,9 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
        check_choices; signoff lvs on every row; ``make check-rings`` on the top cell, where each
        ring must reach its rail's label in the top cell through metal
        (tests/checks/test_guard_ring.py, TopCellTest, with the Via2 onto the rail track left out)
-     - closed on SG13G2; SKY130 waits for its rows
+     - closed on SG13G2; on SKY130 every row draws its rail track tied to the ring and
+       ``make check-rings KIT=sky130`` passes on the rows; the path to the rail's pin waits for the
+       SKY130 top cell
 
 Findings of the mirror rows and the new sizings
 -----------------------------------------------
@@ -913,6 +936,194 @@ only the requirements and the plan. E1 to E5 were found by the runs of this step
        sizing). The model's own error is open.
      - CI's [[rebuilt]] of sizing.toml
      - open (temvc:miss:rows_ota_sg13g2)
+
+Findings of the SKY130 rows
+---------------------------
+
+Found while porting the tiler to SKY130 and drawing its six rows, each checked by a run here
+(signoff runs of 2026-12-26 on SKY130; Magic's full rules and the kit's KLayout deck both run in
+signoff's drc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - K1
+     - high
+     - The committed SKY130 sizing had bias fingers 22.76 um wide. Drawn with its tracks, n2_row
+       put the middle of its diffusion 15.86 um from the ring's contacts, and Magic's full rules
+       flagged 21 places (LU.2, 15 um). Nothing in the decode knew the rule, so any search could
+       choose such a finger.
+     - rules.toml states the latch-up distances (LU.2, LU.3); the tiler measures each row's
+       farthest diffusion from its ring's contact line, along and across the row, and refuses a
+       row past it; the decode holds every width gene to the widest finger that the rule allows
+       across its rows whatever their length (bias 21.035 um, from n2_row). The SKY130 sizing
+       was made again with it, and ``make input-range``, ``make mc-full`` and ``make crossings``
+       ran again on SKY130 (no miss).
+     - src/layout/tiler.rs row_past_the_latchup_distance_is_refused and
+       tap_reach_is_the_nearer_side_at_the_worst_point; src/size.rs
+       drawn_limits_follow_each_kits_rules and every_decoded_genome_can_be_drawn (every tenth
+       genome drawn under the rules); signoff drc on the six rows and four row variants
+     - closed on SKY130; SG13G2's LU.b is its own check's (temvc:checks)
+   * - K2
+     - medium
+     - The decode could give gates down to 0.15 um on SKY130, where the poly heads of two
+       neighbouring gates (0.27 um wide with licon.8) come 0.16 um apart, under poly.2, so the
+       tiler would refuse the row.
+     - The decode holds every length gene at the least gate that the tiler draws (0.20 um on
+       SKY130, 0.13 um on SG13G2, which changes nothing there).
+     - src/layout/tiler.rs sky130_least_gate_is_set_by_the_heads; src/size.rs
+       drawn_limits_follow_each_kits_rules
+     - closed
+   * - K3
+     - medium
+     - A licon in a ring corner has 0.075 um of tap on two sides and the rest beyond the other
+       two, which Magic's full rules refuse (licon.7, 0.12 um in one direction); the first
+       vc_row drawing had eight.
+     - The ring's contacts keep out of the corners by the kit's tap endcap (tap_contact_endcap,
+       licon.7; SG13G2 states none and is unchanged).
+     - signoff drc on the six SKY130 rows and the four SKY130 row variants
+     - closed
+   * - K4
+     - medium
+     - The first SKY130 LEF blocked li1 only over the inside of the ring, so the ring's li1 was
+       neither pin nor obstruction.
+     - A metal below the cell's top metal is blocked over the inside and wherever else it is
+       drawn and is no pin.
+     - src/layout/lef.rs committed_cells_block_every_drawn_metal on SKY130 (review V4)
+     - closed
+   * - K5
+     - medium
+     - The own ring check read the tap from the device diffusion layer and asked each contact
+       for metal1 above it; on SKY130 the tap is its own layer and a contact lands on li1, so the
+       check could not judge a SKY130 ring.
+     - The check reads the tap role of the layers file and, where the kit has li1 and mcon, asks
+       each ring contact for li1 and the li1 for an mcon under metal1.
+     - tests/checks/test_guard_ring.py (Sky130RingTest: li1 missing or a grid short, an li1
+       island without mcon, an n-tap ring without nsdm, the ring drawn on diff);
+       ``make check-rings KIT=sky130``; the vc_row_ring_removed fault on SKY130
+     - closed for the rows; the path to the rail's pin waits for the SKY130 top cell
+   * - K6
+     - low
+     - The row schematics wrote SG13G2's device line (``w=..u l=..u ng=..``) for every kit, which
+       SKY130's models, scaled in um and fingered by nf, do not read.
+     - designs/rows_spice.py takes the device line from the kit's devices.toml, as the netlister
+       does; the SG13G2 views are the same bytes.
+     - the [[rebuilt]] entries of the row views of both kits; signoff lvs on the SKY130 rows
+     - closed
+
+Review of the drawn limits in the decode
+----------------------------------------
+
+The plan's new entries (doc/plan.rst, Latch-up distance of a row and Only drawable rows) were
+reviewed once by a reviewer given only the issue, the plan and the change, who read no code.
+Each finding was then checked against the code and runs here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - K-R1
+     - high
+     - The ring_removed fault draws a row without its ring; a tiler that measured to the drawn
+       contacts would refuse it or measure nothing, and the fault would fail to build rather
+       than be caught by the ring check.
+     - None needed: the tiler measures to where the ring is placed, so the copy builds its GDS,
+       and the ring check names the row.
+     - signoff faults on SKY130 (2026-12-26): vc_row_ring_removed caught by ``make check-rings``
+       printing "vc_row: FAIL"
+     - closed
+   * - K-R2
+     - high
+     - The latch-up distance and the other rules of one kit only were optional keys, so a
+       SKY130 file with the key left out or misspelt drew without the check and the clamp.
+     - Every key is stated on every kit, with ``none`` and its reason where the kit has no such
+       rule; a key that the tiler does not read is refused.
+     - src/layout/rules.rs every_kit_states_each_rule_or_why_it_has_none; tests/tile_cli.rs
+       bad_sky130_rules_name_the_key_and_write_nothing
+     - closed
+   * - K-R3
+     - medium
+     - SG13G2 held no latch-up distance in the tiler, so nothing showed that its rows meet LU.b.
+     - SG13G2's rules.toml states LU.a and LU.b (20 um) and the tiler holds every row to them.
+       Its widest fingers (over 10 um) lie past the search box, so the sizing is unchanged.
+     - src/layout/tiler.rs row_past_the_latchup_distance_is_refused on both kits; src/size.rs
+       drawn_limits_follow_each_kits_rules; CI's [[rebuilt]] of the SG13G2 sizing
+     - closed for the rows; the own LU.b check of the whole cell stays open (temvc:checks)
+   * - K-R4
+     - medium
+     - One width limit from the rules alone cannot fit rows with different numbers of tracks.
+     - Already so: each row's limit comes from its own drawing, and a gene takes the least over
+       the rows that it sizes.
+     - row_past_the_latchup_distance_is_refused, on every row of both kits: drawn at its widest
+       finger and at each of 400 narrower ones, refused one grid wider
+     - closed
+   * - K-R5
+     - medium
+     - A limit between two grid points, snapped up, would pass the rule.
+     - The limit is on the 5 nm grid of both kits' devices, and the decode clamps before it
+       snaps, so the snap cannot pass it.
+     - src/size.rs every_decoded_genome_can_be_drawn (the box's corners drawn under the rules)
+     - closed
+   * - K-R6
+     - medium
+     - The length clamp must not undercut a device's own least length, and the tiler must refuse
+       a gate under the drawable least.
+     - The decode snaps into the model's own length range after the clamp; the tiler refuses
+       heads closer than the poly space.
+     - src/layout/tiler.rs sky130_least_gate_is_set_by_the_heads (0.195 um refused, 0.20 um
+       drawn); tests/cases/rows/sky130/limits.toml through both DRC decks
+     - closed
+   * - K-R7
+     - medium
+     - "Along and across" could mean both limits at once, and a centre line is not Magic's
+       measure from the contacts.
+     - The tiler takes the less of the two at the worst point; the decode uses the distance
+       across, which is the larger for a long row. Magic grows each licon by 15 um, so its
+       reach is 0.085 um past the contact line, and the contacts are 0.34 um apart along a side.
+       Checking this showed that the reach is not monotonic in the width: it ripples where a
+       column's contacts step, so the widest finger is now found by bisection and then every
+       width of the micron under it is drawn.
+     - Magic flagged the first n2_row at 15.86 um; limits.toml (each row at its widest finger)
+       passes Magic's full rules and the KLayout deck; row_past_the_latchup_distance_is_refused
+     - closed
+   * - K-R8
+     - low
+     - Re-sizing SKY130 leaves its faults, sized to miss by a stated amount, unchecked.
+     - The faults were made again on the new sizing and run: k_cut 6.86 to 8.75 MHz at every
+       corner; p3_shrunk 37.59 dB at ss_hot only, under 38 at 1 of 5 corners (listed as
+       temvc:miss:fault_p3_sizing). The faults' unit test now draws each sizing patch under
+       the kit's rules.
+     - signoff faults on SKY130; src/size.rs every_sizing_fault_can_be_drawn
+     - closed; the P3 fault's margin stays a listed miss
+   * - K-R9
+     - low
+     - A random test may miss the worst case, and compares the decode with the tiler, never
+       with DRC.
+     - The test's seed is fixed and the box's corners are drawn; a SKY130 row variant at the
+       widest fingers and least gates runs both DRC decks in CI.
+     - tests/cases/rows/sky130/limits.toml in ``make row-variants KIT=sky130``; CI time below
+     - closed
+   * - K-R10
+     - low
+     - The plan did not say who reads rules.toml now, where the SG13G2 limits stand, or how the
+       layers file names licon and psdm.
+     - doc/plan.rst states the readers, the SG13G2 position and the distance; the layers file
+       keeps SG13G2's role names (cont is licon, psd is psdm).
+     - doc/plan.rst
+     - closed
 
 Timing of CI
 ------------

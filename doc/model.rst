@@ -119,8 +119,9 @@ Each node also carries the wiring of the layout when the search file asks for it
 designs/KIT/search.toml): C_xa takes the mean of the xa and xb wiring, C_da the mean of da and
 db, each with the capacitance between the pair's two sides once more, since the sides move
 against each other, and C_ob and Cout take their own. On SG13G2 the wiring is the estimate of the rows as the tiler draws
-the candidate and of the top cell's columns (doc/arrays.rst, Wiring estimate); on SKY130, which
-has no drawing rules yet, it is a fixed allowance a net. ``temvc model --wiring none|rows|top``
+the candidate and of the top cell's columns (doc/arrays.rst, Wiring estimate); on SKY130, whose
+rows are drawn but whose extraction coefficients and floorplan are not written yet, it is a
+fixed allowance a net. ``temvc model --wiring none|rows|top``
 prints the figures without it, with the rows' wiring, or with the rows' and the columns'. The
 schematic keeps the devices alone, so doc/size_KIT.md holds the model without wiring against
 the schematic, and doc/rows_ota_KIT.md the model with wiring against the composed and extracted

@@ -128,31 +128,38 @@ Results
 From ``make size`` on 2026-12-26 (population 96, 120 generations; seed 6 on SG13G2, seed 1 on
 SKY130), both with the wiring in the model (Layout-aware sizing, below): SG13G2 with the phase
 margin held at its limit and the gain 1 dB inside, and at 0.9 V; SKY130 with the phase margin
-held 3 deg inside. Of seeds 1 to 8 on SG13G2, 2 and 6 ended with points inside the margins.
+held 3 deg inside, and, since its rows are drawn, with the decode held to the least gate length
+and widest finger that its drawing rules allow (doc/arrays.rst, SKY130; the SKY130 run is of the
+same day, after that change). Of seeds 1 to 8 on SG13G2, 2 and 6 ended with points inside the
+margins.
 
 ============================  ======================  =====================
 worst case, chosen point      SG13G2                  SKY130
 ============================  ======================  =====================
-dc_gain (dB)                  39.45, ss_hot -50 mV    44.43, ss_hot +50 mV
-gbw (MHz)                     21.47, ss_hot -50 mV    25.42, ss_hot -50 mV
-phase_margin (deg)            55.09, ff_cold -50 mV   58.96, sf -50 mV
-supply_current (uA)           151.3, fs +50 mV        131.4, ss_hot +50 mV
-offset_sigma (mV)             0.84, ss_hot            2.09, ss_hot
+dc_gain (dB)                  39.45, ss_hot -50 mV    43.57, ss_hot +50 mV
+gbw (MHz)                     21.47, ss_hot -50 mV    35.56, ss_hot -50 mV
+phase_margin (deg)            55.09, ff_cold -50 mV   58.38, sf -50 mV
+supply_current (uA)           151.3, fs +50 mV        188.3, ss_hot +50 mV
+offset_sigma (mV)             0.84, ss_hot            1.99, ss_hot
 output_range (VDD)            0.626, ss_hot           0.630, ss_hot
 crossing output range (VDD)   0.590, ff 125 C 1.08 V  not held
 gain at tt and 0.9 V (dB)     38.00                   not held
-least mirror pole / GBW       4.05                    7.51
-least saturation margin (mV)  31.6, N2 at sf          132.3, N0 at sf
+least mirror pole / GBW       4.05                    8.46
+least saturation margin (mV)  31.6, N2 at sf          187.4, N0 at sf
 ============================  ======================  =====================
 
 ================================  ======  ======  ==============  ==============
 front                             kit     points  gain (dB)       FOM
 ================================  ======  ======  ==============  ==============
 last population (front.csv)       SG13G2  96      39.70 to 39.74  636.8 to 638.2
-last population (front.csv)       SKY130  62      45.12 to 47.48  533.1 to 589.1
+last population (front.csv)       SKY130  46      43.90 to 48.68  450.4 to 571.4
 at the limits (front_limits.csv)  SG13G2  15      39.70 to 39.83  635.9 to 638.2
-at the limits (front_limits.csv)  SKY130  9       40.40 to 48.86  502.8 to 611.0
+at the limits (front_limits.csv)  SKY130  22      42.52 to 49.52  385.6 to 589.3
 ================================  ======  ======  ==============  ==============
+
+Before the drawn limits the SKY130 fronts were 62 points (45.12 to 47.48 dB, FOM 533.1 to 589.1)
+and, at the limits, 9 points (40.40 to 48.86 dB, FOM 502.8 to 611.0): holding the fingers to
+LU.2 and LU.3 and the gates to 0.20 um cost the best SKY130 point at the limits 21.7 of its FOM.
 
 Every point of the last population meets every margin on both kits.
 
@@ -169,13 +176,13 @@ SG13G2       n1_half_fingers at 7             the box, not widened at this step
 SG13G2       input_w_um at 7.975 of 8         the box, not widened at this step
 SG13G2       bias_l_um at 3.975 of 4          the box, not widened at this step
 SG13G2       p1_half_fingers at 2             the least count at which da joins its gate strap
-SKY130       p3_w_um at 9.99 of 10            with P3 fingers up to 30 um the schematic's phase
+SKY130       p3_w_um at 9.97 of 10            with P3 fingers up to 30 um the schematic's phase
                                               margin fell 10 to 13 deg under the model's
                                               (review W3), whatever margin was held
-SKY130       p3_half_fingers at 15            the P3 row's 64 fingers
-SKY130       n1_half_fingers at 1             the least count
+SKY130       p3_l_um at 0.35                  the least length of the LVT PMOS (poly.1b)
+SKY130       input_w_um at 7.94 of 8          the box, not widened at this step
+SKY130       bias_l_um at 3.94 of 4           the box, not widened at this step
 SKY130       p1_half_fingers at 2             the least count at which da joins its gate strap
-SKY130       n3_half_fingers at 1             the least count
 ===========  ===============================  ====================================================
 
 ``temvc model --kit KIT`` on the committed sizings gives the nominal case at every corner:
@@ -194,11 +201,11 @@ output_range (VDD)   0.67   0.63    0.69     0.67   0.67
 ===================  =====  ======  =======  =====  =====
 SKY130               tt     ss_hot  ff_cold  sf     fs
 ===================  =====  ======  =======  =====  =====
-dc_gain (dB)         44.02  44.03   43.59    44.01  44.03
-gbw (MHz)            40.70  35.15   44.89    42.01  39.32
-phase_margin (deg)   67.13  67.28   67.57    67.42  66.80
-supply_current (uA)  138.7  142.2   134.5    140.9  136.5
-offset_sigma (mV)    2.16   2.15    2.21     2.16   2.17
+dc_gain (dB)         44.49  43.90   44.37    44.72  44.24
+gbw (MHz)            44.62  37.42   49.51    45.88  43.19
+phase_margin (deg)   67.54  68.35   67.64    67.11  67.98
+supply_current (uA)  175.6  180.5   170.7    175.6  175.5
+offset_sigma (mV)    1.91   1.99    1.91     1.87   1.95
 output_range (VDD)   0.66   0.63    0.71     0.66   0.66
 ===================  =====  ======  =======  =====  =====
 
@@ -266,8 +273,8 @@ Layout-aware sizing
 
 The search now carries the wiring of each candidate (doc/arrays.rst, Wiring estimate; doc/model.rst).
 On SG13G2 it draws the rows and the top cell of every candidate and adds each net's estimate at
-the model's nodes; on SKY130, which has no drawing rules yet, it adds a fixed allowance a net
-(designs/sky130/search.toml). Each step below was run with ``temvc size`` on 2026-12-26, seed 3
+the model's nodes; on SKY130, which had no drawing rules at that step, it adds a fixed
+allowance a net (designs/sky130/search.toml). Each step below was run with ``temvc size`` on 2026-12-26, seed 3
 unless named, population 96 and 120 generations, and the points that reached the layout went
 through ``signoff run`` after extraction.
 

@@ -51,7 +51,25 @@ End dummies in the schematic
 Abstracts and layer names
    The tiler writes a LEF abstract of every array with lef21, and a layers file beside the GDS
    (build/gds/KIT/layers.toml) that names the drawn layers for the own layout checks, so that
-   only the tiler reads rules.toml.
+   the checks read no rules.toml. The roles keep SG13G2's names (cont is licon and psd is psdm on
+   SKY130); the file names the tap and, on SKY130, li1, mcon and nsdm as well.
+
+Latch-up distance of a row
+   On SKY130 Magic's full rules hold every device diffusion within 15 um of a tap's contact
+   (LU.2, LU.3); SG13G2 has LU.a and LU.b at 20 um. A guard ring round a row with its tracks
+   above and below is farther than that from the middle of a wide finger, so rules.toml states
+   the distance on both kits. The tiler measures, at the diffusion's worst point, the less of
+   the distances along and across the row to the centre line of the ring's contacts, and refuses
+   a row past the rule. The decode holds each finger width to what the rule allows across each
+   of its rows, whatever their length (the optimiser's "Only drawable rows" below). SG13G2's
+   widest fingers lie past its search box, so its sizing does not move; its own LU.b check on the
+   whole cell stays an own check.
+
+Rules of one kit only
+   Every key of rules.toml is stated on every kit, with ``none`` and the reason where the kit has
+   no such rule, and a key that the tiler does not read is refused, so a rule left out or
+   misspelt names itself. The tiler, the floorplan reader, the wiring estimate and the decode's
+   drawn limits read rules.toml, the last three through the tiler's own geometry.
 
 Tracks of the matched nets
    The floorplan gives each row an order of its Metal2 tracks, nearest first, with the matched
@@ -94,7 +112,10 @@ Only drawable rows
    fingers) into finger counts that the tiler can draw inside every evaluation, so the whole
    front is drawable and the chosen point needs no later move. A snap after the choice could
    break a binding row on its own: moving h0 = 1, h1 = 2 to 1:3 adds 0.39 dB but costs 22 % of
-   GBW, which takes a 24 MHz point to 18.8 MHz.
+   GBW, which takes a 24 MHz point to 18.8 MHz. Where the kit has drawing rules the decode also
+   holds each length gene at the least gate that the tiler draws and each width gene at the
+   widest finger that the latch-up distance allows, from rules.toml, and a test draws every tenth
+   of 3000 random genomes of each kit under those rules.
 
 Mirror mismatch in the binding rows
    The current of the input pair is the difference of two mirrors: N0 plus N1 takes what N2

@@ -7,6 +7,7 @@ benches measure are held against their limits.
 
 usage: crossings.py KIT REPORT.md
 """
+import datetime
 import os
 import re
 import subprocess
@@ -150,11 +151,15 @@ def main():
     except StudyError as error:
         sys.exit(f"crossings: {error}")
 
+    report_json = Path(f"build/signoff/ota_{kit}/report.json")
+    if not report_json.is_file():
+        sys.exit(f"crossings: {report_json} not found; the signoff run that wrote the decks did not end")
+    run_date = datetime.datetime.fromtimestamp(report_json.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
     lines = [
         f"# Crossings study of {kit}",
         "",
         f"Written by `make crossings KIT={kit}` (scripts/crossings.py): signoff's ss_hot and ff_cold decks",
-        "of the ac, loop and range benches from the last `signoff run`, run again by ngspice on the",
+        f"of the ac, loop and range benches from the `signoff run` of {run_date}, run again by ngspice on the",
         f"{netlist} with the temperature and supply changed: slow at -40 C and fast at 125 C, each at",
         f"the full {vdd:g} V and at 90 % of it. Outside CI; a row missed here is listed in signoff/pending.",
         "",

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # LVS and DRC of the arrays at other finger counts than the committed sizing, one signoff run each,
-# and on SG13G2 the kit's KLayout LVS deck as well.
+# and the kit's KLayout LVS deck as well.
 # usage: scripts/row_variants.sh KIT "CELL..." SIZING...   (the Makefile passes its ARRAYS)
 set -euo pipefail
 if [ $# -lt 3 ]; then
@@ -58,7 +58,7 @@ CONFIG
     if ! signoff run "$dir/variant.toml" --only drc,lvs -v | tee "$dir/signoff.out" | grep -E "pass |fail |SIGNOFF"; then
         status=1
     fi
-    if [ "$kit" = sg13g2 ] && ! "$python" checks/lvs_klayout.py --gds-dir "$dir/gds" --cdl-dir "$dir" \
+    if ! "$python" checks/lvs_klayout.py --kit "$kit" --gds-dir "$dir/gds" --cdl-dir "$dir" \
             --run-dir "$dir/lvs_klayout" "${cells[@]}" "${top[@]}"; then
         status=1
     fi

@@ -106,6 +106,50 @@ pub struct Search {
     /// Gains held at a lower supply than a corner's own
     #[serde(default)]
     pub low_supply: Vec<LowSupplyHold>,
+    /// What the kit's drawing rules allow each length and width variable, from rules.toml
+    #[serde(skip)]
+    pub drawn: DrawnLimits,
+}
+
+/// The least gate length and the widest finger that the tiler can draw for each length and
+/// width variable, over the rows that the variable sizes. The decode holds the genes to them.
+#[derive(Debug, Clone, Default)]
+pub struct DrawnLimits {
+    pub least_l_um: BTreeMap<String, f64>,
+    pub widest_w_um: BTreeMap<String, f64>,
+}
+
+/// Rows that each length and width variable sizes
+const VARIABLE_ROWS: [(&str, &str, &[&str]); 5] = [
+    ("input_l_um", "input_w_um", &["vc_row"]),
+    ("p3_l_um", "p3_w_um", &["p3_row"]),
+    ("mirror_l_um", "mirror_w_um", &["p1p0_row"]),
+    ("n3_l_um", "n3_w_um", &["n3_row"]),
+    ("bias_l_um", "bias_w_um", &["n2_row", "p2_row"]),
+];
+
+/// The drawn limits of a kit with drawing rules; none without.
+pub fn drawn_limits(kit: &Kit) -> Result<DrawnLimits> {
+    let path = kit.dir.join("rules.toml");
+    if !path.exists() {
+        return Ok(DrawnLimits::default());
+    }
+    let rules = crate::layout::rules::Rules::load(&path)?;
+    let mut limits = DrawnLimits::default();
+    for (l_name, w_name, rows) in VARIABLE_ROWS {
+        for row in rows {
+            let array = ARRAYS.iter().find(|array| array.cell == *row).with_context(|| format!("no row {row}"))?;
+            let least = crate::layout::tiler::least_length(&rules, array.polarity)? as f64 / 1000.0;
+            let entry = limits.least_l_um.entry(l_name.to_string()).or_insert(least);
+            *entry = entry.max(least);
+            if let Some(widest) = crate::layout::tiler::widest_finger(&rules, array).with_context(|| format!("widest finger of {row}"))? {
+                let widest = widest as f64 / 1000.0;
+                let entry = limits.widest_w_um.entry(w_name.to_string()).or_insert(widest);
+                *entry = entry.min(widest);
+            }
+        }
+    }
+    Ok(limits)
 }
 
 /// A row of the specification that holds the gain at a corner's process and temperature and a
@@ -120,7 +164,7 @@ pub struct LowSupplyHold {
 }
 
 /// The model's wiring: estimated from the drawn rows (and the top cell's columns), or a fixed
-/// allowance a net where the kit has no drawing rules.
+/// allowance a net where the kit has no estimate of its own.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct WiringHold {
@@ -212,8 +256,9 @@ pub struct CrossingHold {
 
 pub fn load_search(path: &Path, kit: &Kit) -> Result<Search> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read search file {}", path.display()))?;
-    let search: Search = toml::from_str(&text).with_context(|| format!("cannot parse search file {}", path.display()))?;
+    let mut search: Search = toml::from_str(&text).with_context(|| format!("cannot parse search file {}", path.display()))?;
     check_search(&search, kit).with_context(|| format!("search file {}", path.display()))?;
+    search.drawn = drawn_limits(kit).with_context(|| format!("drawing rules of {}", kit.name))?;
     Ok(search)
 }
 
@@ -402,7 +447,12 @@ fn nearest_count(target: f64, least: u32, greatest: u32, odd_allowed: bool) -> u
 pub fn decode(genome: &[f64], search: &Search, kit: &Kit) -> Sizing {
     let gene = |name: &str| -> f64 {
         let index = VARIABLES.iter().position(|(known, _)| *known == name).expect("known variable");
-        genome[index]
+        let value = genome[index];
+        match (search.drawn.least_l_um.get(name), search.drawn.widest_w_um.get(name)) {
+            (Some(least), _) if value < *least => *least,
+            (_, Some(widest)) if value > *widest => *widest,
+            _ => value,
+        }
     };
     let count = |name: &str| -> u32 {
         let [least, greatest] = search.variables[name];
@@ -478,6 +528,11 @@ pub fn drawable(sizing: &Sizing, kit: &Kit) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// Whether the tiler draws every row of a sizing under the kit's drawing rules.
+pub fn draws(sizing: &Sizing, kit: &Kit, rules: &crate::layout::rules::Rules) -> Result<()> {
+    crate::layout::draw_rows(kit, sizing, rules, None, None).map(|_| ())
 }
 
 /// Current mismatch sigma (a fraction) between a mirror's output and its diode, from the
@@ -1085,6 +1140,11 @@ pub fn run(kits: &Path, kit_name: &str, search_path: &Path, limits: &Path, table
     let chosen_index = choose(&population);
     let chosen = decode(&population[chosen_index].genome, &problem.search, &problem.kit);
     drawable(&chosen, &problem.kit).context("the chosen sizing can't be drawn")?;
+    let rules_path = problem.kit.dir.join("rules.toml");
+    if rules_path.exists() {
+        let rules = crate::layout::rules::Rules::load(&rules_path)?;
+        draws(&chosen, &problem.kit, &rules).context("the chosen sizing can't be drawn under the kit's rules")?;
+    }
     let outcome = problem.outcome(&chosen);
     let (lines, misses) = summary(&problem, &outcome);
 
@@ -1363,23 +1423,54 @@ mod tests {
     }
 
     #[test]
+    fn drawn_limits_follow_each_kits_rules() {
+        // SG13G2: gates down to its least poly width, and LU.a and LU.b past its search box
+        let kit_sg13g2 = kit("sg13g2");
+        let limits = drawn_limits(&kit_sg13g2).unwrap();
+        assert!(limits.least_l_um.values().all(|&l| (l - 0.13).abs() < 1e-9), "{limits:?}");
+        let search = load_search(&root().join("designs/sg13g2/search.toml"), &kit_sg13g2).unwrap();
+        for (name, widest) in &limits.widest_w_um {
+            assert!(*widest > search.variables[name][1], "{name}: {widest}");
+        }
+        assert_eq!(limits.widest_w_um.len(), 5);
+        // SKY130: the heads' poly and li1 set the least gate, and LU.2 and LU.3 the widest finger
+        let limits = drawn_limits(&kit("sky130")).unwrap();
+        println!("{limits:?}");
+        for (_, value) in &limits.least_l_um {
+            assert!(*value > 0.15 && *value < 0.3, "{limits:?}");
+        }
+        for name in ["input_w_um", "p3_w_um", "mirror_w_um", "n3_w_um", "bias_w_um"] {
+            let widest = limits.widest_w_um[name];
+            assert!(widest > 15.0 && widest < 30.0, "{name}: {widest}");
+        }
+        assert!(limits.widest_w_um["bias_w_um"] < 22.76, "{limits:?}");
+    }
+
+    #[test]
     fn every_decoded_genome_can_be_drawn() {
         for name in ["sg13g2", "sky130"] {
             let kit = kit(name);
             let search = load_search(&root().join(format!("designs/{name}/search.toml")), &kit).unwrap();
             let bounds = bounds(&search);
+            let rules = crate::layout::rules::Rules::load(&kit.dir.join("rules.toml")).unwrap();
             let mut random = rand_chacha::ChaCha8Rng::seed_from_u64(7);
-            for _ in 0..3000 {
+            for index in 0..3000 {
                 let genome: Vec<f64> = bounds.iter().map(|(low, high)| random.random_range(*low..*high)).collect();
                 let sizing = decode(&genome, &search, &kit);
                 drawable(&sizing, &kit).unwrap_or_else(|error| panic!("{name}: {error:#} for {genome:?}"));
+                // the tiler itself on every tenth, under the kit's rules
+                if index % 10 == 0 {
+                    draws(&sizing, &kit, &rules).unwrap_or_else(|error| panic!("{name}: {error:#} for {genome:?}"));
+                }
                 let text = sizing_text(&kit, Path::new("search.toml"), &search, &sizing, &[], "no wiring");
                 crate::sizing::parse_text(&text, &kit).unwrap_or_else(|error| panic!("{name}: {error:#}\n{text}"));
             }
             // the corners of the box
             for corner in [0.0, 1.0] {
                 let genome: Vec<f64> = bounds.iter().map(|(low, high)| low + corner * (high - low)).collect();
-                drawable(&decode(&genome, &search, &kit), &kit).unwrap();
+                let sizing = decode(&genome, &search, &kit);
+                drawable(&sizing, &kit).unwrap();
+                draws(&sizing, &kit, &rules).unwrap_or_else(|error| panic!("{name}: {error:#} at the box's corner {corner}"));
             }
         }
     }
@@ -1527,6 +1618,8 @@ mod tests {
             let kit = kit(kit_name);
             let sizing = crate::sizing::load(&scratch.join(&target), &kit).unwrap_or_else(|error| panic!("{}: {error:#}", patch.display()));
             drawable(&sizing, &kit).unwrap_or_else(|error| panic!("{}: {error:#}", patch.display()));
+            let rules = crate::layout::rules::Rules::load(&kit.dir.join("rules.toml")).unwrap();
+            draws(&sizing, &kit, &rules).unwrap_or_else(|error| panic!("{}: {error:#}", patch.display()));
             std::fs::remove_dir_all(&scratch).unwrap();
             checked += 1;
         }
@@ -1650,10 +1743,10 @@ mod tests {
             let error = wiring_refusal(text);
             assert!(error.contains(phrase), "{text}: {error}");
         }
-        // a kit without drawing rules cannot estimate
+        // a kit without its extraction coefficients cannot estimate (SKY130 has drawing rules)
         let hold: WiringHold = toml::from_str("estimate = \"rows\"").unwrap();
         let error = format!("{:#}", WiringSource::of(Some(&hold), &kit("sky130")).err().unwrap());
-        assert!(error.contains("rules.toml"), "{error}");
+        assert!(error.contains("capacitance.toml"), "{error}");
     }
 
     #[test]

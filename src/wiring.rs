@@ -409,7 +409,7 @@ impl Drawing {
     }
 
     fn names(&self) -> BTreeMap<Layer, String> {
-        self.rules.layer_names.iter().map(|(name, layer)| (*layer, name.clone())).collect()
+        self.rules.names_by_layer()
     }
 }
 
@@ -588,7 +588,7 @@ mod tests {
     fn p3_row_xa(per_side: u32, drawing: &Drawing) -> f64 {
         let array = arrays::find("p3_row").unwrap();
         let fingers = arrays::row(array, &BTreeMap::from([("P3", per_side)])).unwrap();
-        let cell = tiler::draw(array, &fingers, Unit { w: 5_000, l: 175 }, &drawing.rules).unwrap();
+        let cell = tiler::draw(array, &fingers, Unit { w: 5_000, l: 175, marker: None }, &drawing.rules).unwrap();
         cell_estimate(&cell, &drawing.names(), &drawing.capacitance).unwrap()["xa"]
     }
 

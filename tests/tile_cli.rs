@@ -55,10 +55,60 @@ fn nokit_lists_the_known_kits_and_writes_nothing() {
 }
 
 #[test]
-fn sky130_has_no_drawing_rules_yet() {
+fn sky130_draws_its_six_rows_with_li1_and_the_lvt_marker() {
     let out = scratch("sky130");
     let output = tile("sky130", None, &out);
-    fails_clearly(&output, &out, &["cannot read kits/sky130/rules.toml"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for cell in ["p2_row", "p3_row", "p1p0_row", "vc_row", "n2_row", "n3_row"] {
+        let gds = fs::read(out.join(format!("gds/{cell}.gds"))).unwrap();
+        // li1 (67/20) and mcon (67/44) in every row, lvtn (125/44) only over the LVT rows
+        // a boundary's LAYER record followed by its DATATYPE record
+        let has = |layer: u8, datatype: u8| gds.windows(12).any(|records| records == [0x00, 0x06, 0x0d, 0x02, 0x00, layer, 0x00, 0x06, 0x0e, 0x02, 0x00, datatype]);
+        assert!(has(67, 20) && has(67, 44), "{cell}: no li1 or mcon");
+        let lvt = matches!(cell, "vc_row" | "p3_row");
+        assert_eq!(has(125, 44), lvt, "{cell}: lvtn");
+        let lef = fs::read_to_string(out.join(format!("lef/{cell}.lef"))).unwrap();
+        assert!(lef.contains("LAYER li1"), "{cell}: li1 not blocked in its LEF");
+    }
+}
+
+/// A copy of the SKY130 kit folder whose rules.toml has one edit.
+fn kit_with_rules(name: &str, edit: impl Fn(&str) -> String) -> PathBuf {
+    let kits = scratch(&format!("kits_{name}"));
+    let dir = kits.join("sky130");
+    fs::create_dir_all(&dir).unwrap();
+    for file in ["devices.toml", "rules.toml"] {
+        let text = fs::read_to_string(root().join("kits/sky130").join(file)).unwrap();
+        let text = if file == "rules.toml" { edit(&text) } else { text };
+        fs::write(dir.join(file), text).unwrap();
+    }
+    kits
+}
+
+#[test]
+fn bad_sky130_rules_name_the_key_and_write_nothing() {
+    let cases: [(&str, fn(&str) -> String, &[&str]); 4] = [
+        ("missing", |text| text.lines().filter(|line| !line.starts_with("li1_space")).collect::<Vec<_>>().join("\n"), &["missing rule 'li1_space'"]),
+        ("off_grid", |text| text.replace("um = 0.17, rule = \"li.3\"", "um = 0.172, rule = \"li.3\""), &["li1_space (li.3)", "off the 5 nm grid"]),
+        ("unmapped", |text| text.replace("lvtn = [125, 44]", "lvtn = [125, 45]"), &["layer 'lvtn' = [125, 45] is not in the kit's layer map"]),
+        ("garbled", |text| text.replace("[stack]", "[stack"), &["cannot parse"]),
+    ];
+    for (name, edit, phrases) in cases {
+        let kits = kit_with_rules(name, edit);
+        let out = scratch(&format!("bad_rules_{name}"));
+        let output = Command::new(env!("CARGO_BIN_EXE_temvc"))
+            .current_dir(root())
+            .args(["tile", "--kit", "sky130", "--kits"])
+            .arg(&kits)
+            .arg("--out")
+            .arg(out.join("gds"))
+            .arg("--lef-out")
+            .arg(out.join("lef"))
+            .output()
+            .unwrap();
+        assert_eq!(output.status.code(), Some(1), "{name}");
+        fails_clearly(&output, &out, phrases);
+    }
 }
 
 #[test]

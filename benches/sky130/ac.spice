@@ -3,7 +3,7 @@
 * The inductor holds inn at out for DC and opens above about 10 uHz; the capacitor drives inn
 * for AC. The differential input is 1 V AC, so v(out) is the gain. vload carries the load's
 * value into the control block.
-.param vcm=1.013
+.param vcm=0.965
 .param dvcm=0
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -2,7 +2,7 @@
 * Typed out by temvc netlist from benches/templates/cmrr.spice and designs/sky130/sizing.toml.
 * The servo of the ac bench holds the operating point; the first run drives the inputs in
 * antiphase (1 V differential), the second in phase (1 V common mode).
-.param vcm=1.013
+.param vcm=0.965
 .param dvcm=0
 vdd vdd 0 {vdd}
 vss vss 0 0

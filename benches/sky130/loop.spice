@@ -3,7 +3,7 @@
 * vz (in series, out to inn) and iz (into out) inject in two AC runs. With Tv = -v(out)/v(inn)
 * from the first and Ti = (1 - i(vz)) / i(vz) from the second, Middlebrook's loop gain is
 * T = (Tv Ti - 1) / (Tv + Ti + 2), and the margin is 180 degrees plus its phase where |T| = 1.
-.param vcm=1.013
+.param vcm=0.965
 .param dvcm=0
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -2,7 +2,7 @@
 * Typed out by temvc netlist from benches/templates/noise.spice and designs/sky130/sizing.toml.
 * The servo of the ac bench holds the operating point; inn is held at AC ground through the
 * 1 F capacitor, so vinp alone drives the differential input.
-.param vcm=1.013
+.param vcm=0.965
 .param dvcm=0
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,6 +1,6 @@
 * temvc offset bench: unity-gain follower with the inputs at vcm, sky130
 * Typed out by temvc netlist from benches/templates/offset.spice and designs/sky130/sizing.toml.
-.param vcm=1.013
+.param vcm=0.965
 .param dvcm=0
 vdd vdd 0 {vdd}
 vss vss 0 0

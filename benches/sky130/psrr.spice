@@ -2,7 +2,7 @@
 * Typed out by temvc netlist from benches/templates/psrr.spice and designs/sky130/sizing.toml.
 * The servo of the ac bench holds the operating point; the first run drives the inputs in
 * antiphase (1 V differential), the second drives vdd with 1 V and the inputs with nothing.
-.param vcm=1.013
+.param vcm=0.965
 .param dvcm=0
 vdd vdd 0 dc {vdd} ac 0
 vss vss 0 0

@@ -4,7 +4,7 @@
 * DC sweep of the target is a DC sweep of the output. The gain along it is d v(out) / d (v(inp)
 * - v(inn)); out_range_vdd is the span between the first and last points where the gain is
 * 3 dB under its peak, over the supply.
-.param vcm=1.013
+.param vcm=0.965
 .param dvcm=0
 vdd vdd 0 {vdd}
 vss vss 0 0

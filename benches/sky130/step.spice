@@ -4,7 +4,7 @@
 * in 100 ps; rise and fall are 10 % to 90 % of the settled step. The levels are read just
 * before each edge, not as the waveform's extremes, which an overshoot of over 10 % would move
 * past the settled level before the edge.
-.param vcm=1.013
+.param vcm=0.965
 .param dvcm=0
 .param half=50e-3
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@
 * Typed out by temvc netlist from benches/templates/thd.spice and designs/sky130/sizing.toml.
 * Five periods settle; the next eleven, a whole odd number, are written out on a uniform 10 ns
 * grid for benches/thd.py, which prints thd_db. The amplitude is printed beside it.
-.param vcm=1.013
+.param vcm=0.965
 .param dvcm=0
 .param half=50e-3
 vdd vdd 0 {vdd}

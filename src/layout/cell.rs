@@ -90,6 +90,9 @@ pub struct Cell {
     pub placed_wires: Vec<Wire>,
     /// Nets of the Metal2 tracks under a row, nearest first
     pub tracks: Vec<String>,
+    /// Farthest that a point of a row's device diffusion lies from the centre line of its guard
+    /// ring's contacts, along the row and across it, nm
+    pub tap_reach: Option<(i64, i64)>,
 }
 
 impl Cell {

@@ -73,7 +73,7 @@ fn obstructions(cell: &Cell, rules: &Rules) -> Result<Vec<(Layer, Vec<Rect>)>> {
         }
         return Ok(Vec::new());
     };
-    let vias = [rules.layers.via1, rules.layers.via2];
+    let vias = &rules.vias;
 
     let mut blocked = Vec::new();
     for (index, metal) in rules.metals.iter().enumerate() {
@@ -82,7 +82,10 @@ fn obstructions(cell: &Cell, rules: &Rules) -> Result<Vec<(Layer, Vec<Rect>)>> {
         if index == top && !open.is_empty() {
             blocked.push((*metal, open));
         } else if index < top && (placed || !open.is_empty()) {
-            blocked.push((*metal, vec![inside]));
+            // the inside of the cell, and what is drawn outside it and is no pin (the ring's li1)
+            let mut rects = vec![inside];
+            rects.extend(subtract_all(open, &[inside]));
+            blocked.push((*metal, rects));
         }
 
         if index + 1 < rules.metals.len() {
@@ -201,7 +204,7 @@ mod tests {
     /// no PIN or OBS names a layer that is not drawn.
     fn holds_drawn_layers(name: &str, shapes: &[(Layer, Rect)], lef_macro: &LefMacro, rules: &Rules) {
         let (pins, obs) = abstract_layers(lef_macro);
-        let stack: Vec<Layer> = rules.metals.iter().copied().chain([rules.layers.via1, rules.layers.via2]).collect();
+        let stack: Vec<Layer> = rules.metals.iter().chain(&rules.vias).copied().collect();
         let lef_name = |layer: &Layer| rules.lef_names[layer].clone();
         let drawn: BTreeSet<String> =
             shapes.iter().filter(|(layer, _)| stack.contains(layer)).map(|(layer, _)| lef_name(layer)).collect();
@@ -403,31 +406,34 @@ mod tests {
 
     #[test]
     fn committed_cells_block_every_drawn_metal() {
-        let rules = rules();
-        let out = crate::spice::scratch_root().join("lef").join("committed");
-        let _ = std::fs::remove_dir_all(&out);
-        let floorplan = root().join("designs/sg13g2/floorplan.toml");
-        let sizing = root().join("designs/sg13g2/sizing.toml");
-        crate::layout::tile(&root().join("kits"), "sg13g2", &sizing, &out.join("gds"), &out.join("lef"), Some(&floorplan)).unwrap();
-        let cells = [
-            ("p2_row", vec!["Metal1", "Via1"]),
-            ("p3_row", vec!["Metal1", "Via1"]),
-            ("p1p0_row", vec!["Metal1", "Via1"]),
-            ("vc_row", vec!["Metal1", "Via1"]),
-            ("n2_row", vec!["Metal1", "Via1"]),
-            ("n3_row", vec!["Metal1", "Via1"]),
-            (crate::layout::TOP, vec!["Metal1", "Via1", "Metal2", "Via2", "Metal3"]),
+        let rows = ["p2_row", "p3_row", "p1p0_row", "vc_row", "n2_row", "n3_row"];
+        // SG13G2 with its top cell; SKY130's rows draw li1 and mcon under Metal1 (review V4)
+        let kits: [(&str, Option<&str>, Vec<&str>, Vec<&str>); 2] = [
+            ("sg13g2", Some("designs/sg13g2/floorplan.toml"), vec!["Metal1", "Via1"], vec!["Metal1", "Via1", "Metal2", "Via2", "Metal3"]),
+            ("sky130", None, vec!["li1", "mcon", "met1", "via"], vec![]),
         ];
-        for (cell, blocked) in cells {
-            let lef_path = out.join(format!("lef/{cell}.lef"));
-            let text = std::fs::read_to_string(&lef_path).unwrap();
-            assert!(!text.lines().any(is_macro_line_with_semicolon), "{cell}");
-            let library = LefLibrary::open(&lef_path).unwrap_or_else(|error| panic!("{cell}: {error:?}"));
-            assert_eq!(library.macros.len(), 1, "{cell}");
-            let gds = gds21::GdsLibrary::open(out.join(format!("gds/{cell}.gds"))).unwrap();
-            holds_drawn_layers(cell, &gds_shapes(&gds, cell, 0, 0), &library.macros[0], &rules);
-            let order: Vec<&str> = library.macros[0].obs.iter().map(|geometries| geometries.layer_name.as_str()).collect();
-            assert_eq!(order, blocked, "{cell}");
+        for (kit, floorplan, row_blocked, top_blocked) in kits {
+            let rules = Rules::load(&root().join(format!("kits/{kit}/rules.toml"))).unwrap();
+            let out = crate::spice::scratch_root().join("lef").join(format!("committed_{kit}"));
+            let _ = std::fs::remove_dir_all(&out);
+            let sizing = root().join(format!("designs/{kit}/sizing.toml"));
+            let floorplan = floorplan.map(|path| root().join(path));
+            crate::layout::tile(&root().join("kits"), kit, &sizing, &out.join("gds"), &out.join("lef"), floorplan.as_deref()).unwrap();
+            let mut cells: Vec<(&str, Vec<&str>)> = rows.iter().map(|row| (*row, row_blocked.clone())).collect();
+            if floorplan.is_some() {
+                cells.push((crate::layout::TOP, top_blocked.clone()));
+            }
+            for (cell, blocked) in cells {
+                let lef_path = out.join(format!("lef/{cell}.lef"));
+                let text = std::fs::read_to_string(&lef_path).unwrap();
+                assert!(!text.lines().any(is_macro_line_with_semicolon), "{kit} {cell}");
+                let library = LefLibrary::open(&lef_path).unwrap_or_else(|error| panic!("{kit} {cell}: {error:?}"));
+                assert_eq!(library.macros.len(), 1, "{kit} {cell}");
+                let gds = gds21::GdsLibrary::open(out.join(format!("gds/{cell}.gds"))).unwrap();
+                holds_drawn_layers(cell, &gds_shapes(&gds, cell, 0, 0), &library.macros[0], &rules);
+                let order: Vec<&str> = library.macros[0].obs.iter().map(|geometries| geometries.layer_name.as_str()).collect();
+                assert_eq!(order, blocked, "{kit} {cell}");
+            }
         }
     }
 }

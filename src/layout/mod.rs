@@ -101,8 +101,8 @@ pub fn draw_rows(
             }
             per_side.insert(link.group, size.fingers);
         }
-        let (_, w_um, l_um) = unit.expect("array has links");
-        let unit = tiler::Unit { w: (w_um * 1000.0).round() as i64, l: (l_um * 1000.0).round() as i64 };
+        let (model_name, w_um, l_um) = unit.expect("array has links");
+        let unit = tiler::Unit { w: (w_um * 1000.0).round() as i64, l: (l_um * 1000.0).round() as i64, marker: rules.markers.get(&model_name).copied() };
         let fingers = arrays::row(array, &per_side)?;
         let mut orders: Vec<Vec<String>> = Vec::new();
         if let Some(floorplan) = floorplan {
@@ -132,7 +132,7 @@ pub fn draw_rows(
 /// least of the greatest relative difference over the pairs, and of two equal ones the choice
 /// with fewer exchanged rows.
 fn balanced_choice(options: &[(Vec<Cell>, Vec<arrays::Finger>)], pairs: &[[String; 2]], rules: &Rules, capacitance: &crate::wiring::Capacitance) -> Result<Vec<usize>> {
-    let names: BTreeMap<rules::Layer, String> = rules.layer_names.iter().map(|(name, layer)| (*layer, name.clone())).collect();
+    let names = rules.names_by_layer();
     // wiring of every pair net in each drawing of each row, aF
     let mut loads: Vec<Vec<BTreeMap<String, f64>>> = Vec::new();
     for (cells, _) in options {
@@ -213,10 +213,12 @@ mod tests {
     }
 }
 
-/// The layers of the drawn cells under the names that the own layout checks read.
+/// The layers of the drawn cells under the names that the own layout checks read; the roles
+/// after the first sixteen are written where the kit draws them.
 fn layers_file(rules: &Rules, kit: &str) -> String {
     let roles = [
         ("activ", "diff"),
+        ("tap", "tap"),
         ("gatpoly", "poly"),
         ("cont", "contact"),
         ("metal1", "metal1"),
@@ -232,11 +234,17 @@ fn layers_file(rules: &Rules, kit: &str) -> String {
         ("metal3_text", "metal3_text"),
         ("psd", "pimplant"),
         ("nwell", "nwell"),
+        ("nsd", "nimplant"),
+        ("li1", "li1"),
+        ("li1_pin", "li1_pin"),
+        ("li1_text", "li1_text"),
+        ("mcon", "mcon"),
     ];
     let mut text = format!("# Layers of the {kit} arrays, written by temvc tile from kits/{kit}/rules.toml.\n\n[layers]\n");
     for (role, name) in roles {
-        let layer = rules.layer_names[name];
-        text.push_str(&format!("{role} = [{}, {}]\n", layer.layer, layer.datatype));
+        if let Some(layer) = rules.layer_names.get(name) {
+            text.push_str(&format!("{role} = [{}, {}]\n", layer.layer, layer.datatype));
+        }
     }
     text
 }

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "guard_ring.py"
 CASES = ROOT / "tests" / "cases" / "guard_ring"
 LAYERS = CASES / "layers.toml"
+SKY130_LAYERS = CASES / "layers_sky130.toml"
 BUILD = ROOT / "build" / "test" / "guard_ring"
 
 VC_ROW = '[[array]]\ncell = "vc_row"\ntap = "p"\nrail = "vss"\n'
@@ -103,6 +104,16 @@ class GuardRingTest(unittest.TestCase):
         layers = self.write("layers_nsd.toml", LAYERS.read_text() + "nsd = [7, 0]\n")
         self.assert_fails("no n-tap diffusion", 1, "ntap_ok", layers=layers, rings=self.p3_rings)
 
+    def test_tap_role_on_activ_passes(self):
+        layers = self.write("layers_tap.toml", LAYERS.read_text() + "tap = [1, 0]\n")
+        returncode, output = self.run_check("ring_ok", layers=layers)
+        self.assertEqual(returncode, 0, output)
+        self.assertIn("vc_row: pass", output)
+
+    def test_ring_on_activ_fails_with_its_own_tap_layer(self):
+        layers = self.write("layers_tap_apart.toml", LAYERS.read_text() + "tap = [2, 0]\n")
+        self.assert_fails("drawn on activ [1, 0] instead of tap [2, 0]", 1, "ring_ok", layers=layers)
+
     def test_one_failing_array_fails_the_gds(self):
         output = self.assert_fails("guard_ring: FAIL, 1 of 2 arrays", 1, "two_arrays", rings=self.both_rings)
         self.assertIn("vc_row: pass", output)
@@ -140,6 +151,18 @@ class GuardRingTest(unittest.TestCase):
         layers = self.write("layers_garbled.toml", "[layers\nactiv = 1, 0\n")
         self.assert_fails("not valid TOML", 2, "ring_ok", layers=layers)
 
+    def test_garbled_tap_entry_fails(self):
+        layers = self.write("layers_bad_tap.toml", LAYERS.read_text() + "tap = [1]\n")
+        self.assert_fails("role tap must be [layer, datatype]", 2, "ring_ok", layers=layers)
+
+    def test_li1_without_mcon_fails(self):
+        layers = self.write("layers_li1.toml", LAYERS.read_text() + "li1 = [3, 0]\n")
+        self.assert_fails("has li1 but no mcon", 2, "ring_ok", layers=layers)
+
+    def test_mcon_without_li1_fails(self):
+        layers = self.write("layers_mcon.toml", LAYERS.read_text() + "mcon = [4, 0]\n")
+        self.assert_fails("has mcon but no li1", 2, "ring_ok", layers=layers)
+
     def test_garbled_rings_file_fails(self):
         rings = self.write("rings_garbled.toml", b"\x00\x06\x00\x02 [[array")
         self.assert_fails("not valid TOML", 2, "ring_ok", rings=rings)
@@ -152,6 +175,131 @@ class GuardRingTest(unittest.TestCase):
         rings = self.write("rings_absent.toml", VC_ROW.replace("vc_row", "vc_rowx"))
         self.assert_fails("cell 'vc_rowx' not in the GDS", 1, "ring_ok", rings=rings)
 
+
+class Sky130RingTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        BUILD.mkdir(parents=True, exist_ok=True)
+        cls.folder = Path(tempfile.mkdtemp(dir=BUILD))
+        drawn = subprocess.run(
+            [sys.executable, str(CASES / "draw_sky130.py"), str(cls.folder)],
+            capture_output=True, text=True, timeout=120,
+        )
+        if drawn.returncode != 0:
+            shutil.rmtree(cls.folder, ignore_errors=True)
+            raise RuntimeError(f"draw_sky130.py failed:\n{drawn.stderr}")
+
+        cls.vc_rings = cls.folder / "vc_row.toml"
+        cls.vc_rings.write_text(VC_ROW)
+        cls.p3_rings = cls.folder / "p3_row.toml"
+        cls.p3_rings.write_text(P3_ROW)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def layers_without(self, *roles):
+        lines = [line for line in SKY130_LAYERS.read_text().splitlines() if line.split(" ")[0] not in roles]
+        path = self.folder / f"layers_without_{'_'.join(roles)}.toml"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def run_check(self, case, layers=SKY130_LAYERS, rings=None, top=None):
+        command = [sys.executable, str(CHECK), "--gds", str(self.folder / f"{case}.gds"),
+                   "--layers", str(layers), "--rings", str(rings or self.vc_rings)]
+        if top is not None:
+            command += ["--top", top]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        return result.returncode, result.stdout + result.stderr
+
+    def assert_passes(self, case, *phrases, **options):
+        returncode, output = self.run_check(case, **options)
+        self.assertEqual(returncode, 0, output)
+        for phrase in phrases:
+            self.assertIn(phrase, output)
+        self.assertNotIn("FAIL", output)
+        return output
+
+    def assert_fails(self, case, *phrases, **options):
+        returncode, output = self.run_check(case, **options)
+        self.assertEqual(returncode, 1, output)
+        for phrase in phrases:
+            self.assertIn(phrase, output)
+        self.assertNotIn("guard_ring: pass", output)
+        return output
+
+    # tap, licon, li1, mcon and metal1 ring
+
+    def test_ptap_ring_passes(self):
+        self.assert_passes(
+            "sky_ok",
+            "vc_row: pass, p-tap ring at (-0.830, -0.830)-(2.020, 1.830) um around 2 gates, 24 contacts, 24 mcons, labelled vss",
+        )
+
+    def test_ntap_ring_passes(self):
+        self.assert_passes("sky_ntap_ok", "p3_row: pass, n-tap ring", "labelled t", rings=self.p3_rings)
+
+    def test_ntap_ring_without_nsd_fails(self):
+        self.assert_fails("sky_ntap_no_nsd", "p3_row: FAIL, no ring, the cell has no n-tap diffusion", rings=self.p3_rings)
+
+    def test_ring_on_diff_fails(self):
+        self.assert_fails(
+            "sky_tap_on_diff",
+            "vc_row: FAIL, no ring, the cell has no p-tap diffusion, "
+            "a p-tap ring is drawn on activ [65, 20] instead of tap [65, 44]",
+        )
+
+    def test_layers_without_tap_take_the_ring_from_activ(self):
+        layers = self.layers_without("tap")
+        self.assert_passes("sky_tap_on_diff", "vc_row: pass", layers=layers)
+        self.assert_fails("sky_ok", "vc_row: FAIL, no ring", layers=layers)
+
+    def test_ring_without_licons_fails(self):
+        self.assert_fails("sky_no_licons", "has no contacts")
+
+    def test_ring_without_li1_fails(self):
+        self.assert_fails("sky_no_li1", "has 24 contacts without li1")
+
+    def test_li1_flush_with_the_licon_passes(self):
+        self.assert_passes("sky_li1_flush", "vc_row: pass")
+
+    def test_li1_one_grid_short_of_the_licon_fails(self):
+        self.assert_fails("sky_li1_short", "has 1 contact without li1, one at (1.770, 1.120)-(1.940, 1.125) um")
+
+    def test_li1_island_without_mcon_fails(self):
+        self.assert_fails("sky_island_no_mcon", "has li1 with no mcon to metal1 at (1.690, -0.330)-(2.020, 1.330) um")
+
+    def test_first_li1_island_without_mcon_fails(self):
+        self.assert_fails("sky_island_no_mcon_left", "has li1 with no mcon to metal1 at (-0.830, -0.330)-(-0.500, 1.330) um")
+
+    def test_li1_island_with_one_mcon_passes(self):
+        self.assert_passes("sky_island_one_mcon", "vc_row: pass", "24 contacts, 21 mcons")
+
+    def test_mcons_without_metal1_fail(self):
+        self.assert_fails("sky_no_metal", "has 24 mcons without metal1")
+
+    def test_layers_without_li1_and_mcon_ask_for_metal1_over_the_licons(self):
+        layers = self.layers_without("li1", "li1_pin", "li1_text", "mcon")
+        self.assert_passes("sky_ok", "vc_row: pass", "24 contacts, labelled vss", layers=layers)
+        self.assert_fails("sky_no_metal", "has 24 contacts without metal1", layers=layers)
+
+    # top cell
+
+    def test_ring_metal1_reaches_the_rail_passes(self):
+        self.assert_passes(
+            "sky_top_ok",
+            "ota: vc_row at (20.000, 10.000) um, rail vss: pass, reaches the 'vss' label on metal3",
+            "guard_ring: pass, 1 array, 1 rail check in ota",
+            top="ota",
+        )
+
+    def test_ring_metal1_cut_off_from_the_rail_fails(self):
+        self.assert_fails(
+            "sky_top_no_via2",
+            "vc_row: pass",
+            "ota: vc_row at (20.000, 10.000) um, rail vss: FAIL, ring metal reaches metal1 and metal2",
+            top="ota",
+        )
 
 
 class TopCellTest(unittest.TestCase):

@@ -11,6 +11,7 @@ CHECK = ROOT / "checks" / "lef_read.py"
 CASES = ROOT / "tests" / "cases" / "lef"
 TEMVC = ROOT / "target" / "release" / "temvc"
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+TECH_SKY130 = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 FLOORPLAN = ROOT / "designs" / "sg13g2" / "floorplan.toml"
 CELLS = ("n2_row", "n3_row", "ota", "p1p0_row", "p2_row", "p3_row", "vc_row")
 
@@ -28,6 +29,14 @@ class LefReadTest(unittest.TestCase):
             shutil.rmtree(cls.folder, ignore_errors=True)
             raise RuntimeError(f"temvc tile failed:\n{result.stderr}")
         cls.tiled = cls.folder / "lef"
+        result = subprocess.run(
+            [str(TEMVC), "tile", "--kit", "sky130", "--out", str(cls.folder / "gds_sky130"), "--lef-out", str(cls.folder / "lef_sky130")],
+            cwd=ROOT, capture_output=True, text=True, timeout=300,
+        )
+        if result.returncode != 0:
+            shutil.rmtree(cls.folder, ignore_errors=True)
+            raise RuntimeError(f"temvc tile --kit sky130 failed:\n{result.stderr}")
+        cls.tiled_sky130 = cls.folder / "lef_sky130"
 
     @classmethod
     def tearDownClass(cls):
@@ -62,6 +71,18 @@ class LefReadTest(unittest.TestCase):
         for cell in CELLS:
             self.assertIn(f"{self.tiled / cell}.lef: pass, macro {cell}\n", output)
         self.assertIn("lef_read: pass, 7 files", output)
+
+    def test_sky130_rows_pass_beside_the_kits_technology_lef(self):
+        returncode, output = self.run_check(self.tiled_sky130, tech=TECH_SKY130)
+        self.assertEqual(returncode, 0, output)
+        for cell in CELLS:
+            if cell != "ota":
+                self.assertIn(f"{self.tiled_sky130 / cell}.lef: pass, macro {cell}\n", output)
+        self.assertIn("lef_read: pass, 6 files", output)
+
+    def test_sky130_rows_fail_beside_the_other_kits_technology_lef(self):
+        # li1 and met1 are no layers of SG13G2's technology LEF
+        self.assert_fails([], self.tiled_sky130 / "vc_row.lef", tech=TECH)
 
     def test_hand_lef_passes(self):
         returncode, output = self.run_check(CASES / "good.lef")

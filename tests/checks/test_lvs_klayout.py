@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "lvs_klayout.py"
 CASES = ROOT / "tests" / "cases" / "lvs_klayout"
-SIZING = ROOT / "tests" / "cases" / "rows" / "even.toml"
+ROWS = ROOT / "tests" / "cases" / "rows"
 TEMVC = ROOT / "target" / "release" / "temvc"
 BUILD = ROOT / "build" / "test" / "lvs_klayout"
 
@@ -132,6 +132,8 @@ class ExpandFingersTest(unittest.TestCase):
             ("MP3a xa inp t t sg13_lv_pmos w=0u l=0.5u", "must be positive"),
             ("MP3a xa inp t t sg13_lv_pmos w=20u l=0.5u ng=0", "at least 1"),
             ("MP3a xa inp t t sg13_lv_pmos w=20u l=0.5u ng=2.5", "whole count"),
+            ("MP3a xa inp t t sg13_lv_pmos w=20u l=0.5x ng=3", "can't read the length"),
+            ("MP3a xa inp t t sg13_lv_pmos w=20u l=0u ng=3", "must be positive"),
             ("MP3a xa inp t t", "needs 4 nets"),
         ):
             with self.subTest(line=line):
@@ -140,8 +142,39 @@ class ExpandFingersTest(unittest.TestCase):
                 self.assertIn("case.cdl:2", str(raised.exception))
 
 
-class DeckTest(unittest.TestCase):
-    """Runs the kit's deck on the rows of tests/cases/rows/even.toml."""
+class Sky130FingersTest(unittest.TestCase):
+    def device_lines(self, line):
+        text = lvs_klayout.expand_fingers(f".SUBCKT c a b g s\n{line}\n.ENDS c\n", "case.cdl", "sky130")
+        return [row for row in text.splitlines() if row.startswith("M")]
+
+    def test_three_fingers_in_bare_um(self):
+        self.assertEqual(self.device_lines("MP3a xa inp t t sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3"), [
+            f"MP3a_f{n} xa inp t t sky130_fd_pr__pfet_01v8_lvt w=6.66667 l=0.5 nf=1" for n in range(3)])
+
+    def test_width_a_finger_of_committed_p3(self):
+        # 279.16 um over 28 fingers is the drawn finger of designs/sky130/sizing.toml
+        lines = self.device_lines("MP3a xa inp t t sky130_fd_pr__pfet_01v8_lvt w=279.16 l=0.35 nf=28")
+        self.assertEqual(len(lines), 28)
+        self.assertTrue(all(" w=9.97 " in row for row in lines), lines)
+
+    def test_garbled_lines_fail(self):
+        for line, message in (
+            ("MP3a xa inp t t sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ng=3", "optional nf"),
+            ("MP3a xa inp t t sky130_fd_pr__pfet_01v8_lvt w=20u l=0.5 nf=3", "can't read the length"),
+            ("MP3a xa inp t t sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5n nf=3", "can't read the length"),
+            ("MP3a xa inp t t sky130_fd_pr__pfet_01v8_lvt w=20 l=0 nf=3", "must be positive"),
+            ("MP3a xa inp t t sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=0", "nf must be a whole count"),
+        ):
+            with self.subTest(line=line):
+                with self.assertRaisesRegex(lvs_klayout.InputError, message) as raised:
+                    self.device_lines(line)
+                self.assertIn("case.cdl:2", str(raised.exception))
+
+
+class RowsFixture(unittest.TestCase):
+    """The rows of tests/cases/rows/KIT/even.toml, drawn and typed out once for the class."""
+
+    KIT = None
 
     @classmethod
     def setUpClass(cls):
@@ -151,10 +184,11 @@ class DeckTest(unittest.TestCase):
         cls.folder = Path(tempfile.mkdtemp(dir=BUILD))
         cls.gds = cls.folder / "gds"
         cls.views = cls.folder / "views"
+        sizing = ROWS / cls.KIT / "even.toml"
         for command in (
-            [str(TEMVC), "tile", "--kit", "sg13g2", "--sizing", str(SIZING),
+            [str(TEMVC), "tile", "--kit", cls.KIT, "--sizing", str(sizing),
              "--out", str(cls.gds), "--lef-out", str(cls.folder / "lef")],
-            [sys.executable, str(ROOT / "designs" / "rows_spice.py"), "sg13g2", str(cls.views), str(SIZING)],
+            [sys.executable, str(ROOT / "designs" / "rows_spice.py"), cls.KIT, str(cls.views), str(sizing)],
         ):
             result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
             if result.returncode != 0:
@@ -165,19 +199,33 @@ class DeckTest(unittest.TestCase):
     def tearDownClass(cls):
         shutil.rmtree(cls.folder, ignore_errors=True)
 
-    def run_check(self, cdl_dir, cells, gds_dir=None, deck=None):
+    def run_check(self, cdl_dir, cells, gds_dir=None, deck=None, kit=None):
         command = [sys.executable, str(CHECK), "--gds-dir", str(gds_dir or self.gds),
                    "--cdl-dir", str(cdl_dir), "--run-dir", str(self.folder / "runs" / cdl_dir.name)]
+        if kit != "":
+            command += ["--kit", kit or self.KIT]
         if deck:
             command += ["--deck", str(deck)]
         result = subprocess.run(command + cells, capture_output=True, text=True, timeout=1200)
         return result.returncode, result.stdout + result.stderr
 
     def case(self, name, cell):
-        folder = self.folder / name
+        folder = self.folder / Path(name).name
         folder.mkdir()
         shutil.copy(CASES / f"{name}.cdl", folder / f"{cell}.cdl")
         return folder
+
+
+class DeckTest(RowsFixture):
+    """Runs the kit's deck on the rows of tests/cases/rows/sg13g2/even.toml."""
+
+    KIT = "sg13g2"
+
+    def test_no_kit_is_sg13g2(self):
+        # scripts/row_variants.sh gives no --kit
+        code, output = self.run_check(self.views, ["vc_row"], kit="")
+        self.assertEqual(code, 0, output)
+        self.assertIn("vc_row: match, devices and fingers", output)
 
     def test_generated_views_match(self):
         cells = list(rows_spice.ROWS)
@@ -233,6 +281,99 @@ class DeckTest(unittest.TestCase):
     def test_unknown_cell_fails(self):
         code, output = self.run_check(self.views, ["nokit_row"])
         self.assertEqual(code, 2, output)
+
+    def test_unknown_kit_fails(self):
+        code, output = self.run_check(self.views, ["vc_row"], kit="nokit")
+        self.assertEqual(code, 2, output)
+        self.assertIn("no deck is known for the kit 'nokit'", output)
+
+
+class Sky130DeckTest(RowsFixture):
+    """Runs the kit's deck on the rows of tests/cases/rows/sky130/even.toml.
+
+    Only vc_row of the generated views is held to match: the CDL of every other row leaves out
+    its end dummies, whose terminals are all on one net, and the SKY130 deck keeps them.
+    """
+
+    KIT = "sky130"
+
+    def fake_deck(self, name, text, code):
+        deck = self.folder / "decks" / name / "run_lvs.py"
+        deck.parent.mkdir(parents=True)
+        deck.write_text(f"import sys\nprint({text!r})\nsys.exit({code})\n")
+        return deck
+
+    def test_vc_row_matches(self):
+        code, output = self.run_check(self.views, ["vc_row"])
+        self.assertEqual(code, 0, output)
+        self.assertIn("vc_row: match, devices and fingers", output)
+
+    def test_p3_row_with_its_dummies_matches(self):
+        code, output = self.run_check(self.case("sky130/p3_row_dummies_listed", "p3_row"), ["p3_row"])
+        self.assertEqual(code, 0, output)
+        self.assertIn("p3_row: match, devices and fingers", output)
+
+    def test_finger_count_at_same_width_fails(self):
+        # the deck's default pass matches this case (total W and L agree); the finger pass must not
+        code, output = self.run_check(self.case("sky130/p3_row_fingers_same_width", "p3_row"), ["p3_row"])
+        self.assertEqual(code, 1, output)
+        self.assertIn("p3_row: MISMATCH of fingers", output)
+
+    def test_garbled_cdl_fails(self):
+        for name, old, new, message in (
+            ("bad_count", "nf=", "nf=x", "whole count"),
+            ("suffix", " w=4 ", " w=4u ", "can't read the length"),
+        ):
+            with self.subTest(name=name):
+                folder = self.folder / name
+                folder.mkdir()
+                text = (self.views / "vc_row.cdl").read_text()
+                self.assertIn(old, text)
+                (folder / "vc_row.cdl").write_text(text.replace(old, new, 1))
+                code, output = self.run_check(folder, ["vc_row"])
+                self.assertEqual(code, 2, output)
+                self.assertIn(message, output)
+
+    def test_missing_cdl_fails(self):
+        empty = self.folder / "no_cdl"
+        empty.mkdir()
+        code, output = self.run_check(empty, ["vc_row"])
+        self.assertEqual(code, 2, output)
+        self.assertIn("CDL file", output)
+
+    def test_missing_gds_fails(self):
+        code, output = self.run_check(self.views, ["vc_row"], gds_dir=self.folder / "no_gds")
+        self.assertEqual(code, 2, output)
+        self.assertIn("GDS file", output)
+
+    def test_missing_deck_fails(self):
+        code, output = self.run_check(self.views, ["vc_row"], deck=self.folder / "nokit" / "run_lvs.py")
+        self.assertEqual(code, 2, output)
+        self.assertIn("not found", output)
+
+    def test_path_the_deck_cannot_take_fails(self):
+        spaced = self.folder / "gds with space"
+        shutil.copytree(self.gds, spaced)
+        code, output = self.run_check(self.views, ["vc_row"], gds_dir=spaced)
+        self.assertEqual(code, 2, output)
+        self.assertIn("can't take", output)
+
+    def test_outcome_and_exit_code_must_agree(self):
+        for name, text, exit_code in (
+            ("match_exit_1", lvs_klayout.MATCH, 1),
+            ("mismatch_exit_0", lvs_klayout.MISMATCH, 0),
+            ("crash", "Traceback (most recent call last):", 1),
+            ("exit_2", lvs_klayout.MISMATCH, 2),
+        ):
+            with self.subTest(name=name):
+                code, output = self.run_check(self.views, ["vc_row"], deck=self.fake_deck(name, text, exit_code))
+                self.assertEqual(code, 2, output)
+                self.assertIn("CANNOT CHECK", output)
+
+    def test_mismatch_exit_of_the_deck_is_a_mismatch(self):
+        code, output = self.run_check(self.views, ["vc_row"], deck=self.fake_deck("mismatch", lvs_klayout.MISMATCH, 1))
+        self.assertEqual(code, 1, output)
+        self.assertIn("vc_row: MISMATCH of devices", output)
 
 
 if __name__ == "__main__":

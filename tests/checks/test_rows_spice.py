@@ -76,5 +76,35 @@ class CommandTest(unittest.TestCase):
         self.assertFalse(out.exists())
 
 
+
+class KitDialectTest(unittest.TestCase):
+    """Device lines from each kit's devices.toml, and shorted dummies in the CDL by kit."""
+
+    def views(self, kit):
+        sizing_path = ROOT / "designs" / kit / "sizing.toml"
+        sizing = rows_spice.tomllib.loads(sizing_path.read_text())
+        return rows_spice.views(kit, sizing, sizing_path, ROOT / "kits")
+
+    def test_sg13g2_lines_in_um_with_ng_and_shorted_dummies_left_out(self):
+        files = self.views("sg13g2")
+        self.assertRegex(files["vc_row.spice"], r"XN0a da inp xa vss sg13_lv_nmos w=[0-9.]+u l=[0-9.]+u ng=\d+")
+        self.assertIn("* Left out: dummy_left, dummy_right", files["p2_row.cdl"])
+        self.assertNotIn("Mdummy", files["p2_row.cdl"])
+
+    def test_sky130_lines_scaled_with_nf_and_every_dummy_listed(self):
+        files = self.views("sky130")
+        self.assertRegex(files["vc_row.spice"], r"XN0a da inp xa vss sky130_fd_pr__nfet_01v8_lvt w=[0-9.]+ l=[0-9.]+ nf=\d+\n")
+        for cell in rows_spice.ROWS:
+            self.assertEqual(files[f"{cell}.cdl"].count("Mdummy_"), 2, cell)
+            self.assertNotIn("Left out", files[f"{cell}.cdl"])
+        self.assertIn("Mdummy_left t t t t sky130_fd_pr__pfet_01v8_lvt", files["p3_row.cdl"])
+
+    def test_unknown_kit_fails(self):
+        sizing_path = ROOT / "designs" / "sky130" / "sizing.toml"
+        sizing = rows_spice.tomllib.loads(sizing_path.read_text())
+        with self.assertRaises(rows_spice.RowError):
+            rows_spice.views("nokit", sizing, sizing_path, ROOT / "kits")
+
+
 if __name__ == "__main__":
     unittest.main()

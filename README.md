@@ -47,20 +47,21 @@ does not fail on it. `make rows-ota KIT=sg13g2` composes the amplifier from the 
 simulates it at every corner, and holds the model with its wiring to it and to the extracted top
 cell (doc/rows_ota_sg13g2.md); CI runs it at ff_cold and ss_hot with its check.
 
-`make layout KIT=sg13g2` draws the six rows of one kit and the top cell `ota` into
-build/gds/sg13g2/ (one cell per file, the rows merged into arrays.gds, and ota.gds with the rows
-that it places) and their LEF into build/lef/sg13g2/. The top cell follows
-designs/sg13g2/floorplan.toml (doc/arrays.rst, Top cell). `make check-rings KIT=sg13g2` runs the
-own guard-ring check, with a metal path from each ring to its rail's label in the top cell,
-`make lvs-klayout KIT=sg13g2` runs the kit's KLayout LVS deck on every cell, `make lef-read
-KIT=sg13g2` reads every LEF with OpenROAD beside the kit's technology LEF, and `make row-variants
-KIT=sg13g2` draws the rows at the other finger counts of tests/cases/rows/ and runs signoff's drc
-and lvs and the kit's LVS deck on each. `make extraction KIT=sg13g2` sets every spec row's worst
+`make layout KIT=...` draws the six rows of one kit, and on SG13G2 the top cell `ota`, into
+build/gds/KIT/ (one cell per file, the rows merged into arrays.gds, and ota.gds with the rows
+that it places) and their LEF into build/lef/KIT/, from the kit's drawing rules in
+kits/KIT/rules.toml. The SG13G2 top cell follows designs/sg13g2/floorplan.toml (doc/arrays.rst,
+Top cell). `make check-rings KIT=...` runs the own guard-ring check, with a metal path from each
+ring to its rail's label in the top cell, `make lvs-klayout KIT=...` runs the kit's KLayout
+LVS deck on every cell, `make lef-read KIT=...` reads every LEF with OpenROAD beside the kit's
+technology LEF, and `make row-variants KIT=...` draws the rows at the other finger counts of
+tests/cases/rows/KIT/ and runs signoff's drc and lvs and the kit's LVS deck on each. `make extraction KIT=sg13g2` sets every spec row's worst
 figure on the schematic beside the extracted one of the last signoff run, with the wiring
 capacitance of xa, xb, da, db, inp and inn (doc/extraction_sg13g2.md), and `make picture
 KIT=sg13g2` draws doc/ota_sg13g2.png from the GDS. CI (.ci/run) runs the tests, the optimiser and
-netlister on both kits, the SG13G2 layouts with their checks, a whole signoff run on each kit, the
-model's check against the composed amplifier after the SG13G2 run, and the row variants. The tables are built before `make test`.
+netlister on both kits, the layouts of both kits with their checks, a whole signoff run on each
+kit, the model's check against the composed amplifier after the SG13G2 run, and the row variants
+of both kits. The tables are built before `make test`.
 
 The project needs these tools on PATH: Rust (cargo), make, patch, ngspice, Magic, Netgen, KLayout
 with its Python module ($PYTHON_EXE), the process kits under $PDK_ROOT, and `signoff`, the
@@ -73,23 +74,24 @@ signoff/pending, the list of open items, which CI prints.
 | kit | DRC | LVS | extraction |
 |---|---|---|---|
 | SG13G2 | the kit's KLayout decks (main and extra rules), run by signoff | Magic and netgen, run by signoff; the kit's KLayout deck (libs.tech/klayout/tech/lvs/run_lvs.py), run by `make lvs-klayout` | Magic, run by signoff |
-| SKY130 | the kit's KLayout deck and Magic's full rules, run by signoff | Magic and netgen, run by signoff | Magic, run by signoff |
+| SKY130 | the kit's KLayout deck and Magic's full rules, run by signoff | Magic and netgen, run by signoff; the kit's KLayout deck (libs.tech/klayout/lvs/run_lvs.py), run by `make lvs-klayout` | Magic, run by signoff |
 
 The specification names the kit's KLayout deck for LVS on SG13G2, which signoff does not run, so
 that item stands in signoff/pending as a 'tool:' row (temvc:lvs_klayout) and `make lvs-klayout`
 runs the deck on every SG13G2 cell, twice: as the deck runs by default, which compares each
 device's total W and L, and finger by finger, with its device combining off and the CDL's ng
 written out as one line a finger, so that a finger count changed at the same total width fails.
-signoff's netgen LVS compares total W only (temvc:checks:lvs_fingers). The deck reads the CDL views in designs/sg13g2/ (device
-lines as M lines, and without the dummies whose terminals all lie on one net, which the deck
-purges from the layout); the top cell's CDL places the rows' CDLs. Nothing is drawn on SKY130 yet, so its column states what signoff will
-run.
+signoff's netgen LVS compares total W only (temvc:checks:lvs_fingers), so `make lvs-klayout
+KIT=sky130` runs SKY130's own KLayout deck the same two ways on the SKY130 rows. The decks read
+the CDL views in designs/KIT/ (device lines as M lines); SG13G2's deck purges a device whose
+terminals all lie on one net from the layout, so its CDLs leave such dummies out, and SKY130's
+keeps it, so its CDLs list them. The SG13G2 top cell's CDL places the rows' CDLs.
 
 ## What is built
 
 | part | state |
 |---|---|
-| tiler | the six SG13G2 rows (p2_row, p3_row, p1p0_row, vc_row, n2_row, n3_row) by one walk, with guard rings, tracks, the off rail's track and LEF, and the top cell from the floorplan (doc/arrays.rst) |
+| tiler | the six rows of both kits (p2_row, p3_row, p1p0_row, vc_row, n2_row, n3_row) by one walk, with guard rings, tracks, the off rail's track and LEF, from each kit's stack and rules in kits/KIT/rules.toml, and the SG13G2 top cell from the floorplan (doc/arrays.rst) |
 | own checks | guard ring with the ring-to-rail path in the top cell (checks/guard_ring.py), the kit's LVS deck on SG13G2 by device and by finger (checks/lvs_klayout.py), OpenROAD's read of every LEF (checks/lef_read.py) |
 | gm/ID tables | both kits, every device and corner, with Pelgrom coefficients and charts (doc/tables.rst) |
 | equation model | operating point, eqs. 1 to 6, the loaded VC gain and every binding row, held against ngspice (doc/model.rst) |
@@ -99,7 +101,7 @@ run.
 | signoff report | each spec row's worst figure, where it was taken and its state (`temvc report`, doc/signoff_KIT.md) |
 | SG13G2 top cell | the six rows on one axis, Metal3 columns, pins and LEF, judged by signoff after extraction: SIGNOFF PASS (doc/extraction_sg13g2.md) |
 | views | not built (signoff/pending) |
-| SKY130 | tables, sizing and the schematic's signoff; nothing is drawn (signoff/pending) |
+| SKY130 | tables, sizing held to the drawing rules, the six rows through both DRC decks, LVS, extraction and the LEF check, and the schematic's signoff; the top cell is not drawn (signoff/pending) |
 
 designs/KIT/sizing.toml is written by `make size`; each kit's signoff [[rebuilt]] holds it to the
 sizing that CI rebuilds. The rows follow the walk described in doc/arrays.rst; doc/plan.rst lists
