@@ -120,9 +120,11 @@ TECH_LEF := $(TECH_LEF_$(KIT))
 lef-read: layout
 	$(PYTHON) checks/lef_read.py --tech $(TECH_LEF) build/lef/$(KIT)
 
-# a picture of the top cell for doc/arrays.rst
+# a picture of the top cell for doc/arrays.rst, in the kit's KLayout colours
+LAYER_PROPS_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+LAYER_PROPS_sky130 := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 picture: layout
-	$(PYTHON) scripts/layout_picture.py $(GDS)/ota.gds ota doc/ota_$(KIT).png --width 1200
+	$(PYTHON) scripts/layout_picture.py $(GDS)/ota.gds ota doc/ota_$(KIT).png --width 1200 --layer-props $(LAYER_PROPS_$(KIT))
 
 # the rows at other finger counts than the sizing's, through signoff's drc and lvs and the kit's LVS deck
 row-variants: build

@@ -43,6 +43,7 @@ KITS = {
         "finger_count": "ng",
         "units": {"": 1e6, "u": 1.0, "n": 1e-3},
         "written": "u",
+        "call_slash": True,
     },
     "sky130": {
         "deck": "sky130A/libs.tech/klayout/lvs/run_lvs.py",
@@ -64,6 +65,8 @@ KITS = {
         "finger_count": "nf",
         "units": {"": 1.0},
         "written": "",
+        # KLayout's reader takes the "/" of a CDL subcircuit call for a net
+        "call_slash": False,
     },
 }
 
@@ -201,6 +204,18 @@ def with_subcells(cdl, cdl_dir):
     return "\n".join(parts + [text])
 
 
+def without_call_slash(cdl_text):
+    """The CDL with the "/" before the cell of every X line taken out."""
+    out = []
+    for line in cdl_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and "/" in words:
+            words.remove("/")
+            line = " ".join(words)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def check_cell(kit, deck, cell, gds, cdl, run_dir):
     """(devices matched, fingers matched); the finger pass runs only after a device match."""
     for path, what in ((gds, "GDS"), (cdl, "CDL")):
@@ -208,6 +223,8 @@ def check_cell(kit, deck, cell, gds, cdl, run_dir):
             raise InputError(f"{cell}: {what} file {path} not found")
     whole = with_subcells(cdl, cdl.parent)
     fingers_cdl = expand_fingers(whole, str(cdl), kit)
+    if not KITS[kit]["call_slash"]:
+        whole, fingers_cdl = without_call_slash(whole), without_call_slash(fingers_cdl)
 
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)

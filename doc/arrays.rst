@@ -199,8 +199,8 @@ does not use. doc/rows_ota_sg13g2.md holds the same table for the committed sizi
 form, with area, fringe and side wall of the drawn metal and of the poly outside the diffusion,
 read the gate nets 40 to 66 % under and the nets whose stripes run beside gates up to 47 % under.
 
-``make row-variants KIT=...`` draws the six rows at the counts in tests/cases/rows/KIT/, and on
-SG13G2 the top cell from the committed floorplan, and runs signoff's drc and lvs and both passes
+``make row-variants KIT=...`` draws the six rows at the counts in tests/cases/rows/KIT/, and the
+top cell from the kit's committed floorplan, and runs signoff's drc and lvs and both passes
 of the kit's LVS deck on each. The SKY130 cases are the SG13G2 ones with the SKY130 devices,
 wide.toml on the SKY130 sizing's unit fingers, and limits.toml with every row at the widest
 finger and the least gate that the decode allows; all five pass both DRC decks and both LVS. Their rows are narrower than the committed ones, so the top cell lengthens tracks to the
@@ -285,7 +285,7 @@ n3_row            N3a 2, N3b 2                  vss      11.780 x 10.730    126.
 vc_row ends on da (N0 and N1 both odd a half-row), so both of its dummies load da, as on SG13G2
 (temvc:miss:dummies_one_side); the other five rows end on their rails. Every row passes the
 kit's KLayout deck and Magic's full rules, signoff's LVS, extraction and LEF check, and the ring
-check (``make check-rings KIT=sky130``). The SKY130 top cell is not drawn yet.
+check (``make check-rings KIT=sky130``).
 
 Top cell
 --------
@@ -345,6 +345,38 @@ NP) sets the width.
    :width: 100%
 
 The picture is drawn from the GDS by ``make picture KIT=sg13g2`` (scripts/layout_picture.py).
+
+SKY130 top cell
+~~~~~~~~~~~~~~~
+
+The same floorplan reader and router draw the SKY130 top cell from designs/sky130/floorplan.toml,
+with the rows in the SG13G2 order. Only the data differ: the gaps and their rules, the columns'
+width and the via2 rules.
+
+==========  =========  ==============================================================
+row         gap under  rule
+==========  =========  ==============================================================
+p2_row      1.27 um    nwell.2a, the n-well on vdd to the P3 well on t
+p3_row      1.27 um    nwell.2a, the P3 well on t to the P1/P0 well on vdd
+p1p0_row    0.13 um    difftap.11, the n-well to the input row's p-tap ring
+vc_row      0.38 um    psd.2, psdm of two p-tap rings
+n2_row      0.38 um    psd.2
+n3_row
+==========  =========  ==============================================================
+
+A via2 needs 0.085 um of met2 and 0.065 um of met3 round it (via2.5, m3.4), where SG13G2 asks
+0.05 um. The signal columns are therefore 0.37 um wide, at the 0.40 um space of m3.3d, so the
+matched columns sit at 0.77, 1.54, 2.31, 3.08 and 3.85 um from the axis, vss at 4.885 and vdd at
+6.185 um (0.90 um wide), in a band of 13.27 um. The rows keep their 0.30 um tracks, and the top
+cell puts a met2 pad round each via2 array where the track is narrower than the via and its
+endcap, and runs each column 0.065 um past its outermost cuts. On SG13G2 neither adds a shape,
+and its top cell is the same bytes. With the committed sizing the cell is 213.58 um by 94.49 um
+(20181 um2 in signoff's report of the run on 2026-12-26), set by n2_row as on SG13G2.
+
+.. image:: ota_sky130.png
+   :width: 100%
+
+The picture is drawn by ``make picture KIT=sky130``.
 
 Outputs
 -------

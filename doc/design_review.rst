@@ -430,9 +430,10 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
      - closed on SG13G2: the amplifier's subcircuit places the six row subcircuits, dummies
        included (designs/sg13g2/ota.spice), and the top cell matches it in signoff's LVS (30
        devices) and in the kit's deck (both passes). At the committed counts vc_row ends on da,
-       p1p0_row on db, p3_row on xa and n2_row on xb (temvc:miss:dummies_one_side). On SKY130
-       the six row schematics list their dummies and match in signoff's LVS; the amplifier's
-       subcircuit from the rows waits for the SKY130 top cell.
+       p1p0_row on db, p3_row on xa and n2_row on xb (temvc:miss:dummies_one_side). Closed on
+       SKY130 too: designs/sky130/ota.spice places the six row subcircuits, dummies included, and
+       the top cell matches it in signoff's LVS and in the kit's KLayout deck (signoff run of
+       2026-12-26); vc_row ends on da there.
    * - V2
      - high
      - The k fault cut k from 2 to 1 with P1 at 6 fingers a side, so the P1/P0 half-row was 3, 3,
@@ -456,7 +457,8 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
        with shapes is under a PIN or OBS, each metal shape wholly); signoff's lef on the six
        SKY130 rows; OpenROAD reads every SKY130 row LEF beside sky130_fd_sc_hd__nom.tlef
        (``make lef-read KIT=sky130``, tests/checks/test_lef_read.py)
-     - closed for the rows; the SKY130 top cell's LEF comes with its top cell
+     - closed: the SKY130 rows and top cell (li1, mcon, met1, via, met2, via2 and met3
+       blocked in the top cell's LEF)
    * - V5
      - medium
      - vc_row's ring and dummy gates reached vss through metal1 only, with no track for the top
@@ -467,9 +469,9 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
        check_choices; signoff lvs on every row; ``make check-rings`` on the top cell, where each
        ring must reach its rail's label in the top cell through metal
        (tests/checks/test_guard_ring.py, TopCellTest, with the Via2 onto the rail track left out)
-     - closed on SG13G2; on SKY130 every row draws its rail track tied to the ring and
-       ``make check-rings KIT=sky130`` passes on the rows; the path to the rail's pin waits for the
-       SKY130 top cell
+     - closed on both kits: on SKY130 every row draws its rail track tied to the ring, and
+       ``make check-rings KIT=sky130`` finds each ring's metal path to its rail's pin in the top
+       cell (six rail checks); the vc_row_ring_removed fault is caught there
 
 Findings of the mirror rows and the new sizings
 -----------------------------------------------
@@ -1016,6 +1018,63 @@ signoff's drc).
      - designs/rows_spice.py takes the device line from the kit's devices.toml, as the netlister
        does; the SG13G2 views are the same bytes.
      - the [[rebuilt]] entries of the row views of both kits; signoff lvs on the SKY130 rows
+     - closed
+
+Findings of the SKY130 top cell
+-------------------------------
+
+Found while drawing and judging the SKY130 top cell, each checked by a run here (signoff runs of
+2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 22 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - Q1
+     - high
+     - The router keeps a Via2's endcap on every side, and SKY130's via2.5 asks 0.085 um, which
+       a 0.30 um track and a 0.30 um column cannot give. Widening the tracks to 0.37 um moved the
+       widest fingers that LU.2 allows, and with them the SKY130 sizing.
+     - The columns are 0.37 um wide (floorplan data), the rows keep their tracks, and the top
+       cell pads each Via2 array with met2 where a track is narrower than the via and its
+       endcap; the pads keep the met2 space to the next track (checked before drawing).
+     - src/layout/router.rs every_via2_keeps_its_enclosures_on_both_kits; signoff drc on the
+       SKY130 top cell; the SG13G2 top cell is the same bytes
+     - closed
+   * - Q2
+     - medium
+     - A column ended at the edge of its outermost track, 0.05 um past the Via2 on SKY130,
+       under m3.4's 0.065 um (KLayout's m3.4 and Magic's met3.4 each flagged 26 places).
+     - Each column runs the kit's met3 enclosure past its outermost cuts (no change on
+       SG13G2, where the cuts sit 0.055 um inside the track and M3.c1 asks 0.05 um).
+     - the same test and run
+     - closed
+   * - Q3
+     - high
+     - Magic's RC extraction of the SKY130 top cell gives 10628 resistors, 206 of them over
+       1 Gohm (li1, tap and well meshes). An ac run took 10 s and a loop run 18 s on it against
+       1 s after C extraction, and the range bench's DC sweep 20 s a point (on the first drawing,
+       12719 resistors), so the spec check could not end within CI's hour.
+     - The SKY130 top cell is judged after C extraction, a 'tool:' row in signoff/pending
+       (temvc:extraction:sky130_rc) with a probe at tt that sets RC beside C.
+     - the probe in that row; the SKY130 rows keep RC in signoff's pex
+     - open, as a 'tool:' row
+   * - Q4
+     - medium
+     - With SKY130's models the range bench's DC sweep needs gmin stepping at nearly every
+       point (482 of 500 on the schematic at tt); after C extraction that took 224 s a corner
+       with ngspice's default solver.
+     - kits/sky130/devices.toml gives the range bench ``.options klu``: the sweep takes 2.4 s
+       and the range agrees to 1e-4 (0.697084 against 0.696980 VDD at tt). KLU has no noise
+       analysis, so no other bench takes it; SG13G2's range bench is unchanged, since KLU failed
+       its range bench at tt and 1.1 V in an earlier probe.
+     - the [[rebuilt]] entry of benches/sky130/*.spice; signoff's output_range row on SKY130
      - closed
 
 Review of the drawn limits in the decode

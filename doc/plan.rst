@@ -190,3 +190,19 @@ Input common-mode range
    130 mV wide on SG13G2, so the optimiser holds every saturation margin at both ends. A common-mode
    sweep at every corner prints the usable range in the datasheet, beside the amplitude of the
    step and thd figures.
+
+A solver for the range bench by kit
+   The range bench sweeps the output across the supply in 500 DC points. With SKY130's models
+   nearly every point needs gmin stepping, so kits/KIT/devices.toml may give that bench an
+   options line, and SKY130's takes KLU (doc/design_review.rst, Q4). The other benches keep
+   ngspice's default solver, since KLU has no noise analysis.
+
+Sign-off
+--------
+
+The SKY130 top cell after C extraction
+   The plan has every cell judged after RC extraction. Magic's RC extraction of the SKY130 top
+   cell is about ten times slower to simulate than its C extraction, so the spec check does not
+   fit CI's hour; the SKY130 top cell is judged after C extraction, and the gap stands in
+   signoff/pending as a 'tool:' row with an RC probe at tt beside it. The SKY130 rows and the
+   SG13G2 cells keep RC.

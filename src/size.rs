@@ -1743,9 +1743,15 @@ mod tests {
             let error = wiring_refusal(text);
             assert!(error.contains(phrase), "{text}: {error}");
         }
-        // a kit without its extraction coefficients cannot estimate (SKY130 has drawing rules)
+        // a kit with drawing rules but without its extraction coefficients cannot estimate
         let hold: WiringHold = toml::from_str("estimate = \"rows\"").unwrap();
-        let error = format!("{:#}", WiringSource::of(Some(&hold), &kit("sky130")).err().unwrap());
+        let mut bare = kit("sky130");
+        let dir = std::env::temp_dir().join(format!("temvc_bare_kit_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::copy(bare.dir.join("rules.toml"), dir.join("rules.toml")).unwrap();
+        bare.dir = dir.clone();
+        let error = format!("{:#}", WiringSource::of(Some(&hold), &bare).err().unwrap());
+        std::fs::remove_dir_all(&dir).unwrap();
         assert!(error.contains("capacitance.toml"), "{error}");
     }
 

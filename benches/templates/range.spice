@@ -15,6 +15,7 @@ bservo inn 0 v = {vcm+dvcm} + 0.5 * tanh(1e4 * (v(out) - v(target)) / 0.5)
 xota vdd vss inp inn out ibias ota
 cload out 0 {cload}
 
+@SWEEP_OPTIONS@
 .control
 op
 let supply = v(vdd)

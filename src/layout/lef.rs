@@ -407,10 +407,10 @@ mod tests {
     #[test]
     fn committed_cells_block_every_drawn_metal() {
         let rows = ["p2_row", "p3_row", "p1p0_row", "vc_row", "n2_row", "n3_row"];
-        // SG13G2 with its top cell; SKY130's rows draw li1 and mcon under Metal1 (review V4)
+        // both kits with their top cells; SKY130's cells draw li1 and mcon under met1 (review V4)
         let kits: [(&str, Option<&str>, Vec<&str>, Vec<&str>); 2] = [
             ("sg13g2", Some("designs/sg13g2/floorplan.toml"), vec!["Metal1", "Via1"], vec!["Metal1", "Via1", "Metal2", "Via2", "Metal3"]),
-            ("sky130", None, vec!["li1", "mcon", "met1", "via"], vec![]),
+            ("sky130", Some("designs/sky130/floorplan.toml"), vec!["li1", "mcon", "met1", "via"], vec!["li1", "mcon", "met1", "via", "met2", "via2", "met3"]),
         ];
         for (kit, floorplan, row_blocked, top_blocked) in kits {
             let rules = Rules::load(&root().join(format!("kits/{kit}/rules.toml"))).unwrap();

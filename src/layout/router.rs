@@ -79,12 +79,19 @@ pub fn draw(name: &str, floorplan: &Floorplan, rows: &[Cell], rules: &Rules) -> 
         if on_bottom {
             y0 = bottom_edge;
         }
-        let column = Rect::new(x - width / 2, y0, x + width / 2, y1);
+        let mut column = Rect::new(x - width / 2, y0, x + width / 2, y1);
         top.add_wire(net, r.layers.metal3, column);
-
+        let (shape, wire) = (top.shapes.len() - 1, top.wires.len() - 1);
+        let mut cuts = Vec::new();
         for track in row_tracks {
-            via2_array(&mut top, r, net, column, *track).map_err(|error| anyhow::anyhow!("{name}: column {net}: {error}"))?;
+            cuts.push(via2_array(&mut top, r, net, column, *track).map_err(|error| anyhow::anyhow!("{name}: column {net}: {error}"))?);
         }
+        // the column's ends keep Metal3's enclosure past its outermost cuts
+        let reach = r.metal3_via2_endcap.max(r.metal3_via2_enclosure);
+        column.y0 = column.y0.min(cuts.iter().map(|cut| cut.y0).min().expect("tracks") - reach);
+        column.y1 = column.y1.max(cuts.iter().map(|cut| cut.y1).max().expect("tracks") + reach);
+        top.shapes[shape].1 = column;
+        top.wires[wire].rect = column;
 
         if on_top || on_bottom {
             let pin = if on_top { Rect::new(column.x0, y1 - pin_length, column.x1, y1) } else { Rect::new(column.x0, y0, column.x1, y0 + pin_length) };
@@ -110,24 +117,34 @@ fn check_choices(r: &Rules, floorplan: &Floorplan) -> Result<()> {
     let columns = &floorplan.columns;
     let narrowest = to_nm(columns.width_um.min(columns.supply_width_um), "column width", r.grid)?;
     let endcap = r.metal3_via2_endcap.max(r.metal2_via2_endcap);
+    // the endcap is held on every side, so its rule is the greater of the two metals'
+    let endcap_key = if r.metal3_via2_endcap >= r.metal2_via2_endcap { "metal3_via2_endcap" } else { "metal2_via2_endcap" };
+    // a track narrower than a Via2 with its endcap gets a pad round each Via2, which must keep
+    // the metal2 space to the tracks beside it
+    let pad_beyond = ((r.via2_size + 2 * endcap - r.track_width) / 2).max(0);
     let choices = [
-        ("Metal3 column width", narrowest, r.metal3_width, "M3.a"),
-        ("Metal3 of a column round its Via2", (narrowest - r.via2_size) / 2, endcap.max(r.metal3_via2_enclosure), "M3.c1"),
-        ("Metal2 of a track round its Via2", (r.track_width - r.via2_size) / 2, endcap.max(r.metal2_via2_enclosure), "V2.c1"),
+        ("Metal3 column width", narrowest, r.metal3_width, "metal3_width"),
+        ("Metal3 of a column round its Via2", (narrowest - r.via2_size) / 2, endcap.max(r.metal3_via2_enclosure), endcap_key),
+        ("Metal2 of a track round its Via2", (r.track_width - r.via2_size) / 2 + pad_beyond, endcap.max(r.metal2_via2_enclosure), endcap_key),
+        ("Metal2 space from a Via2 pad to the next track", r.track_space - 2 * pad_beyond, r.metal2_space, "metal2_space"),
     ];
-    for (what, drawn, least, rule) in choices {
+    for (what, drawn, least, key) in choices {
         if drawn < least {
+            let rule = r.rule_names.get(key).map(String::as_str).unwrap_or(key);
             bail!("{what} is {drawn} nm, under the {least} nm of {rule}");
         }
     }
     Ok(())
 }
 
-/// Via2 cuts where a column crosses a track, with the track lengthened where it stops short.
-fn via2_array(top: &mut Cell, r: &Rules, net: &str, column: Rect, track: Rect) -> Result<()> {
+/// Via2 cuts where a column crosses a track, with the track lengthened where it stops short;
+/// the box of the cuts.
+fn via2_array(top: &mut Cell, r: &Rules, net: &str, column: Rect, track: Rect) -> Result<Rect> {
     let endcap = r.metal3_via2_endcap.max(r.metal2_via2_endcap);
     let xs = spread(column.x0 + endcap, column.x1 - endcap, r.via2_size, r.via2_space, r.grid);
-    let ys = spread(track.y0 + endcap, track.y1 - endcap, r.via2_size, r.via2_space, r.grid);
+    // across a track narrower than the Via2 and its endcap, one Via2 on the track's centre line
+    let inset = endcap.min((track.height() - r.via2_size) / 2);
+    let ys = spread(track.y0 + inset, track.y1 - inset, r.via2_size, r.via2_space, r.grid);
     let (Some(first), Some(last)) = (xs.first(), xs.last()) else {
         bail!("no Via2 fits across {} nm of column", column.width());
     };
@@ -146,5 +163,65 @@ fn via2_array(top: &mut Cell, r: &Rules, net: &str, column: Rect, track: Rect) -
             top.add(r.layers.via2, Rect::new(x0, y0, x0 + r.via2_size, y0 + r.via2_size));
         }
     }
-    Ok(())
+    // one pad over the whole array where the track is too narrow for the endcap across it
+    let cuts = Rect::new(*first, ys[0], last + r.via2_size, ys[ys.len() - 1] + r.via2_size);
+    let pad = cuts.grow(endcap, endcap);
+    if pad.y0 < track.y0 || pad.y1 > track.y1 {
+        top.add_wire(net, r.layers.metal2, pad);
+    }
+    Ok(cuts)
+}
+
+#[cfg(test)]
+mod tests {
+    use crate::layout::rules::Rules;
+    use std::path::PathBuf;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn every_via2_keeps_its_enclosures_on_both_kits() {
+        // SKY130's 0.30 um tracks are padded round each Via2 for via2.5's 0.085 um across the
+        // track, and a column's ends reach past its outermost cuts by m3.4's 0.065 um
+        for kit in ["sg13g2", "sky130"] {
+            let rules = Rules::load(&root().join(format!("kits/{kit}/rules.toml"))).unwrap();
+            let out = crate::spice::scratch_root().join("router").join(kit);
+            let _ = std::fs::remove_dir_all(&out);
+            crate::layout::tile(&root().join("kits"), kit, &root().join(format!("designs/{kit}/sizing.toml")), &out.join("gds"), &out.join("lef"), Some(&root().join(format!("designs/{kit}/floorplan.toml")))).unwrap();
+            let library = gds21::GdsLibrary::open(out.join("gds/ota.gds")).unwrap();
+            let layout_shapes = |layer: crate::layout::rules::Layer| -> Vec<crate::layout::cell::Rect> {
+                let cell = library.structs.iter().find(|cell| cell.name == "ota").unwrap();
+                cell.elems
+                    .iter()
+                    .filter_map(|element| match element {
+                        gds21::GdsElement::GdsBoundary(boundary) if boundary.layer == layer.layer && boundary.datatype == layer.datatype => {
+                            let xs: Vec<i64> = boundary.xy.iter().map(|point| point.x as i64).collect();
+                            let ys: Vec<i64> = boundary.xy.iter().map(|point| point.y as i64).collect();
+                            Some(crate::layout::cell::Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap()))
+                        }
+                        _ => None,
+                    })
+                    .collect()
+            };
+            let vias = layout_shapes(rules.layers.via2);
+            let metal2 = layout_shapes(rules.layers.metal2);
+            let metal3 = layout_shapes(rules.layers.metal3);
+            assert!(!vias.is_empty(), "{kit}");
+            let endcap = rules.metal2_via2_endcap;
+            let m3 = rules.metal3_via2_enclosure.max(rules.metal3_via2_endcap);
+            for via in &vias {
+                // the top cell's own metal2 (tracks lengthened and pads) or a row's track under
+                // it; only the top cell's shapes are read here, so a pad is looked for where the
+                // track is narrower than the Via2 and its endcap
+                if rules.track_width < rules.via2_size + 2 * endcap {
+                    let padded = metal2.iter().any(|pad| pad.x0 <= via.x0 - endcap && pad.x1 >= via.x1 + endcap && pad.y0 <= via.y0 - endcap && pad.y1 >= via.y1 + endcap);
+                    assert!(padded, "{kit}: Via2 at {via:?} has no pad");
+                }
+                let held = metal3.iter().any(|column| column.x0 <= via.x0 - m3 && column.x1 >= via.x1 + m3 && column.y0 <= via.y0 - m3 && column.y1 >= via.y1 + m3);
+                assert!(held, "{kit}: Via2 at {via:?} is not enclosed by its column by {m3} nm");
+            }
+        }
+    }
 }

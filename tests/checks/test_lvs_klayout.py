@@ -88,6 +88,21 @@ class SubcellTest(unittest.TestCase):
             lvs_klayout.placed_cells("X1 a / row extra\n")
 
 
+class CallSlashTest(unittest.TestCase):
+    """SKY130's deck reads the "/" of a subcircuit call as a net, so it is taken out there."""
+
+    def test_slash_taken_out_of_calls_only(self):
+        text = "* a / b\nXp2_row t pbias vdd / p2_row\nMP2 t pbias vdd vdd pch w=1 l=1 nf=1\n"
+        out = lvs_klayout.without_call_slash(text)
+        self.assertIn("Xp2_row t pbias vdd p2_row\n", out)
+        self.assertIn("* a / b\n", out)
+        self.assertIn("MP2 t pbias vdd vdd pch", out)
+
+    def test_kits_say_which_form_their_deck_reads(self):
+        self.assertTrue(lvs_klayout.KITS["sg13g2"]["call_slash"])
+        self.assertFalse(lvs_klayout.KITS["sky130"]["call_slash"])
+
+
 class ExpandFingersTest(unittest.TestCase):
     def expand(self, line):
         return lvs_klayout.expand_fingers(f".SUBCKT c a b g s\n{line}\n.ENDS c\n", "case.cdl")

@@ -47,18 +47,18 @@ does not fail on it. `make rows-ota KIT=sg13g2` composes the amplifier from the 
 simulates it at every corner, and holds the model with its wiring to it and to the extracted top
 cell (doc/rows_ota_sg13g2.md); CI runs it at ff_cold and ss_hot with its check.
 
-`make layout KIT=...` draws the six rows of one kit, and on SG13G2 the top cell `ota`, into
+`make layout KIT=...` draws the six rows of one kit and its top cell `ota` into
 build/gds/KIT/ (one cell per file, the rows merged into arrays.gds, and ota.gds with the rows
 that it places) and their LEF into build/lef/KIT/, from the kit's drawing rules in
-kits/KIT/rules.toml. The SG13G2 top cell follows designs/sg13g2/floorplan.toml (doc/arrays.rst,
+kits/KIT/rules.toml. The top cell follows designs/KIT/floorplan.toml (doc/arrays.rst,
 Top cell). `make check-rings KIT=...` runs the own guard-ring check, with a metal path from each
 ring to its rail's label in the top cell, `make lvs-klayout KIT=...` runs the kit's KLayout
 LVS deck on every cell, `make lef-read KIT=...` reads every LEF with OpenROAD beside the kit's
 technology LEF, and `make row-variants KIT=...` draws the rows at the other finger counts of
-tests/cases/rows/KIT/ and runs signoff's drc and lvs and the kit's LVS deck on each. `make extraction KIT=sg13g2` sets every spec row's worst
+tests/cases/rows/KIT/ and runs signoff's drc and lvs and the kit's LVS deck on each. `make extraction KIT=...` sets every spec row's worst
 figure on the schematic beside the extracted one of the last signoff run, with the wiring
-capacitance of xa, xb, da, db, inp and inn (doc/extraction_sg13g2.md), and `make picture
-KIT=sg13g2` draws doc/ota_sg13g2.png from the GDS. CI (.ci/run) runs the tests, the optimiser and
+capacitance of xa, xb, da, db, inp and inn (doc/extraction_KIT.md), and `make picture
+KIT=...` draws doc/ota_KIT.png from the GDS. CI (.ci/run) runs the tests, the optimiser and
 netlister on both kits, the layouts of both kits with their checks, a whole signoff run on each
 kit, the model's check against the composed amplifier after the SG13G2 run, and the row variants
 of both kits. The tables are built before `make test`.
@@ -85,13 +85,13 @@ signoff's netgen LVS compares total W only (temvc:checks:lvs_fingers), so `make 
 KIT=sky130` runs SKY130's own KLayout deck the same two ways on the SKY130 rows. The decks read
 the CDL views in designs/KIT/ (device lines as M lines); SG13G2's deck purges a device whose
 terminals all lie on one net from the layout, so its CDLs leave such dummies out, and SKY130's
-keeps it, so its CDLs list them. The SG13G2 top cell's CDL places the rows' CDLs.
+keeps it, so its CDLs list them. Each top cell's CDL places the rows' CDLs.
 
 ## What is built
 
 | part | state |
 |---|---|
-| tiler | the six rows of both kits (p2_row, p3_row, p1p0_row, vc_row, n2_row, n3_row) by one walk, with guard rings, tracks, the off rail's track and LEF, from each kit's stack and rules in kits/KIT/rules.toml, and the SG13G2 top cell from the floorplan (doc/arrays.rst) |
+| tiler | the six rows of both kits (p2_row, p3_row, p1p0_row, vc_row, n2_row, n3_row) by one walk, with guard rings, tracks, the off rail's track and LEF, from each kit's stack and rules in kits/KIT/rules.toml, and each kit's top cell from its floorplan (doc/arrays.rst) |
 | own checks | guard ring with the ring-to-rail path in the top cell (checks/guard_ring.py), the kit's LVS deck on SG13G2 by device and by finger (checks/lvs_klayout.py), OpenROAD's read of every LEF (checks/lef_read.py) |
 | gm/ID tables | both kits, every device and corner, with Pelgrom coefficients and charts (doc/tables.rst) |
 | equation model | operating point, eqs. 1 to 6, the loaded VC gain and every binding row, held against ngspice (doc/model.rst) |
@@ -101,7 +101,7 @@ keeps it, so its CDLs list them. The SG13G2 top cell's CDL places the rows' CDLs
 | signoff report | each spec row's worst figure, where it was taken and its state (`temvc report`, doc/signoff_KIT.md) |
 | SG13G2 top cell | the six rows on one axis, Metal3 columns, pins and LEF, judged by signoff after extraction: SIGNOFF PASS (doc/extraction_sg13g2.md) |
 | views | not built (signoff/pending) |
-| SKY130 | tables, sizing held to the drawing rules, the six rows through both DRC decks, LVS, extraction and the LEF check, and the schematic's signoff; the top cell is not drawn (signoff/pending) |
+| SKY130 top cell | the same floorplan reader and router from designs/sky130/floorplan.toml, judged by signoff after C extraction: SIGNOFF PASS (doc/extraction_sky130.md; RC extraction is a 'tool:' row in signoff/pending) |
 
 designs/KIT/sizing.toml is written by `make size`; each kit's signoff [[rebuilt]] holds it to the
 sizing that CI rebuilds. The rows follow the walk described in doc/arrays.rst; doc/plan.rst lists
@@ -123,6 +123,24 @@ counted a side (P3a has 26, and P3b as many); each row has two end dummies.
 | n2_row | N2a, N2b 20, NB 4, NP 4 | 4.0 / 3.865 | 214.61 x 13.19 | 2830.7 | 204.6 |
 | n3_row | N3a, N3b 8 | 1.435 / 1.28 | 32.24 x 8.235 | 265.50 | 18.00 |
 | ota | the six rows | | 214.61 x 87.735 | 18829 | 620.0 |
+
+## SKY130 layout
+
+From `signoff run signoff/ota_sky130.toml` on 2026-12-26 (build/signoff/ota_sky130/report.json),
+verdict SIGNOFF PASS: lock, drc (the kit's KLayout deck and Magic's full rules), lvs, pex, lef,
+spec (every binding and own row after extraction, at every corner and on every mismatch sample),
+rebuilt and faults (all five caught). The rows are extracted with resistance; the top cell, which
+the spec check simulates, with capacitance only (signoff/pending, temvc:extraction:sky130_rc).
+
+| cell | devices | unit finger (um) | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| p2_row | P2 26, PB 4 | 5.765 / 3.94 | 137.73 x 12.995 | 1789.8 | 333.9 |
+| p3_row | P3a, P3b 28 | 9.97 / 0.35 | 39.23 x 18.385 | 721.24 | 225.4 |
+| p1p0_row | P1a, P1b 4, P0a, P0b 12 (k = 3) | 3.025 / 0.335 | 23.60 x 13.875 | 327.45 | 91.61 |
+| vc_row | N0a, N0b 10, N1a, N1b 6 | 7.94 / 0.465 | 27.91 x 19.79 | 552.34 | 80.63 |
+| n2_row | N2a, N2b 20, NB 4, NP 4 | 5.765 / 3.94 | 213.58 x 15.285 | 3264.6 | 194.0 |
+| n3_row | N3a, N3b 4 | 3.67 / 0.64 | 11.78 x 10.73 | 126.40 | 10.14 |
+| ota | the six rows | | 213.58 x 94.49 | 20181 | 1009.4 |
 
 ## Layout of the repository
 
