@@ -17,7 +17,7 @@ ARRAYS := p2_row p3_row p1p0_row vc_row n2_row n3_row
 
 .SECONDEXPANSION:
 
-.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout lef-read picture extraction rows-ota row-variants signoff test clean
+.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout lef-read picture extraction rows-ota row-variants signoff test test-rust test-checks clean
 
 all: tables charts
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -139,8 +139,14 @@ signoff: search netlist layout check-rings
 report: build
 	$(TEMVC) report --kit $(KIT) --out doc/signoff_$(KIT).md --run "signoff run signoff/ota_$(KIT).toml on $$(date -u +%F)"
 
+# the Rust tests and the own checks' tests side by side: one long Rust test holds a core alone
 test: tables
+	$(MAKE) --no-print-directory -j2 test-rust test-checks
+
+test-rust:
 	$(CARGO) test --release --locked
+
+test-checks:
 	$(PYTHON) -m unittest discover -s tests/checks -t .
 
 clean:

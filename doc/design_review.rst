@@ -1010,7 +1010,7 @@ signoff's drc).
      - tests/checks/test_guard_ring.py (Sky130RingTest: li1 missing or a grid short, an li1
        island without mcon, an n-tap ring without nsdm, the ring drawn on diff);
        ``make check-rings KIT=sky130``; the vc_row_ring_removed fault on SKY130
-     - closed for the rows; the path to the rail's pin waits for the SKY130 top cell
+     - closed, on the top cell too: each ring's path to its rail's pin is traced there (V5)
    * - K6
      - low
      - The row schematics wrote SG13G2's device line (``w=..u l=..u ng=..``) for every kit, which
@@ -1068,13 +1068,14 @@ Found while drawing and judging the SKY130 top cell, each checked by a run here 
    * - Q4
      - medium
      - With SKY130's models the range bench's DC sweep needs gmin stepping at nearly every
-       point (482 of 500 on the schematic at tt); after C extraction that took 224 s a corner
-       with ngspice's default solver.
-     - kits/sky130/devices.toml gives the range bench ``.options klu``: the sweep takes 2.4 s
-       and the range agrees to 1e-4 (0.697084 against 0.696980 VDD at tt). KLU has no noise
-       analysis, so no other bench takes it; SG13G2's range bench is unchanged, since KLU failed
-       its range bench at tt and 1.1 V in an earlier probe.
-     - the [[rebuilt]] entry of benches/sky130/*.spice; signoff's output_range row on SKY130
+       point (482 of 500 on the schematic at tt); after C extraction a corner took about 250 s
+       on one core, so the SKY130 spec check alone kept CI near its hour. A first probe with
+       KLU, which read 2.4 s, had run without the kit's start-up file (no hsa mode); with it
+       KLU took 246 s, so KLU is not used.
+     - The bench steps by a 250th of the supply, not a 500th, on both kits; the crossings are
+       interpolated, and the SKY130 range at tt moved from 0.696983 to 0.696862 VDD on the
+       schematic.
+     - the [[rebuilt]] entries of benches/KIT/*.spice; signoff's output_range row on both kits
      - closed
 
 Review of the drawn limits in the decode
@@ -1161,9 +1162,10 @@ Each finding was then checked against the code and runs here.
    * - K-R8
      - low
      - Re-sizing SKY130 leaves its faults, sized to miss by a stated amount, unchecked.
-     - The faults were made again on the new sizing and run: k_cut 6.86 to 8.75 MHz at every
-       corner; p3_shrunk 37.59 dB at ss_hot only, under 38 at 1 of 5 corners (listed as
-       temvc:miss:fault_p3_sizing). The faults' unit test now draws each sizing patch under
+     - The faults were made again on the new sizing and run on the schematic: k_cut 6.86 to
+       8.75 MHz at every corner; p3_shrunk 37.59 dB at ss_hot only, under 38 at 1 of 5 corners
+       (listed as temvc:miss:fault_p3_sizing). After extraction of the top cell: 6.82 to
+       8.67 MHz and 37.58 dB. The faults' unit test now draws each sizing patch under
        the kit's rules.
      - signoff faults on SKY130; src/size.rs every_sizing_fault_can_be_drawn
      - closed; the P3 fault's margin stays a listed miss

@@ -191,11 +191,11 @@ Input common-mode range
    sweep at every corner prints the usable range in the datasheet, beside the amplitude of the
    step and thd figures.
 
-A solver for the range bench by kit
-   The range bench sweeps the output across the supply in 500 DC points. With SKY130's models
-   nearly every point needs gmin stepping, so kits/KIT/devices.toml may give that bench an
-   options line, and SKY130's takes KLU (doc/design_review.rst, Q4). The other benches keep
-   ngspice's default solver, since KLU has no noise analysis.
+Range bench in 250 steps
+   The range bench sweeps the output across the supply in steps of a 250th of it, not a 500th.
+   With SKY130's models nearly every DC point needs gmin stepping, and after extraction a corner
+   took about 250 s; the crossings are interpolated between steps, so the coarser step moved the
+   SKY130 range at tt by 1.2e-4 of the supply (0.696862 against 0.696983 on the schematic).
 
 Sign-off
 --------

@@ -53,9 +53,6 @@ pub struct Spice {
     pub instance: String,
     /// Operating-point value of an instance; {name} (lower case) {model} {param}.
     pub op: String,
-    /// An options line for the range bench's DC sweep of the output, where the kit needs one
-    #[serde(default)]
-    pub sweep_options: Option<String>,
 }
 
 /// The grid and columns of the gm/ID tables.

@@ -141,9 +141,8 @@ pub fn run(kits: &Path, kit_name: &str, sizing_path: &Path, out: &Path, benches_
     Ok(())
 }
 
-/// Bench templates; @KIT@, @SIZING@, @VCM@ and @IBIAS@ are filled in, the line @SWEEP_OPTIONS@
-/// takes the kit's options of the range bench's sweep or goes, and the braces are ngspice's own
-/// (signoff gives vdd, cload and dvcm as .param lines).
+/// Bench templates; @KIT@, @SIZING@, @VCM@ and @IBIAS@ are filled in, and the braces are
+/// ngspice's own (signoff gives vdd, cload and dvcm as .param lines).
 pub const BENCHES: [(&str, &str); 9] = [
     ("ac", include_str!("../benches/templates/ac.spice")),
     ("loop", include_str!("../benches/templates/loop.spice")),
@@ -171,11 +170,7 @@ pub fn benches(kit: &Kit, amplifier: &Amplifier, sizing_path: &Path) -> Result<V
                 .replace("@IBIAS@", &format!("{}u", amplifier.ibias_ua))
                 .replace("@HALF_MV@", &format!("{swing}"))
                 .replace("@STEP_MV@", &format!("{}", 2.0 * swing));
-            let options = match &kit.devices.spice.sweep_options {
-                Some(options) => format!("{options}\n"),
-                None => String::new(),
-            };
-            (*name, text.replace("@SWEEP_OPTIONS@\n", &options))
+            (*name, text)
         })
         .collect())
 }

@@ -20,7 +20,7 @@ op
 let supply = v(vdd)
 let low = 0.02 * supply
 let high = 0.98 * supply
-let step = supply / 500
+let step = supply / 250
 dc vtarget $&low $&high $&step
 let drive = v(inp) - v(inn)
 let gain = abs(deriv(v(out)) / deriv(drive))

@@ -15,13 +15,12 @@ bservo inn 0 v = {vcm+dvcm} + 0.5 * tanh(1e4 * (v(out) - v(target)) / 0.5)
 xota vdd vss inp inn out ibias ota
 cload out 0 {cload}
 
-.options klu
 .control
 op
 let supply = v(vdd)
 let low = 0.02 * supply
 let high = 0.98 * supply
-let step = supply / 500
+let step = supply / 250
 dc vtarget $&low $&high $&step
 let drive = v(inp) - v(inn)
 let gain = abs(deriv(v(out)) / deriv(drive))
