@@ -126,9 +126,12 @@ LAYER_PROPS_sky130 := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 picture: layout
 	$(PYTHON) scripts/layout_picture.py $(GDS)/ota.gds ota doc/ota_$(KIT).png --width 1200 --layer-props $(LAYER_PROPS_$(KIT))
 
-# the rows at other finger counts than the sizing's, through signoff's drc and lvs and the kit's LVS deck
+# the rows at other finger counts than the sizing's, through signoff's drc and lvs and the kit's LVS
+# deck, with the top cell; on SKY130 the rows alone through signoff's drc and lvs, to keep CI inside
+# its hour (its committed rows and top cell run the kit's deck in make lvs-klayout)
+VARIANT_sky130 := VARIANT_TOP=no VARIANT_DECK=no
 row-variants: build
-	scripts/row_variants.sh $(KIT) "$(ARRAYS)" tests/cases/rows/$(KIT)/*.toml
+	$(VARIANT_$(KIT)) scripts/row_variants.sh $(KIT) "$(ARRAYS)" tests/cases/rows/$(KIT)/*.toml
 
 # signoff holds the committed sizing, netlist, benches and row schematics to the ones rebuilt here
 signoff: search netlist layout check-rings

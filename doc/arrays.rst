@@ -199,11 +199,14 @@ does not use. doc/rows_ota_sg13g2.md holds the same table for the committed sizi
 form, with area, fringe and side wall of the drawn metal and of the poly outside the diffusion,
 read the gate nets 40 to 66 % under and the nets whose stripes run beside gates up to 47 % under.
 
-``make row-variants KIT=...`` draws the six rows at the counts in tests/cases/rows/KIT/, and the
-top cell from the kit's committed floorplan, and runs signoff's drc and lvs and both passes
-of the kit's LVS deck on each. The SKY130 cases are the SG13G2 ones with the SKY130 devices,
+``make row-variants KIT=...`` draws the six rows at the counts in tests/cases/rows/KIT/, and on
+SG13G2 the top cell from the committed floorplan, and runs signoff's drc and lvs on each, and on
+SG13G2 both passes of the kit's LVS deck too. On SKY130 the variants' top cells and the deck are
+left out in CI, to keep it inside its hour; the committed SKY130 rows and top cell run the
+deck in ``make lvs-klayout``. The SKY130 cases are the SG13G2 ones with the SKY130 devices,
 wide.toml on the SKY130 sizing's unit fingers, and limits.toml with every row at the widest
-finger and the least gate that the decode allows; all five pass both DRC decks and both LVS. Their rows are narrower than the committed ones, so the top cell lengthens tracks to the
+finger and the least gate that the decode allows; all five passed both DRC decks, signoff's LVS
+and both passes of the deck in a run with the top cells on 2026-12-26. Their rows are narrower than the committed ones, so the top cell lengthens tracks to the
 columns (the P3 row of odd.toml has tracks 6.18 um long under a 10.26 um band):
 
 ================  ==================================================================

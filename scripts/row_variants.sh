@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # LVS and DRC of the arrays at other finger counts than the committed sizing, one signoff run each,
-# and the kit's KLayout LVS deck as well.
+# and the kit's KLayout LVS deck as well; VARIANT_TOP=no leaves out the top cell and
+# VARIANT_DECK=no the kit's deck.
 # usage: scripts/row_variants.sh KIT "CELL..." SIZING...   (the Makefile passes its ARRAYS)
 set -euo pipefail
 if [ $# -lt 3 ]; then
@@ -24,10 +25,11 @@ for sizing in "$@"; do
     dir=build/variants/$kit/$name
     rm -rf "$dir"
     mkdir -p "$dir"
-    # with a floorplan the top cell is drawn too; its subcircuit places the rows whatever their counts
+    # with a floorplan the top cell is drawn too, unless VARIANT_TOP=no; its subcircuit places the
+    # rows whatever their counts
     floorplan=designs/$kit/floorplan.toml
     top=()
-    if [ -f "$floorplan" ]; then
+    if [ -f "$floorplan" ] && [ "${VARIANT_TOP:-yes}" != no ]; then
         top=(ota)
         cp "designs/$kit/ota.spice" "designs/$kit/ota.cdl" "$dir/"
     fi
@@ -58,7 +60,7 @@ CONFIG
     if ! signoff run "$dir/variant.toml" --only drc,lvs -v | tee "$dir/signoff.out" | grep -E "pass |fail |SIGNOFF"; then
         status=1
     fi
-    if ! "$python" checks/lvs_klayout.py --kit "$kit" --gds-dir "$dir/gds" --cdl-dir "$dir" \
+    if [ "${VARIANT_DECK:-yes}" != no ] && ! "$python" checks/lvs_klayout.py --kit "$kit" --gds-dir "$dir/gds" --cdl-dir "$dir" \
             --run-dir "$dir/lvs_klayout" "${cells[@]}" "${top[@]}"; then
         status=1
     fi

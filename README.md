@@ -55,7 +55,7 @@ Top cell). `make check-rings KIT=...` runs the own guard-ring check, with a meta
 ring to its rail's label in the top cell, `make lvs-klayout KIT=...` runs the kit's KLayout
 LVS deck on every cell, `make lef-read KIT=...` reads every LEF with OpenROAD beside the kit's
 technology LEF, and `make row-variants KIT=...` draws the rows at the other finger counts of
-tests/cases/rows/KIT/ and runs signoff's drc and lvs and the kit's LVS deck on each. `make extraction KIT=...` sets every spec row's worst
+tests/cases/rows/KIT/ and runs signoff's drc and lvs on each, and on SG13G2 the kit's LVS deck and the top cell too. `make extraction KIT=...` sets every spec row's worst
 figure on the schematic beside the extracted one of the last signoff run, with the wiring
 capacitance of xa, xb, da, db, inp and inn (doc/extraction_KIT.md), and `make picture
 KIT=...` draws doc/ota_KIT.png from the GDS. CI (.ci/run) runs the tests, the optimiser and
