@@ -1075,7 +1075,7 @@ Found while drawing and judging the SKY130 top cell, each checked by a run here 
      - The bench steps by a 250th of the supply, not a 500th, on both kits; the crossings are
        interpolated, and the SKY130 range at tt moved from 0.696983 to 0.696862 VDD on the
        schematic.
-     - the [[rebuilt]] entries of benches/KIT/*.spice; signoff's output_range row on both kits
+     - the [[rebuilt]] entries of ``benches/KIT/*.spice``; signoff's output_range row on both kits
      - closed
 
 Review of the drawn limits in the decode
@@ -1188,6 +1188,33 @@ Each finding was then checked against the code and runs here.
 
 Timing of CI
 ------------
+
+One run of ``.ci/run`` on a clean clone of main with an empty HOME, on two cores
+(taskset -c 4,5), 2026-12-26, at commit 1f6895c (the SKY130 rows and top cell): 54 min 58 s,
+with ota_sg13g2 and ota_sky130 both at SIGNOFF PASS. It ended red on one step that was then
+mended: the held rows of SKY130 still asked for the schematic's figures (3beca40, a
+configuration file; checks/held_rows.py passes on the SKY130 signoff run after it). No later
+run was timed. The column "before" is the run at 11a3524 below.
+
+==========================================  ======  ======
+part                                        time    before
+==========================================  ======  ======
+install and gm/ID tables, both kits         216 s   140 s
+all tests (make test)                       343 s   265 s
+optimiser and netlister, both kits          234 s   170 s
+layouts of both kits with their checks      5 s     28 s with the LVS deck
+the kits' KLayout LVS decks                 99 s
+signoff run, report and held rows, SG13G2   1414 s  917 s
+rows-ota check, SG13G2                      9 s     6 s
+signoff run, report and held rows, SKY130   749 s   89 s
+row variants, both kits                     229 s   127 s
+==========================================  ======  ======
+
+The SKY130 signoff now runs every spec row after extraction of its top cell (749 s against
+89 s on the schematic). The SG13G2 signoff took 1414 s against 917 s at 11a3524 on the same
+design; runs of this session on the same SG13G2 design ranged from 1236 s to 1414 s, so that
+part's time varies with the machine. The whole run leaves five minutes of the hour, and is over
+the plan's shares for the SG13G2 signoff (15 min) and the tests (3 min).
 
 One run of ``.ci/run`` on a clean clone of main with an empty HOME, on two cores
 (taskset -c 4,5), 2026-12-26, at commit 11a3524 (the layout-aware sizing): 29 min 2 s in all,
