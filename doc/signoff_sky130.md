@@ -12,7 +12,7 @@ project's, in signoff/ota_sky130.toml.
 | phase_margin | binding, layout | >= 55 deg | 58.0067 deg | ss_hot cload=5e-12 | 5 | met |
 | supply_current | binding, layout | <= 250 uA | 180.0760 uA | ss_hot cload=5e-12 | 5 | met |
 | offset_sigma | binding, layout | <= 3 mV | 1.9470 mV | ff_cold cload=5e-12, sigma of 30 samples | 5 | met |
-| output_range | binding, layout | >= 0.6 VDD | 0.6568 VDD | ss_hot cload=5e-12 | 5 | met |
+| output_range | binding, layout | >= 0.6 VDD | 0.6567 VDD | ss_hot cload=5e-12 | 5 | met |
 | fom | stretch, layout | >= 1000 MHz pF/mW | 571.3830 MHz pF/mW | ss_hot cload=5e-12 | 5 | missed, 5 of 5 outside |
 | psrr | stretch, layout | >= 60 dB | 65.4588 dB | ss_hot cload=5e-12 | 5 | met |
 | cmrr | stretch, layout | >= 60 dB | 87.7705 dB | sf cload=5e-12 | 5 | met |
