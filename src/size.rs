@@ -1519,7 +1519,10 @@ mod tests {
 
     fn problem_with_low_supply(hold: &str) -> Result<SizeProblem> {
         let text = std::fs::read_to_string(root().join("designs/sg13g2/search.toml")).unwrap() + hold;
-        let folder = std::env::temp_dir().join(format!("temvc_low_supply_{}_{}", std::process::id(), hold.len()));
+        // one folder a call: tests run side by side and two holds can be of one length
+        static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let folder = std::env::temp_dir().join(format!("temvc_low_supply_{}_{call}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let path = folder.join("search.toml");
         std::fs::write(&path, text).unwrap();
