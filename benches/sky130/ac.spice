@@ -21,7 +21,8 @@ op
 let idd_ua = -i(vdd) * 1e6
 let supply = v(vdd)
 let load_pf = v(load) * 1e12
-ac dec 50 1 1e10
+* up to 1 GHz, above every unity-gain crossing
+ac dec 50 1 1e9
 let gain = vdb(out)
 meas ac gain_at_1hz find gain at=1
 meas ac unity when gain=0 fall=1

@@ -16,11 +16,13 @@ iz 0 out dc 0 ac 0
 
 .control
 op
-ac dec 50 1 1e10
+* From 1 kHz, where the loop gain is still its DC value, to 1 GHz, above every crossing; the
+* points are those of a sweep from 1 Hz, so the margin read is the same.
+ac dec 50 1e3 1e9
 let tv = -v(out) / v(inn)
 alter vz acmag = 0
 alter iz acmag = 1
-ac dec 50 1 1e10
+ac dec 50 1e3 1e9
 let il = i(vz)
 let ti = (1 - il) / il
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
