@@ -17,7 +17,7 @@ ARRAYS := p2_row p3_row p1p0_row vc_row n2_row n3_row
 
 .SECONDEXPANSION:
 
-.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings lvs-klayout lef-read picture extraction rows-ota row-variants signoff test test-rust test-checks clean
+.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings check-rules lvs-klayout lef-read picture extraction rows-ota row-variants signoff test test-rust test-checks clean
 
 all: tables charts
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -109,6 +109,13 @@ check-rings: layout
 	$(PYTHON) checks/guard_ring.py --layers $(GDS)/layers.toml --rings checks/rings.toml \
 		$(if $(FLOORPLAN),--gds $(GDS)/ota.gds --top ota,--gds $(GDS)/arrays.gds)
 
+# the own checks of the rules that the specification names besides the kit's deck (LU.b and the
+# wide-metal spaces on SG13G2), on every row and the top cell
+RULE_GDS := $(GDS)/arrays.gds $(if $(FLOORPLAN),$(GDS)/ota.gds)
+check-rules: layout
+	$(PYTHON) checks/latchup.py --layer-map $(LAYER_PROPS_$(KIT)) --rules checks/rules_$(KIT).toml $(RULE_GDS:%=--gds %)
+	$(PYTHON) checks/wide_metal.py --layer-map $(LAYER_PROPS_$(KIT)) --rules checks/rules_$(KIT).toml $(RULE_GDS:%=--gds %)
+
 # the kit's own LVS deck, which signoff does not run
 lvs-klayout: layout
 	$(PYTHON) checks/lvs_klayout.py --kit $(KIT) --gds-dir $(GDS) --cdl-dir designs/$(KIT) --run-dir build/lvs_klayout/$(KIT) $(ARRAYS) $(if $(FLOORPLAN),ota)
@@ -134,7 +141,7 @@ row-variants: build
 	$(VARIANT_$(KIT)) scripts/row_variants.sh $(KIT) "$(ARRAYS)" tests/cases/rows/$(KIT)/*.toml
 
 # signoff holds the committed sizing, netlist, benches and row schematics to the ones rebuilt here
-signoff: search netlist layout check-rings
+signoff: search netlist layout check-rings $(if $(wildcard checks/rules_$(KIT).toml),check-rules)
 	signoff run signoff/ota_$(KIT).toml
 	$(MAKE) --no-print-directory KIT=$(KIT) report
 

@@ -5,6 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from layout_rules import InputError, read_gds  # noqa: E402
+
 NEEDED_ROLES = ("activ", "gatpoly", "cont", "metal1", "psd", "nwell")
 LABEL_ROLES = ("metal1_pin", "metal1_text")
 TAP_KINDS = ("p", "n")
@@ -20,10 +23,6 @@ TOP_LABEL_ROLES = ("metal3_pin", "metal3_text")
 
 # Closing distances (um) tried on an open ring to point at its gap
 GAP_PROBES = (0.05, 0.25, 1.0)
-
-
-class InputError(Exception):
-    pass
 
 
 # input files
@@ -101,24 +100,6 @@ def read_rings(path):
         if entry["tap"] not in TAP_KINDS:
             raise InputError(f"{where}: tap must be \"p\" or \"n\", not {entry['tap']!r}")
     return arrays
-
-
-def read_gds(path):
-    if not path.is_file():
-        raise InputError(f"GDS file {path} not found")
-
-    # Insist on a GDS HEADER record first, because KLayout also reads text formats such as CIF and DXF
-    with path.open("rb") as stream:
-        start = stream.read(4)
-    if len(start) < 4 or start[2:4] != b"\x00\x02":
-        raise InputError(f"{path} is not a GDS stream (no HEADER record)")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"cannot read GDS {path}: {error}")
-    return layout
 
 
 # geometry

@@ -381,6 +381,46 @@ and its top cell is the same bytes. With the committed sizing the cell is 213.58
 
 The picture is drawn by ``make picture KIT=sky130``.
 
+Own rule checks
+---------------
+
+The specification asks for two SG13G2 rules to be measured by our own scripts as well as by the
+kit's deck, and ``make check-rules KIT=sg13g2`` runs both on every row and on the top cell, in CI.
+Their rule values and layer names sit in checks/rules_sg13g2.toml; the layer numbers come from
+the kit's KLayout layer properties (sg13g2.lyp), so a layer name that the kit does not know fails.
+
+checks/latchup.py holds LU.b. N+ diffusion is Activ without pSD or an nSD block, outside NWell,
+and a substrate tie is Activ under pSD, outside NWell, with a contact on it. For each N+ polygon
+the script finds the point farthest from its nearest tie by a branch and bound over rectangles,
+to 0.5 nm, and fails where that distance exceeds 20 um. The distance is taken straight, across
+any n-well in between, as the rule's space. Because the gates do not cut Activ, each NMOS row's
+fingers form one N+ polygon, so a violation would name the whole row's diffusion.
+
+checks/wide_metal.py holds M1.e, M1.f, M2.e to M5.f and TM2.bR. The wide part of a layer is what
+survives an opening by half the rule's width, so a line exactly 0.30 um wide on Metal1 is not
+wide. The script pairs every edge of the wide part that lies on the metal's boundary with each
+facing metal edge, and a pair whose parallel run exceeds the rule's run fails when its gap is
+under the rule's space. Notches of one shape count as spaces.
+
+Both were run by ``make check-rules KIT=sg13g2`` on the committed layouts on 2026-12-26 (the
+layouts of d0803af):
+
+==========  ======================================  ============================================
+cell        LU.b, farthest N+ from a tie (<= 20)    tightest space beside a wide line
+==========  ======================================  ============================================
+p2_row      no N+ outside an n-well                 no Metal1 over 0.3 um, no Metal2 over 0.39 um
+p3_row      no N+ outside an n-well                 the same
+p1p0_row    no N+ outside an n-well                 the same
+vc_row      9.465 um                                the same
+n2_row      5.950 um                                the same
+n3_row      3.395 um                                the same
+ota         9.465 um (in vc_row)                    0.240 um on Metal3 (M3.e, limit 0.24 um)
+==========  ======================================  ============================================
+
+The widest Metal1 is the rings' metal, exactly 0.30 um wide, and the
+Metal3 spaces of 0.240 um are those between the supply columns, which are 0.90 um wide, and
+their neighbours (Top cell). No cell draws Metal4 or above.
+
 Outputs
 -------
 

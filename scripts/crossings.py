@@ -1,15 +1,17 @@
 """Crossings study of one kit, outside CI: the ac, loop and range benches at the process and
 temperature crossings that the locked corners leave out (slow at -40 C, fast at 125 C), at the
-full supply and at 90 % of it, on the netlist that the last signoff run simulated (the extracted
-one once the amplifier has a layout). Each deck is signoff's own deck of the
-ss_hot or ff_cold run, with its temperature and supply changed; the binding rows that these
-benches measure are held against their limits.
+full supply and at 90 % of it, on the netlist that Magic extracted in the last signoff run and on
+the schematic beside it. Each deck is signoff's own deck of the ss_hot or ff_cold run (the
+extracted ones from build/signoff/ota_KIT, the schematic ones from `signoff sim --schematic`),
+with its temperature and supply changed; the binding rows that these benches measure are held
+against their limits.
 
 usage: crossings.py KIT REPORT.md
 """
 import datetime
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -17,11 +19,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import kit_spice
+from extraction import ExtractionError, stale_inputs
 
 BENCHES = ["ac", "loop", "range"]
 # crossing: (signoff corner whose deck is taken, temperature in C)
 CROSSINGS = {"ss_cold": ("ss_hot", -40), "ff_hot": ("ff_cold", 125)}
 SUPPLY_FRACTIONS = [1.0, 0.9]
+CORNERS = sorted({corner for corner, _ in CROSSINGS.values()})
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 # ngspice runs one deck of these three benches in seconds; this bound only stops a hung run
 RUN_TIMEOUT_S = 600
@@ -99,13 +103,13 @@ def verdict(value, least, greatest):
     return "met"
 
 
-def run_one(kit, bench, crossing, fraction, vdd_nominal):
+def run_one(kit, decks, netlist, bench, crossing, fraction, vdd_nominal):
     corner, temp_c = CROSSINGS[crossing]
-    source = Path(f"build/signoff/ota_{kit}/spec/{bench}/{corner}_cload_5e-12")
+    source = decks / bench / f"{corner}_cload_5e-12"
     for needed in ("run.sp", "cells.spice"):
         if not (source / needed).is_file():
             raise StudyError(f"{source / needed} not found; run signoff run signoff/ota_{kit}.toml first")
-    folder = Path(f"build/crossings/{kit}/{bench}_{crossing}_{int(round(fraction * 100))}")
+    folder = Path(f"build/crossings/{kit}/{netlist}/{bench}_{crossing}_{int(round(fraction * 100))}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text((source / "cells.spice").read_text())
     (folder / "run.sp").write_text(crossing_deck((source / "run.sp").read_text(), temp_c, vdd_nominal * fraction))
@@ -124,6 +128,64 @@ def run_one(kit, bench, crossing, fraction, vdd_nominal):
     return figures(result.stdout)
 
 
+def decks_kind(decks):
+    return netlist_kind(
+        (decks / bench / f"{corner}_cload_5e-12" / "cells.spice").read_text()
+        for bench in BENCHES for corner in CORNERS
+    )
+
+
+def schematic_decks(kit):
+    """signoff's own decks of the two corners on the schematic, nominal sample only; signoff sim
+    exits 1 when a row misses on the schematic, which the table shows."""
+    roots = {}
+    for corner in CORNERS:
+        out = Path(f"build/crossings/{kit}/signoff_sim_{corner}")
+        shutil.rmtree(out, ignore_errors=True)
+        command = ["signoff", "sim", f"signoff/ota_{kit}.toml", *BENCHES, "--corner", corner, "--schematic",
+                   "--samples", "0", "--out", str(out)]
+        print(" ".join(command), flush=True)
+        status = subprocess.run(command, capture_output=True, text=True).returncode
+        if status not in (0, 1):
+            raise StudyError(f"{' '.join(command)} exited {status}")
+        roots[corner] = out / "spec"
+    # one tree of decks, as under a signoff run's folder
+    merged = Path(f"build/crossings/{kit}/schematic_decks")
+    shutil.rmtree(merged, ignore_errors=True)
+    for corner, root in roots.items():
+        for bench in BENCHES:
+            source = root / bench / f"{corner}_cload_5e-12"
+            if not source.is_dir():
+                raise StudyError(f"signoff sim wrote no {source}")
+            shutil.copytree(source, merged / bench / source.name)
+    return merged
+
+
+def table_lines(rows, results, netlists):
+    """One line a row and netlist; the misses of every netlist."""
+    lines = [
+        "| row | limit | netlist | " + " | ".join(f"{c} {int(f * 100)} %" for c in CROSSINGS for f in SUPPLY_FRACTIONS) + " |",
+        "|---|---|---|" + "---|" * (len(CROSSINGS) * len(SUPPLY_FRACTIONS)),
+    ]
+    misses = []
+    for name, bench, figure, least, greatest in rows:
+        limit = f">= {least:g}" if least is not None else f"<= {greatest:g}"
+        for netlist in netlists:
+            cells = []
+            for crossing in CROSSINGS:
+                for fraction in SUPPLY_FRACTIONS:
+                    found = results[(netlist, bench, crossing, fraction)]
+                    if figure not in found:
+                        raise StudyError(f"{bench} at {crossing} {fraction:g} on the {netlist} printed no {figure}")
+                    value = found[figure]
+                    state = verdict(value, least, greatest)
+                    if state == "missed":
+                        misses.append(f"{name} at {crossing}, {int(fraction * 100)} % supply, {netlist}: {value:.4g}")
+                    cells.append(f"{value:.4g}" + ("" if state == "met" else " (missed)"))
+            lines.append(f"| {name} | {limit} | {netlist} | " + " | ".join(cells) + " |")
+    return lines, misses
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: crossings.py KIT REPORT.md")
@@ -135,53 +197,48 @@ def main():
         vdd = kit_spice.supply_v(kit)
     except ValueError as error:
         sys.exit(f"crossings: {error}")
+    run_dir = Path(f"build/signoff/ota_{kit}")
+    report_json = run_dir / "report.json"
+    if not report_json.is_file():
+        sys.exit(f"crossings: {report_json} not found; the last signoff run did not end")
     rows = binding_rows(limits_path.read_text())
+
     try:
-        kind = netlist_kind(
-            (Path(f"build/signoff/ota_{kit}/spec") / bench / f"{corner}_cload_5e-12" / "cells.spice").read_text()
-            for bench in BENCHES for corner in ("ss_hot", "ff_cold")
-        )
-    except (OSError, StudyError) as error:
-        sys.exit(f"crossings: {error}")
-    netlist = "netlist that Magic extracted from the layout" if kind == "extracted" else "schematic"
-    jobs = [(bench, crossing, fraction) for bench in BENCHES for crossing in CROSSINGS for fraction in SUPPLY_FRACTIONS]
-    try:
+        # the schematic simulated now must be the design that the run extracted
+        stale = stale_inputs(report_json)
+        if stale:
+            raise StudyError(f"the last signoff run read other versions of {', '.join(stale)}: run it again first")
+        extracted = run_dir / "spec"
+        if decks_kind(extracted) != "extracted":
+            raise StudyError(f"the last signoff run of {kit} simulated the schematic, not an extracted layout")
+        schematic = schematic_decks(kit)
+        if decks_kind(schematic) != "schematic":
+            raise StudyError("signoff sim --schematic wrote decks of another netlist")
+        decks = {"schematic": schematic, "extracted": extracted}
+        jobs = [(netlist, bench, crossing, fraction) for netlist in decks for bench in BENCHES
+                for crossing in CROSSINGS for fraction in SUPPLY_FRACTIONS]
         with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-            results = dict(zip(jobs, pool.map(lambda job: run_one(kit, *job, vdd), jobs)))
-    except StudyError as error:
+            found = pool.map(lambda job: run_one(kit, decks[job[0]], *job, vdd), jobs)
+            results = dict(zip(jobs, found))
+        table, misses = table_lines(rows, results, list(decks))
+    except (OSError, StudyError, ExtractionError) as error:
         sys.exit(f"crossings: {error}")
 
-    report_json = Path(f"build/signoff/ota_{kit}/report.json")
-    if not report_json.is_file():
-        sys.exit(f"crossings: {report_json} not found; the signoff run that wrote the decks did not end")
     run_date = datetime.datetime.fromtimestamp(report_json.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
     lines = [
         f"# Crossings study of {kit}",
         "",
-        f"Written by `make crossings KIT={kit}` (scripts/crossings.py): signoff's ss_hot and ff_cold decks",
-        f"of the ac, loop and range benches from the `signoff run` of {run_date}, run again by ngspice on the",
-        f"{netlist} with the temperature and supply changed: slow at -40 C and fast at 125 C, each at",
-        f"the full {vdd:g} V and at 90 % of it. Outside CI; a row missed here is listed in signoff/pending.",
+        f"Written by `make crossings KIT={kit}` (scripts/crossings.py). The ss_hot and ff_cold decks of the",
+        f"ac, loop and range benches are run again by ngspice with the temperature and supply changed: slow",
+        f"at -40 C and fast at 125 C, each at the full {vdd:g} V and at 90 % of it. The extracted decks are",
+        f"those of the `signoff run signoff/ota_{kit}.toml` of {run_date}, on the netlist that Magic",
+        f"extracted from the top cell; the schematic decks come from `signoff sim --schematic --samples 0`",
+        "on the same design files. Outside CI; a row missed here is listed in signoff/pending.",
         "",
-        "| row | limit | " + " | ".join(f"{c} {int(f * 100)} %" for c in CROSSINGS for f in SUPPLY_FRACTIONS) + " |",
-        "|---|---|" + "---|" * (len(CROSSINGS) * len(SUPPLY_FRACTIONS)),
+        *table,
+        "",
+        "Misses: " + ("; ".join(misses) if misses else "none") + ".",
     ]
-    misses = []
-    for name, bench, figure, least, greatest in rows:
-        limit = f">= {least:g}" if least is not None else f"<= {greatest:g}"
-        cells = []
-        for crossing in CROSSINGS:
-            for fraction in SUPPLY_FRACTIONS:
-                found = results[(bench, crossing, fraction)]
-                if figure not in found:
-                    sys.exit(f"crossings: {bench} at {crossing} {fraction:g} printed no {figure}")
-                value = found[figure]
-                state = verdict(value, least, greatest)
-                if state == "missed":
-                    misses.append(f"{name} at {crossing}, {int(fraction * 100)} % supply: {value:.4g}")
-                cells.append(f"{value:.4g}" + ("" if state == "met" else " (missed)"))
-        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + " |")
-    lines += ["", "Misses: " + ("; ".join(misses) if misses else "none") + "."]
     report.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

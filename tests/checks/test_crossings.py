@@ -88,5 +88,39 @@ class NetlistKindTest(unittest.TestCase):
                 crossings.netlist_kind(texts)
 
 
+class TableTest(unittest.TestCase):
+    ROWS = [("dc_gain", "ac", "gain_db", 38.0, None), ("supply_current", "ac", "idd_ua", None, 250.0)]
+
+    def results(self, schematic, extracted):
+        found = {}
+        for netlist, values in (("schematic", schematic), ("extracted", extracted)):
+            for crossing in crossings.CROSSINGS:
+                for fraction in crossings.SUPPLY_FRACTIONS:
+                    found[(netlist, "ac", crossing, fraction)] = dict(values)
+        return found
+
+    def test_both_netlists_beside_each_other(self):
+        results = self.results({"gain_db": 40.0, "idd_ua": 150.0}, {"gain_db": 39.5, "idd_ua": 151.0})
+        lines, misses = crossings.table_lines(self.ROWS, results, ["schematic", "extracted"])
+        self.assertEqual(lines[2], "| dc_gain | >= 38 | schematic | 40 | 40 | 40 | 40 |")
+        self.assertEqual(lines[3], "| dc_gain | >= 38 | extracted | 39.5 | 39.5 | 39.5 | 39.5 |")
+        self.assertEqual(misses, [])
+
+    def test_a_miss_on_one_netlist_is_named_with_it(self):
+        results = self.results({"gain_db": 40.0, "idd_ua": 150.0}, {"gain_db": 37.99, "idd_ua": 250.01})
+        results[("extracted", "ac", "ss_cold", 0.9)]["gain_db"] = 38.0
+        lines, misses = crossings.table_lines(self.ROWS, results, ["schematic", "extracted"])
+        self.assertIn("37.99 (missed)", lines[3])
+        self.assertEqual(len(misses), 7)
+        self.assertIn("dc_gain at ss_cold, 100 % supply, extracted: 37.99", misses)
+        self.assertNotIn("dc_gain at ss_cold, 90 % supply, extracted: 38", misses)
+        self.assertTrue(all("schematic" not in miss for miss in misses))
+
+    def test_a_figure_missing_from_a_log_fails(self):
+        results = self.results({"gain_db": 40.0}, {"gain_db": 40.0, "idd_ua": 150.0})
+        with self.assertRaisesRegex(crossings.StudyError, "on the schematic printed no idd_ua"):
+            crossings.table_lines(self.ROWS, results, ["schematic", "extracted"])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -38,7 +38,8 @@ benchmark (doc/optimiser.rst, Speed). `make input-range KIT=...` sweeps the inpu
 common mode at every corner (doc/input_range_KIT.md), and `make mc-full KIT=...` runs 300
 mismatch samples at tt, ss_hot and ff_cold (doc/mc_KIT.md); both run outside CI.
 `make crossings KIT=...` runs the ac, loop and range benches of the last signoff run again at
-slow and cold and at fast and hot, at the full and 90 % supply (doc/crossings_KIT.md), outside CI.
+slow and cold and at fast and hot, at the full and 90 % supply, on the extracted netlist of that
+run and on the schematic (doc/crossings_KIT.md), outside CI.
 `make report KIT=...` (run by `make signoff`) writes each spec row's worst figure of the last
 signoff run into doc/signoff_KIT.md, and CI prints the same table after each signoff run.
 After each signoff run CI also holds the stretch rows that a committed sizing met
@@ -54,7 +55,8 @@ kits/KIT/rules.toml. The top cell follows designs/KIT/floorplan.toml (doc/arrays
 Top cell). `make check-rings KIT=...` runs the own guard-ring check, with a metal path from each
 ring to its rail's label in the top cell, `make lvs-klayout KIT=...` runs the kit's KLayout
 LVS deck on every cell, `make lef-read KIT=...` reads every LEF with OpenROAD beside the kit's
-technology LEF, and `make row-variants KIT=...` draws the rows at the other finger counts of
+technology LEF, `make check-rules KIT=sg13g2` runs the own LU.b and wide-metal checks on every
+row and the top cell (doc/arrays.rst, Own rule checks), and `make row-variants KIT=...` draws the rows at the other finger counts of
 tests/cases/rows/KIT/ and runs signoff's drc and lvs on each, and on SG13G2 the kit's LVS deck and the top cell too. `make extraction KIT=...` sets every spec row's worst
 figure on the schematic beside the extracted one of the last signoff run, with the wiring
 capacitance of xa, xb, da, db, inp and inn (doc/extraction_KIT.md), and `make picture
@@ -92,7 +94,7 @@ keeps it, so its CDLs list them. Each top cell's CDL places the rows' CDLs.
 | part | state |
 |---|---|
 | tiler | the six rows of both kits (p2_row, p3_row, p1p0_row, vc_row, n2_row, n3_row) by one walk, with guard rings, tracks, the off rail's track and LEF, from each kit's stack and rules in kits/KIT/rules.toml, and each kit's top cell from its floorplan (doc/arrays.rst) |
-| own checks | guard ring with the ring-to-rail path in the top cell (checks/guard_ring.py), the kit's LVS deck on SG13G2 by device and by finger (checks/lvs_klayout.py), OpenROAD's read of every LEF (checks/lef_read.py) |
+| own checks | guard ring with the ring-to-rail path in the top cell (checks/guard_ring.py), SG13G2's LU.b (checks/latchup.py) and wide-metal spaces (checks/wide_metal.py), the kit's LVS deck on SG13G2 by device and by finger (checks/lvs_klayout.py), OpenROAD's read of every LEF (checks/lef_read.py) |
 | gm/ID tables | both kits, every device and corner, with Pelgrom coefficients and charts (doc/tables.rst) |
 | equation model | operating point, eqs. 1 to 6, the loaded VC gain and every binding row, held against ngspice (doc/model.rst) |
 | optimiser | NSGA-II over the model with the estimated wiring of each candidate's drawn rows and top cell (SKY130: a fixed allowance), every binding row held at every corner, vcm +-50 mV and +-3.7 sigma of mirror error, the SG13G2 output range at fast and 125 C and its gain at tt and 0.9 V, every count decoded to drawable rows; sizings of both kits (doc/optimiser.rst) |
