@@ -33,6 +33,7 @@ step     unity-gain follower; vcm - 50 mV to vcm + 50 mV and back    rise_ns, fa
          in 100 ps                                                   step_mv
 thd      unity-gain follower; 100 kHz sine of 50 mV; 5 periods       thd_db (benches/thd.py),
          settle, the next 11 are written on a 10 ns grid             amplitude_mv
+         with time steps of at most 40 ns
 =======  ==========================================================  ===================================
 
 The step and thd swing (swing_mv in the sizing, 50 mV) is the input offset at which the optimiser
