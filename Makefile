@@ -17,7 +17,7 @@ ARRAYS := p2_row p3_row p1p0_row vc_row n2_row n3_row
 
 .SECONDEXPANSION:
 
-.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings check-rules lvs-klayout lef-read picture extraction rows-ota row-variants signoff test test-rust test-checks clean
+.PHONY: all build tables table-files charts search size bench-size netlist report crossings input-range mc-full layout schematics check-rings check-rules lvs-klayout lef-read picture extraction rows-ota row-variants figures view-files views datasheet signoff test test-rust test-checks clean
 
 all: tables charts
 	@for kit in $(KITS); do $(MAKE) --no-print-directory KIT=$$kit signoff || exit 1; done
@@ -140,8 +140,35 @@ VARIANT_sky130 := VARIANT_TOP=no VARIANT_DECK=no
 row-variants: build
 	$(VARIANT_$(KIT)) scripts/row_variants.sh $(KIT) "$(ARRAYS)" tests/cases/rows/$(KIT)/*.toml
 
+# every spec row's figures of the last signoff run into designs/KIT/figures.csv, at design time as
+# make size is; the views and the datasheet are made from it, and CI holds it to each run
+figures:
+	$(PYTHON) scripts/figures.py write $(KIT)
+
+# the hand-over views from designs/KIT/figures.csv and the top cell's LEF, into build/views/KIT/,
+# which signoff's [[rebuilt]] holds views/KIT/ to; the macro-model compiled by OpenVAF under build/
+VIEWS := build/views/$(KIT)
+view-files: layout
+	rm -rf $(VIEWS).partial
+	mkdir -p $(VIEWS).partial build/osdi/$(KIT)
+	$(PYTHON) scripts/views_xschem.py $(KIT) $(VIEWS).partial
+	$(PYTHON) scripts/views_va.py $(KIT) $(VIEWS).partial
+	openvaf $(VIEWS).partial/ota.va -o build/osdi/$(KIT)/ota.osdi
+	cp build/lef/$(KIT)/ota.lef $(VIEWS).partial/ota.lef
+	rm -rf $(VIEWS)
+	mv $(VIEWS).partial $(VIEWS)
+
+views: view-files
+	mkdir -p views/$(KIT)
+	cp $(VIEWS)/* views/$(KIT)/
+
+# doc/datasheet_KIT.md and its plots from designs/KIT/figures.csv, the last signoff run's decks
+# run again at tt, the search's front and the top cell
+datasheet: search layout
+	$(PYTHON) scripts/datasheet.py $(KIT)
+
 # signoff holds the committed sizing, netlist, benches and row schematics to the ones rebuilt here
-signoff: search netlist layout check-rings $(if $(wildcard checks/rules_$(KIT).toml),check-rules)
+signoff: search netlist layout check-rings view-files $(if $(wildcard checks/rules_$(KIT).toml),check-rules)
 	signoff run signoff/ota_$(KIT).toml
 	$(MAKE) --no-print-directory KIT=$(KIT) report
 

@@ -404,7 +404,7 @@ Review of the top cell, the SKY130 port and the views
 
 Five findings of the plan's review before the mirror rows, the top cell, the SKY130 drawing and
 the views (V1 to V5 in the plan's review). V1, V2 and V5 bear on the mirror rows and are carried
-here; V3 and V4 belong to the views and the SKY130 drawing and stay with those steps.
+here; V3 and V4 belong to the views and the SKY130 drawing and were closed with those steps.
 
 .. list-table::
    :header-rows: 1
@@ -444,6 +444,22 @@ here; V3 and V4 belong to the views and the SKY130 drawing and stay with those s
        tests/faults to a copy and runs the tiler's count check on it.
      - src/size.rs every_sizing_fault_can_be_drawn; the k_cut faults of both kits in signoff run
      - closed
+   * - V3
+     - high
+     - The macro-model and the datasheet were to read report.json, which ``signoff run`` writes
+       at its end after emptying its folder, while the same run judges their [[rebuilt]]
+       entries; on a clean clone the views would not exist yet and rebuilt would fail.
+     - The views read designs/KIT/figures.csv, every spec row's figures of one signoff run,
+       copied at design time by ``make figures`` (scripts/figures.py, which refuses a run that
+       failed or that read other design files). ``make view-files`` builds the views into
+       build/views/KIT/ before signoff runs, and after each run CI holds report.json's figure of
+       every row to figures.csv within 0.1 % (``scripts/figures.py check``) and the datasheet's
+       text to figures.csv (``scripts/datasheet.py KIT --check``).
+     - the [[rebuilt]] entry views/KIT/* of both configurations; tests/checks/test_figures.py (a
+       figure 0.09 % and 0.11 % off in both directions, a row missing from either side, the worst
+       against another corner, garbled files, a failed or stale run); tests/checks/test_datasheet.py;
+       the after-run checks in .ci/run
+     - closed on both kits
    * - V4
      - medium
      - On SKY130 every diffusion column, gate head and ring carries li1. signoff's lef check
@@ -1188,6 +1204,32 @@ Each finding was then checked against the code and runs here.
 
 Timing of CI
 ------------
+
+One run of ``.ci/run`` on a clean clone at commit cdfe257 (the own LU.b and wide-metal checks,
+and the ac and loop sweeps cut to the points that they read), on two cores (taskset -c 4,5),
+2026-12-26: 65 min 32 s, green, with both kits at SIGNOFF PASS. The machine was slower that day:
+``make bench-size`` read 3.239 ms a candidate on SG13G2 against the 1.609 ms of doc/optimiser.rst,
+and for the first 20 minutes of the run other jobs of this session shared it (the tests took
+491 s). ``make check-rules KIT=sg13g2`` took 2.7 s when run alone, and the whole SG13G2 layout
+step with it 3 s in this run. The ac and loop sweeps saved 17 % and 29 % of a
+run's time on the SG13G2 RC netlist with the same figures; the SG13G2 signoff took 1581 s against
+1845 s in the run on d0803af on the same day. The thd bench's time steps were then held to 40 ns
+(a quarter of the time a run, the same THD to 0.004 dB); that and the views were timed in the run
+given with the views' commit.
+
+==========================================  ======  ======
+part                                        time    d0803af
+==========================================  ======  ======
+install and gm/ID tables, both kits         256 s   311 s
+all tests (make test)                       491 s   566 s
+optimiser and netlister, both kits          334 s   473 s
+layouts of both kits with their checks      6 s     5 s
+the kits' KLayout LVS decks                 106 s   126 s
+signoff run, report and held rows, SG13G2   1581 s  1845 s
+rows-ota check, SG13G2                      9 s     11 s
+signoff run, report and held rows, SKY130   887 s   1039 s
+row variants, both kits                     262 s   381 s
+==========================================  ======  ======
 
 One run of ``.ci/run`` on a clean clone of main with an empty HOME, on two cores
 (taskset -c 4,5), 2026-12-26, at commit 1f6895c (the SKY130 rows and top cell): 54 min 58 s,

@@ -61,15 +61,47 @@ tests/cases/rows/KIT/ and runs signoff's drc and lvs on each, and on SG13G2 the 
 figure on the schematic beside the extracted one of the last signoff run, with the wiring
 capacitance of xa, xb, da, db, inp and inn (doc/extraction_KIT.md), and `make picture
 KIT=...` draws doc/ota_KIT.png from the GDS. CI (.ci/run) runs the tests, the optimiser and
-netlister on both kits, the layouts of both kits with their checks, a whole signoff run on each
-kit, the model's check against the composed amplifier after the SG13G2 run, and the row variants
-of both kits. The tables are built before `make test`.
+netlister on both kits, the layouts and views of both kits with their checks, a whole signoff
+run on each kit followed by the checks of figures.csv and the datasheet against it, the model's
+check against the composed amplifier after the SG13G2 run, and the row variants of both kits. The tables are built before `make test`.
 
 The project needs these tools on PATH: Rust (cargo), make, patch, ngspice, Magic, Netgen, KLayout
 with its Python module ($PYTHON_EXE), the process kits under $PDK_ROOT, and `signoff`, the
 sign-off command of this machine. signoff's last line is its verdict, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending, the list of open items, which CI prints.
+
+## Using the amplifier
+
+Each kit's amplifier is the subcircuit `ota` with the pins vdd, vss, inp, inn, out and ibias, in
+that order, biased by 10 uA into ibias. Its transistor-level netlist is designs/KIT/ota.spice,
+which places the six row subcircuits of designs/KIT/*_row.spice; a SPICE deck includes all seven
+files, the kit's model library at a corner (as benches/KIT/ac.spice is run) and places it:
+
+    .include designs/sg13g2/ota.spice
+    .include designs/sg13g2/p2_row.spice
+    ...                                   (the other five rows)
+    xamp vdd vss inp inn out ibias ota
+
+On SG13G2 ngspice needs the kit's .spiceinit (the PSP model as OSDI) in the run folder.
+`make views KIT=...` writes the hand-over views into views/KIT/ from designs/KIT/figures.csv
+(the figures of one signoff run, copied by `make figures KIT=...`) and the top cell's LEF:
+
+| file | opened by | what it is |
+|---|---|---|
+| ota.sym | xschem | symbol with the six pins; it includes designs/KIT/ota.spice and the rows from TEMVC_ROOT, or from two folders above itself |
+| ota_tb.sch, xschemrc | xschem, then ngspice | the ac bench drawn around the symbol: `xschem -n -q -x -s -o DIR --rcfile views/KIT/xschemrc views/KIT/ota_tb.sch` writes DIR/ota_tb.spice, whose gain and GBW equal the ac bench's at tt in ngspice |
+| ota.va | OpenVAF, then ngspice | the macro-model, compiled by `openvaf ota.va` and loaded with `pre_osdi ota.osdi` |
+| ota.lef | OpenROAD | the top cell's abstract, as the tiler writes it |
+
+The macro-model takes its parameters from the figures at tt: DC gain, the dominant pole and a
+second pole that give the run's GBW and phase margin at 5 pF, an input offset parameter (0 by
+default, with the run's offset sigma beside it), soft output limits at the run's output range,
+source and sink current limits fitted to the 100 mV step's rise and fall times, and the supply
+current. It does not model noise, distortion, supply or common-mode rejection, the input
+common-mode range, or any change with corner, temperature or supply, and a step much larger than
+100 mV rises slower than on the transistor level (doc/datasheet_KIT.md gives the figures). The
+datasheet is written by `make datasheet KIT=...`.
 
 ## Verification tools by kit
 
@@ -102,7 +134,7 @@ keeps it, so its CDLs list them. Each top cell's CDL places the rows' CDLs.
 | netlister and benches | subcircuit and every bench (ac, loop, offset, range, cmrr, psrr, noise, step, thd) on both kits; every row measured on the schematic; input common-mode sweep and mc-full outside CI (doc/netlist.rst, doc/size_KIT.md, doc/input_range_KIT.md, doc/mc_KIT.md) |
 | signoff report | each spec row's worst figure, where it was taken and its state (`temvc report`, doc/signoff_KIT.md) |
 | SG13G2 top cell | the six rows on one axis, Metal3 columns, pins and LEF, judged by signoff after extraction: SIGNOFF PASS (doc/extraction_sg13g2.md) |
-| views | not built (signoff/pending) |
+| views | xschem symbol and testbench, Verilog-A macro-model, LEF and datasheet of each kit from designs/KIT/figures.csv, held to each signoff run in CI (Using the amplifier) |
 | SKY130 top cell | the same floorplan reader and router from designs/sky130/floorplan.toml, judged by signoff after C extraction: SIGNOFF PASS (doc/extraction_sky130.md; RC extraction is a 'tool:' row in signoff/pending) |
 
 designs/KIT/sizing.toml is written by `make size`; each kit's signoff [[rebuilt]] holds it to the
@@ -150,9 +182,10 @@ the spec check simulates, with capacitance only (signoff/pending, temvc:extracti
     kits/KIT/       devices.toml (devices, ngspice set-up, table grid and column formulas) and rules.toml (drawing rules with their rule names)
     tables/         ngspice deck templates of the table sweep and the mismatch run
     benches/        templates/ of the benches, KIT/ (written by make size), thd.py (the THD of the thd bench)
-    designs/KIT/    search.toml, floorplan.toml, sizing.toml and ota.spice and ota.cdl (written by make size), and the row schematics (SPICE and CDL) typed out by designs/rows_spice.py
+    designs/KIT/    search.toml, floorplan.toml, sizing.toml and ota.spice and ota.cdl (written by make size), figures.csv (written by make figures), and the row schematics (SPICE and CDL) typed out by designs/rows_spice.py
+    views/KIT/      hand-over views (written by make views): ota.sym, ota_tb.sch and xschemrc, ota.va, ota.lef
     signoff/        configurations, the locked limits copies, pending
     checks/         own layout checks (KLayout Python)
-    scripts/        flow helpers (merge_gds.py, row_variants.sh, confirm_size.py, input_range.py, mc_full.py, extraction.py, layout_picture.py)
+    scripts/        flow helpers (merge_gds.py, row_variants.sh, confirm_size.py, input_range.py, mc_full.py, extraction.py, layout_picture.py, figures.py, views_xschem.py, views_va.py, datasheet.py)
     tests/          cases/ (inputs written here, with the model's sizings and decks in cases/model/), faults/ (deliberate test bugs), checks/ (own-check tests)
-    doc/            design notes, the design review and the gm/ID charts (written by `make charts`)
+    doc/            design notes, the design review, the datasheets (written by `make datasheet`) and the gm/ID charts (written by `make charts`)
