@@ -46,7 +46,7 @@ count are refused.
 
 The loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(out)/v(inn) from the voltage
 injection and Ti = (1 - i(vz)) / i(vz) from the current injection, and the margin is 180 degrees
-plus the phase of T where |T| = 1. The range is the span between the first and the last sweep
+plus the phase of T where ``|T| = 1``. The range is the span between the first and the last sweep
 points where the gain is 3 dB under its peak, over the supply, so a dip inside the span would not
 shorten it.
 
@@ -91,7 +91,7 @@ ac gain_db and gbw_mhz against the model at     41.53 dB against 40.15,     50.3
 the same sizing, tt (within 25 %)               31.82 MHz against 30.17     35.99 MHz against 34.20
 idd_ua against the sum of the branch currents   148.629 against 148.628 uA  167.393 against 167.393 uA
 at the operating point, tt (within 2 %)
-out_range_vdd against a reading of the         0.668 against 0.672 VDD     0.658 against 0.659 VDD
+out_range_vdd against a reading of the          0.668 against 0.672 VDD     0.658 against 0.659 VDD
 open-loop DC transfer, tt (within 0.05 VDD)
 ==============================================  ==========================  ==========================
 
