@@ -1,5 +1,6 @@
 import cmath
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -16,6 +17,8 @@ import figures  # noqa: E402
 WHERE = "tt cload=5e-12"
 SUPPLY = {"sg13g2": 1.2, "sky130": 1.8}
 TOLERANCE = 0.10
+# each run takes under a second alone; the bound only stops a hung one, on a loaded CI machine too
+RUN_TIMEOUT_S = 300
 
 # the schematic's tt figures of both kits, with a corner row and a sigma row that the model must pass over or note
 FIGURES = {
@@ -87,7 +90,15 @@ def compile_model(source, osdi):
 def simulate(deck, folder, names):
     if shutil.which("ngspice") is None:
         raise AssertionError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=60)
+    # one thread a run, as every other ngspice run here
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, env=env,
+                                stdin=subprocess.DEVNULL, timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        partial = (error.stdout or b"")[-2000:]
+        raise AssertionError(f"ngspice ran over {RUN_TIMEOUT_S} s on {deck.name}:\n{partial!r}") from None
     output = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
         raise AssertionError(f"ngspice failed on {deck.name}:\n{output}")
