@@ -1205,6 +1205,31 @@ Each finding was then checked against the code and runs here.
 Timing of CI
 ------------
 
+One run of ``.ci/run`` on a clean clone at commit e1564e8 (the hand-over views, the thd bench's
+40 ns steps and the macro-model test's single-thread runs), on two cores (taskset -c 4,5), with
+nothing else running, 2026-12-26: 56 min 23 s, green, with both kits at SIGNOFF PASS and the
+after-run checks of figures.csv and of both datasheets passing. The machine was as slow as in the
+run on cdfe257 below (the Rust tests alone took 379 s). With ``make view-files`` (OpenVAF's
+compile included) the SG13G2 and SKY130 layout steps took 5 s and 4 s, against 3 s each before.
+The own checks' tests, those of the views, the figures and the datasheet among them, took 243 s
+beside the Rust tests' 498 s (their build included).
+
+==========================================  ======  ======
+part                                        time    cdfe257
+==========================================  ======  ======
+install and gm/ID tables, both kits         285 s   256 s
+all tests (make test)                       502 s   491 s
+optimiser and netlister, both kits          315 s   334 s
+layouts and views of both kits, checks      9 s     6 s
+the kits' KLayout LVS decks                 95 s    106 s
+signoff run, report and after-run checks,   1170 s  1581 s
+SG13G2
+rows-ota check, SG13G2                      11 s    9 s
+signoff run, report and after-run checks,   755 s   887 s
+SKY130
+row variants, both kits                     241 s   262 s
+==========================================  ======  ======
+
 One run of ``.ci/run`` on a clean clone at commit cdfe257 (the own LU.b and wide-metal checks,
 and the ac and loop sweeps cut to the points that they read), on two cores (taskset -c 4,5),
 2026-12-26: 65 min 32 s, green, with both kits at SIGNOFF PASS. The machine was slower that day:
