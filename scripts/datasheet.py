@@ -28,6 +28,11 @@ PLACE = "tt cload=5e-12"
 PLACE_FOLDER = "tt_cload_5e-12"
 PLOTS = ["bode", "step", "thd", "front", "layout"]
 PINS = ["vdd", "vss", "inp", "inn", "out", "ibias"]
+# the fall of phase margin behind a source resistance was read on the extracted SG13G2 top cell only
+SOURCE_RESISTANCE = {
+    "sg13g2": "; a source resistance at inp lowers the phase margin, as the voltage combiner puts loop signal "
+              "on the input pair's gate capacitance",
+}
 NETLISTS = {"schematic": "schematic", "layout": "extracted"}
 MAX_SVG_BYTES = 300_000
 # ngspice runs each of the three decks in seconds; this bound only stops a hung run
@@ -145,9 +150,11 @@ def pin_table(kit):
         "|---|---|---|",
         f"| vdd | supply | positive supply, {supply:g} V nominal |",
         "| vss | supply | ground |",
-        f"| inp | input | non-inverting input, common mode {vcm:g} V in the benches |",
+        f"| inp | input | non-inverting input, common mode {vcm:g} V in the benches, which drive it from an ideal "
+        f"source{SOURCE_RESISTANCE.get(kit, '')} |",
         "| inn | input | inverting input |",
-        "| out | output | single-ended output, specified into 5 pF |",
+        "| out | output | single-ended output, specified into 5 pF, which is also the least load: the load "
+        "compensates the amplifier, and a lighter load lowers the phase margin, which its row holds at 5 pF only |",
         f"| ibias | input | bias reference, {ibias:g} uA sourced into the pin from vdd |",
     ]
     return lines, supply, ibias

@@ -192,6 +192,17 @@ class DeckTest(unittest.TestCase):
             datasheet.hold_to_figures("ac", {"gain_db": 41.9357}, rows, by_name, "extracted")
 
 
+class PinTest(unittest.TestCase):
+    def test_both_sheets_name_the_least_load_and_only_sg13g2_the_source_resistance(self):
+        for kit, source_words in [("sg13g2", True), ("sky130", False)]:
+            lines, _, _ = datasheet.pin_table(kit)
+            inp = next(line for line in lines if line.startswith("| inp |"))
+            out = next(line for line in lines if line.startswith("| out |"))
+            self.assertIn("ideal source", inp)
+            self.assertEqual("source resistance" in inp, source_words, kit)
+            self.assertIn("least load", out)
+
+
 class InputsTest(Folder):
     def test_input_range_is_quoted_with_its_source(self):
         text = datasheet.range_text(KIT, ROOT / "doc" / f"input_range_{KIT}.md")

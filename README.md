@@ -99,9 +99,11 @@ second pole that give the run's GBW and phase margin at 5 pF, an input offset pa
 default, with the run's offset sigma beside it), soft output limits at the run's output range,
 source and sink current limits fitted to the 100 mV step's rise and fall times, and the supply
 current. It does not model noise, distortion, supply or common-mode rejection, the input
-common-mode range, or any change with corner, temperature or supply, and a step much larger than
-100 mV rises slower than on the transistor level (doc/datasheet_KIT.md gives the figures). The
-datasheet is written by `make datasheet KIT=...`.
+common-mode range, the fall of phase margin with a load lighter than 5 pF or, on SG13G2, with a
+source resistance at inp (its one second pole is placed for 5 pF and an ideal source), or any
+change with corner, temperature or supply, and a step much larger than 100 mV rises slower than
+on the transistor level (doc/datasheet_KIT.md gives the figures). The datasheet is written by
+`make datasheet KIT=...`.
 
 ## Verification tools by kit
 

@@ -10,9 +10,9 @@ Every figure on this sheet is from signoff run signoff/ota_sky130.toml of 2026-1
 |---|---|---|
 | vdd | supply | positive supply, 1.8 V nominal |
 | vss | supply | ground |
-| inp | input | non-inverting input, common mode 0.965 V in the benches |
+| inp | input | non-inverting input, common mode 0.965 V in the benches, which drive it from an ideal source |
 | inn | input | inverting input |
-| out | output | single-ended output, specified into 5 pF |
+| out | output | single-ended output, specified into 5 pF, which is also the least load: the load compensates the amplifier, and a lighter load lowers the phase margin, which its row holds at 5 pF only |
 | ibias | input | bias reference, 10 uA sourced into the pin from vdd |
 
 ## Specification
